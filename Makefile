@@ -1,0 +1,47 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LEAF_CELLS := bandgap_core bandgap_amp bandgap_startup vbe_buffer mode_drivers
+NETLISTS := $(LEAF_CELLS:%=build/cells/%.spice) build/cells/mode_decoder.spice
+BENCH ?= function
+CORNER ?= tt
+
+.PHONY: all netlists schematics test unit signoff sim drift-tc clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# the committed schematics are typed out from their device tables
+schematics:
+	for table in cells/*.devices; do python3 scripts/schematic.py $$table; done
+
+# xschem exits 0 on some failures, so the netlist's presence is checked
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+build/mode_decoder/mode_decoder_mapped.json: rtl/mode_decoder.sv rtl/mode_decoder.ys
+	TMPDIR=/tmp yosys -q -s rtl/mode_decoder.ys
+
+build/cells/mode_decoder.spice: build/mode_decoder/mode_decoder_mapped.json scripts/decoder_spice.py
+	@mkdir -p build/cells
+	python3 scripts/decoder_spice.py $< $@
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/bandgap.toml
+
+test: unit signoff
+
+sim: netlists
+	signoff sim signoff/bandgap.toml $(BENCH) --corner $(CORNER)
+
+drift-tc: netlists
+	python3 scripts/drift_tc.py $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,59 @@
+* buffer_loop: phase margin of the VBE test buffer, broken at its feedback input
+* The blocks are joined as in bandgap_top, in VBE mode, except that the buffer's feedback input is
+* cut from the pad and driven there by voltage and then current injection.
+xdecoder vdd 0 mode1 mode0 disable_request test_n mode_decoder
+xdrivers vdd 0 disable_request test_n dis dis_b en en_b mode_drivers
+xcore vdd 0 vg vc va vb vref vnb dis dis_b bandgap_core
+xamp vdd 0 vb va vg vnb bandgap_amp
+xstartup vdd 0 vg vc dis dis_b bandgap_startup
+xbuffer vdd 0 va vb feedback vbe_pad vnb en en_b vbe_buffer
+
+* wire loads as in bandgap_top
+cwire_vg vg 0 12f
+cwire_vc vc 0 10f
+cwire_va va 0 8f
+cwire_vb vb 0 8f
+cwire_vnb vnb 0 10f
+cwire_vref vref 0 15f
+cwire_pad vbe_pad 0 15f
+cwire_en en 0 6f
+cwire_en_b en_b 0 6f
+
+* injection at the cut
+vinject feedback vbe_pad dc 0 ac 1
+iinject 0 feedback dc 0 ac 0
+
+* res_xhigh_po can give a false operating point far from the working one, so a nodeset near the
+* working point steers it; the startup and function benches show that power-up reaches that point.
+.nodeset v(vref)=0.6 v(va)=0.65 v(vb)=0.65
+
+* supply and mode pins, code 01
+vsupply supply 0 dc {vdd}
+rsupply supply vdd 1
+vmode1 drive1 0 0
+vmode0 drive0 0 {vdd}
+rmode1 drive1 mode1 1k
+rmode0 drive0 mode0 1k
+
+* loads
+cload vref 0 2p
+rpad vbe_pad 0 10meg
+cpad vbe_pad 0 50p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let pad_dc_v = v(vbe_pad)
+let vbe_dc_v = v(va)
+echo "pad_dc_v = $&pad_dc_v"
+echo "vbe_dc_v = $&vbe_dc_v"
+ac dec 20 1 100meg
+wrdata loop_voltage.txt v(feedback) i(vinject)
+alter vinject acmag = 0
+alter iinject acmag = 1
+ac dec 20 1 100meg
+wrdata loop_current.txt v(feedback) i(vinject)
+.endc
+.end

@@ -1,0 +1,26 @@
+* iddq: supply current with the core disabled
+.include ../cells/bandgap_top.spice
+xdut vdd 0 vref vbe_pad mode1 mode0 bandgap_top
+
+* supply, and code 10 on the mode pins from power-up
+vsupply supply 0 pwl(0 0 10u {vdd})
+rsupply supply vdd 1
+vmode1 drive1 0 pwl(0 0 10u {vdd})
+vmode0 drive0 0 0
+rmode1 drive1 mode1 1k
+rmode0 drive0 mode0 1k
+
+* loads
+cload vref 0 2p
+rpad vbe_pad 0 10meg
+cpad vbe_pad 0 50p
+
+.control
+set num_threads=1
+tran 0.2u 200u
+meas tran supply_a avg i(vsupply) from=150u to=200u
+meas tran vref_off_v avg v(vref) from=150u to=200u
+let iddq_na = -1e9 * supply_a
+echo "iddq_na = $&iddq_na"
+.endc
+.end

@@ -1,0 +1,32 @@
+* psrr: supply rejection of the output
+.include ../cells/bandgap_top.spice
+xdut vdd 0 vref vbe_pad mode1 mode0 bandgap_top
+
+* res_xhigh_po can give a false operating point far from the working one, so a nodeset near the
+* working point steers it; the startup and function benches show that power-up reaches that point.
+.nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65
+
+* supply with the AC stimulus, mode pins in normal mode
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vdd 1
+vmode1 drive1 0 0
+vmode0 drive0 0 0
+rmode1 drive1 mode1 1k
+rmode0 drive0 mode0 1k
+
+* loads
+cload vref 0 2p
+rpad vbe_pad 0 10meg
+cpad vbe_pad 0 50p
+
+.control
+set num_threads=1
+op
+let vref_dc_v = v(vref)
+echo "vref_dc_v = $&vref_dc_v"
+ac dec 20 10 10meg
+meas ac gain_1k_db find vdb(vref) at=1k
+let psrr_1k_db = -gain_1k_db
+echo "psrr_1k_db = $&psrr_1k_db"
+.endc
+.end

@@ -1,0 +1,30 @@
+* bandgap_top: sub-1 V bandgap reference macro
+.subckt bandgap_top vdd vss vref vbe_pad mode1 mode0
+
+* mode selection
+xdecoder vdd vss mode1 mode0 disable_request test_n mode_decoder
+xdrivers vdd vss disable_request test_n dis dis_b en en_b mode_drivers
+
+* reference loop
+xcore vdd vss vg vc va vb vref vnb dis dis_b bandgap_core
+xamp vdd vss vb va vg vnb bandgap_amp
+xstartup vdd vss vg vc dis dis_b bandgap_startup
+
+* test pad, feedback sensed on the pad side of the output gate
+xbuffer vdd vss va vb vbe_pad vbe_pad vnb en en_b vbe_buffer
+
+* estimated wire loads between blocks, about 0.1 fF/um of routed length
+cwire_vg vg vss 12f
+cwire_vc vc vss 10f
+cwire_va va vss 8f
+cwire_vb vb vss 8f
+cwire_vnb vnb vss 10f
+cwire_vref vref vss 15f
+cwire_pad vbe_pad vss 15f
+cwire_dis dis vss 6f
+cwire_dis_b dis_b vss 8f
+cwire_en en vss 6f
+cwire_en_b en_b vss 6f
+cwire_request disable_request vss 3f
+cwire_test test_n vss 3f
+.ends bandgap_top
