@@ -1,4 +1,3 @@
-* bandgap_top: sub-1 V bandgap reference macro
 .subckt bandgap_top vdd vss vref vbe_pad mode1 mode0
 
 * mode selection

@@ -43,26 +43,26 @@ def settle_time(time, volts, start, band=0.01, tail=0.05):
     return time[last] + fraction * (time[last + 1] - time[last]) - start
 
 
-def largest_excursion(time, volts, start, stop, reference):
-    """The largest departure from reference within start to stop, as a fraction of reference."""
+def _window(time, volts, start, stop):
     time, volts = np.asarray(time, float), np.asarray(volts, float)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the record")
-    window = (time >= start) & (time <= stop)
-    if window.sum() < 2:
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
         raise MeasureError("fewer than two samples in the window")
-    return np.abs(volts[window] - reference).max() / abs(reference)
+    return time[inside], volts[inside]
+
+
+def largest_excursion(time, volts, start, stop, reference):
+    """The largest departure from reference within start to stop, as a fraction of reference."""
+    _, chosen = _window(time, volts, start, stop)
+    return np.abs(chosen - reference).max() / abs(reference)
 
 
 def level(time, volts, start, stop):
     """The mean of the signal over a window."""
-    time, volts = np.asarray(time, float), np.asarray(volts, float)
-    if start < time[0] or stop > time[-1] or stop <= start:
-        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the record")
-    window = (time >= start) & (time <= stop)
-    if window.sum() < 2:
-        raise MeasureError("fewer than two samples in the window")
-    return np.trapezoid(volts[window], time[window]) / (time[window][-1] - time[window][0])
+    chosen_time, chosen = _window(time, volts, start, stop)
+    return np.trapezoid(chosen, chosen_time) / (chosen_time[-1] - chosen_time[0])
 
 
 def tian_loop_gain(voltage_node, voltage_current, current_node, current_current):

@@ -53,7 +53,8 @@ its schematic, no block drawn yet. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V
 | modes: output in codes 00, 01 and 11 (V) | 0.588 to 0.612 | 0.59943 | 0.59961 | 0.59697 | schematic |
 | modes: recovery from IDDQ to 1% (us) | at most 100 | 13.7 | 20.2 | 9.5 | schematic |
 | modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.035 | 0.175 | 0.024 | schematic |
-| start-up over 30 mismatch samples (us) | at most 100 | | 32.1 (worst) | | schematic |
+| start-up, worst of 30 mismatch samples (us) | at most 100 | 22.3 | 32.1 | 17.9 | schematic |
+| start-up release, share of nominal current (%) | 65 to 90 | 77.9 | 79.5 | 69.1 | schematic |
 | net leakage onto vg at 100 C (nA) | at most 1 | | | 0.0022 | schematic |
 | model_agreement, logic and flow rows | | not built | | | |
 
@@ -82,7 +83,8 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make drift-tc CORNER=tt` | the drift deck on the kit's `libs.tech/ngspice` set |
 | `make schematics` | types the leaf schematics and symbols out from their device tables |
 
-A whole CI run takes about 2 minutes on 8 cores, of which the sign-off run is about 30 s.
+A whole CI run took 38 s of wall time on 8 cores before the start-up row ran at every corner, and the
+sign-off run alone now takes about 40 s.
 
 ## Layout of the project
 
