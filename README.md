@@ -83,8 +83,8 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make drift-tc CORNER=tt` | the drift deck on the kit's `libs.tech/ngspice` set |
 | `make schematics` | types the leaf schematics and symbols out from their device tables |
 
-A whole CI run took 38 s of wall time on 8 cores before the start-up row ran at every corner, and the
-sign-off run alone now takes about 40 s.
+A whole CI run (`bash .ci/run` on a clean clone) took 139 s of wall time on 8 cores, of which the
+spec check was 128 s.
 
 ## Layout of the project
 
