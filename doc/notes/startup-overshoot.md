@@ -15,7 +15,7 @@ and the output branch, which has no loop of its own, passes the overshoot to vre
 r_out and the 2 pF load (0.74 us).
 
 Attempts, read on the peak bench (`signoff sim signoff/bandgap.toml peak`, largest vref from the
-1 us and 10 us ramps):
+1 us and 10 us ramps, with the deck's corner edited to -20 C for the last column):
 
 | change | tt | ss_cold | ff, 1.98 V, -20 C |
 |---|---|---|---|
@@ -26,7 +26,7 @@ Attempts, read on the peak bench (`signoff sim signoff/bandgap.toml peak`, large
 | VBE buffer's input and dummy gates removed from a and b | 0.712 V | | |
 | 5.4 pF from vref to vss | 0.690 V | 0.679 V | |
 | 7.2 pF from vref to vss | 0.614 V | 0.600 V | 0.659 V |
-| 10.8 pF from vref to vss | 0.599 V | 0.600 V | 0.599 V |
+| 10 pF from vref to vss | 0.599 V | 0.600 V | 0.599 V |
 
 The loop's own lag sets most of the overshoot, so a gentler kick alone leaves vref near 0.79 V and
 slows the start-up. Fix: Cfilt, a 10.8 pF MIM capacitor from vref to vss in the core, which with
