@@ -5,8 +5,10 @@ LEAF_CELLS := bandgap_core bandgap_amp bandgap_startup vbe_buffer mode_drivers
 NETLISTS := $(LEAF_CELLS:%=build/cells/%.spice) build/cells/mode_decoder.spice
 BENCH ?= function
 CORNER ?= tt
+BUDGET_RUN := build/signoff/mismatch_budget.sim.mismatch_budget/spec/mismatch_budget/tt
+MISMATCH_VALUES := build/signoff/bandgap.sim.mismatch/spec/values.csv
 
-.PHONY: all netlists schematics test unit signoff sim drift-tc clean
+.PHONY: all netlists schematics test unit signoff sim drift-tc mismatch-budget mismatch-long clean
 
 all: netlists
 
@@ -42,6 +44,16 @@ sim: netlists
 
 drift-tc: netlists
 	python3 scripts/drift_tc.py $(CORNER)
+
+# both run outside CI; the budget offsets one device at a time by its own one-sigma mismatch
+mismatch-budget: netlists
+	signoff sim benches/mismatch_budget.toml mismatch_budget --corner tt --schematic
+	signoff sim signoff/bandgap.toml mismatch --corner tt
+	python3 -m measure budget-table $(BUDGET_RUN)/budget.txt --sampled $(MISMATCH_VALUES)
+
+mismatch-long: netlists
+	signoff sim signoff/bandgap.toml mismatch --corner tt --samples 300
+	python3 -m measure spread $(MISMATCH_VALUES)
 
 clean:
 	rm -rf build

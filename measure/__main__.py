@@ -1,9 +1,13 @@
 import argparse
+import os
+import re
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import figures
+from . import budget, figures
 from .waveform import MeasureError, complex_table, read_table, show
 
 
@@ -49,6 +53,60 @@ def modes(args):
     show("skew_excursion_pct", worst * 100)
 
 
+def _kit_file(header, name):
+    for path in re.findall(r"(?m)^\.include\s+\"?([^\"\s]+)", header):
+        if Path(path).name == name:
+            return Path(path)
+    raise MeasureError(f"the header includes no {name}")
+
+
+def run_budget(args):
+    header_path, netlist_path = Path(args.header), Path(args.netlist)
+    for path in (header_path, netlist_path, Path(args.bench), Path(args.top)):
+        if not path.is_file():
+            raise MeasureError(f"{path}: no such file")
+    header = header_path.read_text()
+    if re.search(r"(?im)^\.param\s+mc_mm_switch\s*=\s*1", header):
+        raise MeasureError("the header draws mismatch; the budget runs on the nominal models")
+    kit = budget.coefficients(_kit_file(header, "models_global.spice").read_text(), _kit_file(header, "models_bjt.spice").read_text())
+    entries = budget.offsets(budget.devices(netlist_path.read_text(), Path(args.top).read_text()), kit)
+    folder = Path(args.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = budget.deck(Path(args.bench).read_text(), header_path.resolve(), netlist_path.resolve(), Path(args.top).resolve(), entries)
+    (folder / "budget.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "budget.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "budget.log").write_text(log)
+    problem = re.search(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*)$", log)
+    if done.returncode != 0 or problem:
+        raise MeasureError(f"ngspice failed ({problem[1].strip() if problem else f'exit {done.returncode}'}); see {folder / 'budget.log'}")
+    nominal, outputs = budget.read_results(log, len(entries))
+    budget.write_table(folder / "budget.txt", nominal, entries, outputs)
+    sigma, total, _ = budget.shares(*budget.read_table(folder / "budget.txt"))
+    show("vref_nominal_v", nominal)
+    for group in budget.GROUPS:
+        show(f"{group.replace(' ', '_')}_pct", sigma[group])
+    show("rss_pct", total)
+
+
+def budget_table(args):
+    nominal, rows = budget.read_table(args.file)
+    sigma, total, variance = budget.shares(nominal, rows)
+    print(f"{'group':<22}{'sigma (% of vref)':>18}{'share of variance (%)':>24}")
+    for group in budget.GROUPS:
+        print(f"{group:<22}{sigma[group]:>18.3f}{variance[group]:>24.1f}")
+    print(f"{'root sum of squares':<22}{total:>18.3f}")
+    if args.sampled:
+        value, where = budget.sampled_sigma(args.sampled)
+        print(f"{'mismatch row':<22}{value * 100:>18.3f}   {where}")
+
+
+def spread(args):
+    value, where = budget.sampled_sigma(args.file)
+    print(f"mismatch row: {where}")
+    show("spread_3sigma_pct", 3 * value * 100)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -84,6 +142,23 @@ def main(argv=None):
     one.add_argument("--settled", type=float, default=5e-6)
     one.add_argument("--band", type=float, default=0.01)
     one.set_defaults(run=modes)
+
+    one = commands.add_parser("budget", help="output error of one-sigma offsets, one device at a time")
+    one.add_argument("--bench", default="benches/mismatch.sp")
+    one.add_argument("--top", default="cells/bandgap_top.spice")
+    one.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER", ""))
+    one.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", ""))
+    one.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/mismatch_budget"))
+    one.set_defaults(run=run_budget)
+
+    one = commands.add_parser("budget-table", help="group shares of a budget table beside the sampled figure")
+    one.add_argument("file")
+    one.add_argument("--sampled", metavar="VALUES_CSV")
+    one.set_defaults(run=budget_table)
+
+    one = commands.add_parser("spread", help="3-sigma spread in % of the mismatch row in a values.csv")
+    one.add_argument("file")
+    one.set_defaults(run=spread)
 
     args = parser.parse_args(argv)
     try:
