@@ -161,7 +161,7 @@ def _tag(path):
 
 def deck(bench, header, netlist, top, entries):
     """The budget deck: the mismatch bench's circuit, one nominal run, then one run for each offset."""
-    lines = [line for line in bench.splitlines()]
+    lines = bench.splitlines()
     if not lines or lines[0].startswith("."):
         raise MeasureError("the bench has no title line")
     body, inside = [], False
@@ -178,7 +178,7 @@ def deck(bench, header, netlist, top, entries):
         else:
             body.append(line)
     resistors = [path for _, _, kind, path, _ in entries if kind == "body"]
-    text = [f"* mismatch budget, one-sigma offsets one at a time", f".include {header}", f".include {netlist}", *body,
+    text = ["* mismatch budget, one-sigma offsets one at a time", f".include {header}", f".include {netlist}", *body,
             ".save v(vref) " + " ".join(f"v({path}.x0.t1) v({path}.x0.t2)" for path in resistors),
             ".control", "set num_threads=1", "tran 0.2u 200u",
             f"meas tran vref_nominal avg v(vref) from={WINDOW[0]:g} to={WINDOW[1]:g}", "let last = length(time) - 1"]
