@@ -18,7 +18,7 @@ cpad vbe_pad 0 50p
 * Each point of the sweep is a fresh operating point, and res_xhigh_po can give a false one far from
 * the working point (seen at tt, -20 C). A nodeset near the working point steers it; the startup
 * and function benches show that power-up reaches that point.
-.nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65
+.nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.xstartup.sense)=0.68
 
 * leakage fixture: copies of the blocks on vg, their vg and vc held at the macro's own
 vfixture fixture_vdd 0 dc {vdd}

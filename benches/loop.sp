@@ -23,7 +23,7 @@ iinject 0 vg dc 0 ac 0
 
 * res_xhigh_po can give a false operating point far from the working one, so a nodeset near the
 * working point steers it; the startup and function benches show that power-up reaches that point.
-.nodeset v(vref)=0.6 v(va)=0.65 v(vb)=0.65
+.nodeset v(vref)=0.6 v(va)=0.65 v(vb)=0.65 v(xstartup.sense)=0.68
 
 * supply and mode pins
 vsupply supply 0 dc {vdd}

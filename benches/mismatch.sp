@@ -15,12 +15,11 @@ cload vref 0 2p
 rpad vbe_pad 0 10meg
 cpad vbe_pad 0 50p
 
-* the first point has the supply at 0 V; without a hint, res_xhigh_po let one sample start with vb near -2.8 kV
-.nodeset v(xdut.va)=0 v(xdut.vb)=0 v(vref)=0
-
 .control
 set num_threads=1
-tran 0.2u 200u
+* every node starts at 0 V with the supply, because res_xhigh_po can give a first operating point
+* far from any silicon state (seen with the start-up's sense node near -1.5 GV)
+tran 0.2u 200u 0 0.2u uic
 meas tran vref_v avg v(vref) from=160u to=200u
 .endc
 .end

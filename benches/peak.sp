@@ -18,12 +18,14 @@ cpad vbe_pad 0 50p
 .control
 set num_threads=1
 save v(vref)
-tran 0.1u 320u 0 0.1u
+* every node starts at 0 V with the supply, because res_xhigh_po can give a first operating point
+* far from any silicon state (seen with the start-up's sense node near -1.5 GV)
+tran 0.1u 320u 0 0.1u uic
 meas tran vref_peak_10us_v max v(vref) from=0 to=150u
 meas tran vref_return_10us_v max v(vref) from=200u to=320u
 alterparam ramp=1u
 reset
-tran 0.1u 320u 0 0.1u
+tran 0.1u 320u 0 0.1u uic
 meas tran vref_peak_1us_v max v(vref) from=0 to=150u
 meas tran vref_return_1us_v max v(vref) from=200u to=320u
 let vref_peak_v = vref_peak_1us_v

@@ -4,7 +4,7 @@ xdut vdd 0 vref vbe_pad mode1 mode0 bandgap_top
 
 * res_xhigh_po can give a false operating point far from the working one, so a nodeset near the
 * working point steers it; the startup and function benches show that power-up reaches that point.
-.nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65
+.nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.xstartup.sense)=0.68
 
 * supply with the AC stimulus, mode pins in normal mode
 vsupply supply 0 dc {vdd} ac 1

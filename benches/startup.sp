@@ -1,9 +1,9 @@
-* startup: output settling after a 10 us supply ramp
+* startup: output settling after a 10 us supply ramp that starts at 1 us, because a run from uic records no point at 0 s
 .include ../cells/bandgap_top.spice
 xdut vdd 0 vref vbe_pad mode1 mode0 bandgap_top
 
 * supply and mode pins
-vsupply supply 0 pwl(0 0 10u {vdd})
+vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
 rsupply supply vdd 1
 vmode1 drive1 0 0
 vmode0 drive0 0 0
@@ -19,7 +19,9 @@ cpad vbe_pad 0 50p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.1u 250u 0 0.2u
+* every node starts at 0 V with the supply, because res_xhigh_po can give a first operating point
+* far from any silicon state (seen with the start-up's sense node near -1.5 GV)
+tran 0.1u 250u 0 0.2u uic
 wrdata startup.txt v(vref)
 .endc
 .end
