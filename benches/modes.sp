@@ -26,5 +26,10 @@ set wr_singlescale
 set wr_vecnames
 tran 0.2u 900u 0 0.5u
 wrdata modes.txt v(vref)
+meas tran supply_v avg v(vdd) from=290u to=300u
+let half_v = supply_v / 2
+meas tran disable_s trig v(mode1) val=$&half_v rise=1 td=290u targ v(xdut.dis) val=$&half_v rise=1 td=290u
+let disable_delay_ns = 1e9 * disable_s
+echo "disable_delay_ns = $&disable_delay_ns"
 .endc
 .end
