@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -5,8 +6,11 @@ LEAF_CELLS := bandgap_core bandgap_amp bandgap_startup vbe_buffer mode_drivers
 NETLISTS := $(LEAF_CELLS:%=build/cells/%.spice) build/cells/mode_decoder.spice
 BENCH ?= function
 CORNER ?= tt
+CROSSING_CORNERS := ff_low_hot ss_high_cold ff_high_cold ss_low_hot sf_low_cold fs_low_cold
+CROSSING_BENCHES := function loop psrr drift line startup release testpad buffer_loop modes iddq
+CROSSING_LOG := build/crossings/crossings.log
 
-.PHONY: all netlists schematics test unit signoff sim drift-tc clean
+.PHONY: all netlists schematics test unit signoff sim crossings drift-tc clean
 
 all: netlists
 
@@ -39,6 +43,21 @@ test: unit signoff
 
 sim: netlists
 	signoff sim signoff/bandgap.toml $(BENCH) --corner $(CORNER)
+
+# every run is made even after a failed one, and the target fails if any did
+crossings: netlists
+	@mkdir -p build/crossings
+	@: > $(CROSSING_LOG)
+	@failed=0; \
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "$$ signoff sim crossings/bandgap.toml $$bench --corner $$corner" | tee -a $(CROSSING_LOG); \
+	    signoff sim crossings/bandgap.toml $$bench --corner $$corner 2>&1 | tee -a $(CROSSING_LOG); \
+	    test $${PIPESTATUS[0]} -eq 0 || failed=1; \
+	  done; \
+	done; \
+	echo "log in $(CROSSING_LOG)"; \
+	exit $$failed
 
 drift-tc: netlists
 	python3 scripts/drift_tc.py $(CORNER)
