@@ -3,12 +3,15 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAF_CELLS := bandgap_core bandgap_amp bandgap_startup vbe_buffer mode_drivers
 NETLISTS := $(LEAF_CELLS:%=build/cells/%.spice) build/cells/mode_decoder.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/bandgap_core.gds
+PYTHON_EXE ?= python3
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlists schematics test unit signoff sim drift-tc clean
+.PHONY: all netlists layout layout-png schematics test unit signoff signoff-core sim drift-tc clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -29,18 +32,35 @@ build/cells/mode_decoder.spice: build/mode_decoder/mode_decoder_mapped.json scri
 	@mkdir -p build/cells
 	python3 scripts/decoder_spice.py $< $@
 
+# magic exits 0 when a script fails, so the GDS's presence is checked
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@grep '^$* layout:' build/layout/$*.log || true
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $<"; exit 1; }
+
+layout-png: build/layout/bandgap_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/bandgap_core.png
+
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/bandgap_core.toml
 	signoff run signoff/bandgap.toml
+
+signoff-core: netlists layout
+	signoff run signoff/bandgap_core.toml
 
 test: unit signoff
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/bandgap.toml $(BENCH) --corner $(CORNER)
 
-drift-tc: netlists
+drift-tc: netlists layout
 	python3 scripts/drift_tc.py $(CORNER)
 
 clean:

@@ -1,0 +1,626 @@
+# bandgap_core drawn from the kit's device generators; run by make in build/layout
+
+# device sizes: W L nf, as in cells/bandgap_core.devices
+set size {
+    Mmira {40 20 4}  Mmirb {40 20 4}  Mmiro {40 20 4}
+    Mcasa {20 2 2}   Mcasb {20 2 2}   Mcaso {20 2 2}
+    Mcopy {10 20 1}
+    Mnb   {1 4 1}    Mcbp  {2 20 1}   Mcbn  {1 4 1}
+    Mdg2  {1 1 1}    Mdg1  {1 1 1}    Mdc2  {1 1 1}    Mdc1  {1 1 1}
+    Mdn   {1 1 1}
+}
+
+# resistors: units of w 2.85 um and l 4 um each
+set unit_w 2.85
+set unit_l 4
+set units {Rptat 25 Rvbea 253 Rvbeb 253 Rout 124}
+set resistor_ends {Rptat {qb vb} Rvbea {vss va} Rvbeb {vss vb} Rout {vss vref}}
+
+# spacing
+set finger_gap 1.0
+set unit_gap 1.0
+set row_gap 1.2
+set ring_width 0.6
+set ring_margin 1.5
+set bus_pitch 1.2
+set buses {vdd vss vg vc va vb vref vnb dis dis_b qb}
+set ports {vdd vss vg vc va vb vref vnb dis dis_b}
+
+drc off
+load bandgap_core -force
+set cells [dict create]
+set drops {}
+
+# geometry in um, snapped to the 5 nm grid
+proc g {v} { return [format %.3f [expr {round($v * 200) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.32}} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    set h [expr {$width / 2}]
+    rect $layer [expr {$x1 - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.32}} {
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    set h [expr {$width / 2}]
+    rect $layer [expr {$x - $h}] [expr {$y1 - $h}] [expr {$x + $h}] [expr {$y2 + $h}]
+}
+
+proc square {layer x y side} {
+    set h [expr {$side / 2}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via1 {x y} {
+    square metal1 $x $y 0.32
+    square metal2 $x $y 0.32
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.23}] [expr {$y - 0.15}] [expr {$x + 0.23}] [expr {$y + 0.15}]
+    square metal3 $x $y 0.34
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square metal3 $x $y 0.38
+    square metal4 $x $y 0.34
+    square via3 $x $y 0.32
+}
+
+# a drop runs on metal3 from a metal1 or metal2 point to its net's bus
+proc drop {net x y {from metal2}} {
+    global drops
+    if {$from eq "metal1"} { via1 $x $y }
+    via2 $x $y
+    lappend drops [list $net $x $y]
+}
+
+# place a generated device with its bounding box's lower left at x y
+proc device {name gencell parameters x y} {
+    global cells
+    set key [list $gencell $parameters]
+    box 0um 0um 0um 0um
+    if {[dict exists $cells $key]} {
+        getcell [dict get $cells $key]
+        identify $name
+    } else {
+        magic::gencell sky130::$gencell $name {*}$parameters
+        dict set cells $key [instance list celldef $name]
+    }
+    select cell $name
+    box values {*}[select bbox]
+    move to [g $x]um [g $y]um
+    select clear
+    return [bounds $name]
+}
+
+proc bounds {name} {
+    select cell $name
+    set b {}
+    foreach v [select bbox] { lappend b [expr {$v / 200.0}] }
+    select clear
+    return $b
+}
+
+# terminal points of a one-finger MOS drawn with guard 0 and its gate contact on top
+proc mid {p} { return [expr {([dict get $p y1] + [dict get $p y2]) / 2}] }
+
+proc mos_pins {kind b} {
+    lassign $b x1 y1 x2 y2
+    if {$kind eq "p"} {
+        lassign {0.325 0.31 0.81 0.18 0.49} inset bottom top strap strap_inset
+    } else {
+        lassign {0.145 0.13 0.57 0.165 0.31} inset bottom top strap strap_inset
+    }
+    return [dict create s [expr {$x1 + $inset}] d [expr {$x2 - $inset}] \
+        y1 [expr {$y1 + $bottom}] y2 [expr {$y2 - $top + $bottom}] \
+        g [expr {$y2 - $strap}] gx1 [expr {$x1 + $strap_inset}] gx2 [expr {$x2 - $strap_inset}] \
+        top $y2 bottom $y1 left $x1 right $x2]
+}
+
+proc mos {name model x y {sized ""}} {
+    global size
+    if {$sized eq ""} { set sized $name }
+    lassign [dict get $size $sized] w l nf
+    set kind [string index $model 0]
+    set b [device $name sky130_fd_pr__$model \
+        [list w [expr {double($w) / $nf}] l $l nf 1 guard 0 topc 1 botc 0 full_metal 1] $x $y]
+    return [mos_pins $kind $b]
+}
+
+# tap ring of diffusion, local interconnect and metal1 around a box
+proc ring {type x1 y1 x2 y2} {
+    global ring_width
+    if {$type eq "n"} { lassign {nsd nsc} diffusion contact } else { lassign {psd psc} diffusion contact }
+    set w $ring_width
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] $x1 [expr {$y2 - $w}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + $w}] $y2 [expr {$x2 - $w}] $y1 $x2 $y2] {
+        rect $diffusion $a $b $c $d
+        rect locali $a $b $c $d
+        rect metal1 $a $b $c $d
+        set cx1 [expr {$a + 0.215}]; set cy1 [expr {$b + 0.215}]
+        set cx2 [expr {$c - 0.215}]; set cy2 [expr {$d - 0.215}]
+        rect $contact $cx1 $cy1 $cx2 $cy2
+        rect mcon $cx1 $cy1 $cx2 $cy2
+    }
+}
+
+# finger order: half of every device's fingers, its mirror image, odd fingers in the middle
+proc interdigitate {counts} {
+    set half {}
+    set middle {}
+    set left [dict create]
+    dict for {name n} $counts {
+        dict set left $name [expr {$n / 2}]
+        if {$n % 2} { lappend middle $name }
+    }
+    set more 1
+    while {$more} {
+        set more 0
+        dict for {name n} $left {
+            if {$n > 0} {
+                lappend half $name
+                dict set left $name [expr {$n - 1}]
+                set more 1
+            }
+        }
+    }
+    return [concat $half $middle [lreverse $half]]
+}
+
+# a row of matched fingers with a dummy at either end; each track is a metal2 net across the row
+proc finger_row {prefix model x y order nets tracks gate} {
+    global size finger_gap
+    set fingers [concat ${prefix}_dummy $order ${prefix}_dummy]
+    set pins {}
+    set count [dict create]
+    set xi $x
+    foreach name $fingers {
+        set device [expr {$name eq "${prefix}_dummy" ? [lindex $order 0] : $name}]
+        dict incr count $name
+        set p [mos ${name}_[dict get $count $name] $model $xi $y $device]
+        lappend pins [list $name $p]
+        set xi [expr {[dict get $p right] + $finger_gap}]
+    }
+    set p [lindex $pins 0 1]
+    set y1 [dict get $p y1]
+    set y2 [dict get $p y2]
+    set n [llength $tracks]
+    set pitch [expr {min(1.5, ($y2 - $y1 - 0.8) / ($n - 1))}]
+    if {$pitch < 0.5} { error "$prefix: fingers too narrow for $n tracks" }
+    set track_y [dict create]
+    set i 0
+    foreach net $tracks {
+        dict set track_y $net [expr {$y2 - 0.4 - $i * $pitch}]
+        incr i
+    }
+    set row_x1 [dict get [lindex $pins 0 1] s]
+    set row_x2 [dict get [lindex $pins end 1] d]
+    dict for {net ty} $track_y { hwire metal2 $ty $row_x1 $row_x2 }
+
+    # gates join on a bar above the fingers; dummies go to the top track instead
+    set bar_y [expr {[dict get $p top] + 0.5}]
+    hwire metal1 $bar_y [expr {$x - 1.0}] [expr {$xi + 0.5}]
+    foreach item $pins {
+        lassign $item name p
+        set gy [dict get $p g]
+        set gx [expr {([dict get $p gx1] + [dict get $p gx2]) / 2}]
+        if {$name eq "${prefix}_dummy"} {
+            set top_y [dict get $track_y [lindex $tracks 0]]
+            via1 $gx $gy
+            vwire metal2 $gx $gy $top_y
+            foreach side {s d} { via1 [dict get $p $side] $top_y }
+        } else {
+            vwire metal1 $gx $gy $bar_y 0.23
+            lassign [dict get $nets $name] source drain
+            via1 [dict get $p s] [dict get $track_y $source]
+            via1 [dict get $p d] [dict get $track_y $drain]
+        }
+    }
+    return [dict create track_y $track_y bar_y $bar_y x1 $x x2 $xi \
+        y1 [dict get $p bottom] y2 [expr {$bar_y + 0.3}]]
+}
+
+# ---------------------------------------------------------------- resistor array
+
+set resistors [dict keys $units]
+set total 0
+dict for {name n} $units { incr total $n }
+
+# one unit, drawn once, to learn its outline
+set b [device unit_probe sky130_fd_pr__res_xhigh_po_2p85 \
+    [list w $unit_w l $unit_l nx 1 guard 0] 0 0]
+set unit_h [expr {[lindex $b 3] - [lindex $b 1]}]
+select cell unit_probe
+delete
+set unit_pitch [expr {$unit_w + $unit_gap}]
+set row_pitch [expr {$unit_h + $row_gap}]
+
+# row length near the mirror row's width, with the fewest empty places
+lassign [dict get $size Mmira] w l nf
+set mirror_fingers [expr {3 * $nf + 2}]
+set target [expr {int($mirror_fingers * ($l + 0.94 + $finger_gap) / $unit_pitch) - 6}]
+set best {}
+for {set n [expr {int($target * 0.8)}]} {$n <= int($target * 1.1)} {incr n} {
+    set rows [expr {($total + $n - 1) / $n}]
+    set slack [expr {$rows * $n - $total}]
+    if {$best eq "" || $slack < [lindex $best 2]} { set best [list $n $rows $slack] }
+}
+lassign $best columns rows slack
+
+# units dealt out in row order, each place to the resistor furthest behind its share
+set slots {}
+set placed [dict create]
+foreach name $resistors { dict set placed $name 0 }
+for {set k 0} {$k < $rows * $columns} {incr k} {
+    set pick dummy
+    set worst 0.0
+    foreach name $resistors {
+        set n [dict get $units $name]
+        if {[dict get $placed $name] >= $n} continue
+        set lag [expr {double($k + 1) * $n / $total - [dict get $placed $name]}]
+        if {$pick eq "dummy" || $lag > $worst} { set pick $name; set worst $lag }
+    }
+    if {$pick ne "dummy"} { dict incr placed $pick }
+    lappend slots $pick
+}
+
+# side lanes: per resistor a metal1 strap column, an end drop and a start drop
+set side_width [expr {2.4 * [llength $resistors] + 1.0}]
+set array_x0 [expr {$ring_width + $ring_margin + $side_width}]
+set array_x1 [expr {$array_x0 + ($columns + 2) * $unit_pitch - $unit_gap}]
+set array_y1 [expr {$ring_width + $ring_margin + $rows * $row_pitch - $row_gap}]
+proc lane {side k offset} {
+    global array_x0 array_x1
+    if {$side eq "left"} {
+        return [expr {$array_x0 - 1.0 - 2.4 * $k - $offset}]
+    }
+    return [expr {$array_x1 + 1.0 + 2.4 * $k + $offset}]
+}
+
+set resistor_index [dict create]
+set i 0
+foreach name $resistors { dict set resistor_index $name $i; incr i }
+proc track {row side name} {
+    global array_y1 row_pitch unit_h resistor_index
+    set y0 [expr {$array_y1 - $unit_h - $row * $row_pitch}]
+    set k [dict get $resistor_index $name]
+    if {$side eq "bottom"} { return [expr {$y0 + 0.36 + 0.5 * $k}] }
+    return [expr {$y0 + $unit_h - 0.36 - 0.5 * $k}]
+}
+
+# draw the units; rows run down from the top, row 0 nearest the bus channel
+set unit_count [dict create]
+set members [dict create]
+for {set r 0} {$r < $rows} {incr r} {
+    set y0 [expr {$array_y1 - $unit_h - $r * $row_pitch}]
+    set row [concat dummy [lrange $slots [expr {$r * $columns}] [expr {($r + 1) * $columns - 1}]] dummy]
+    for {set j 0} {$j < [llength $row]} {incr j} {
+        set name [lindex $row $j]
+        set x [expr {$array_x0 + $j * $unit_pitch}]
+        dict incr unit_count $name
+        set instance [expr {$name eq "dummy" ? "Rdummy" : $name}]_[dict get $unit_count $name]
+        device $instance sky130_fd_pr__res_xhigh_po_2p85 \
+            [list w $unit_w l $unit_l nx 1 guard 0] $x $y0
+        set cx [expr {$x + $unit_w / 2}]
+        if {$name eq "dummy"} {
+            # both heads of a dummy go to the ring on local interconnect
+            set to [expr {$cx < ($array_x0 + $array_x1) / 2 ? $ring_width / 2 : $array_x1 + $side_width + $ring_margin + $ring_width / 2}]
+            foreach hy [list [expr {$y0 + 1.0}] [expr {$y0 + $unit_h - 1.0}]] {
+                hwire locali $hy $cx $to 0.5
+            }
+        } else {
+            dict lappend members $r,$name $cx
+        }
+    }
+}
+
+# units of a resistor in one row in series, alternating top and bottom heads
+proc row_chain {r name} {
+    global members
+    set xs [dict get $members $r,$name]
+    set k [llength $xs]
+    for {set i 0} {$i < $k - 1} {incr i} {
+        set side [expr {$i % 2 ? "bottom" : "top"}]
+        set ty [track $r $side $name]
+        set x1 [lindex $xs $i]
+        set x2 [lindex $xs [expr {$i + 1}]]
+        via1 $x1 $ty
+        via1 $x2 $ty
+        hwire metal2 $ty $x1 $x2
+    }
+    set left [list [lindex $xs 0] [track $r bottom $name]]
+    set right [list [lindex $xs end] [track $r [expr {$k % 2 ? "top" : "bottom"}] $name]]
+    return [list $left $right]
+}
+
+# a row's end brought out to a lane x on its track
+proc row_end {point x} {
+    lassign $point ux ty
+    via1 $ux $ty
+    hwire metal2 $ty $ux $x
+    return $ty
+}
+
+# rows of a resistor joined at alternate sides by metal1 straps
+dict for {name n} $units {
+    set k [dict get $resistor_index $name]
+    lassign [dict get $resistor_ends $name] start_net end_net
+    set chain_rows {}
+    for {set r 0} {$r < $rows} {incr r} {
+        if {[dict exists $members $r,$name]} { lappend chain_rows $r }
+    }
+    set ends {}
+    foreach r $chain_rows { lappend ends [row_chain $r $name] }
+
+    # start: the first row's left end, to the ring or to a drop
+    set first [lindex $ends 0 0]
+    if {$start_net eq "vss"} {
+        set ty [row_end $first [expr {$ring_width / 2}]]
+        via1 [expr {$ring_width / 2}] $ty
+    } else {
+        set x [lane left $k 1.6]
+        drop $start_net $x [row_end $first $x]
+    }
+
+    set side right
+    for {set i 0} {$i < [llength $chain_rows] - 1} {incr i} {
+        set index [expr {$side eq "right" ? 1 : 0}]
+        set x [lane $side $k 0]
+        set y1 [row_end [lindex $ends $i $index] $x]
+        set y2 [row_end [lindex $ends [expr {$i + 1}] $index] $x]
+        via1 $x $y1
+        via1 $x $y2
+        vwire metal1 $x $y1 $y2
+        set side [expr {$side eq "right" ? "left" : "right"}]
+    }
+
+    # end: the last row's far end, to a drop
+    set index [expr {$side eq "right" ? 1 : 0}]
+    set x [lane $side $k 0.8]
+    drop $end_net $x [row_end [lindex $ends end $index] $x]
+}
+
+set array_ring_x2 [expr {$array_x1 + $side_width + $ring_margin + $ring_width}]
+set array_ring_y2 [expr {$array_y1 + $ring_margin + $ring_width}]
+ring p 0 0 $array_ring_x2 $array_ring_y2
+drop vss 0.3 [expr {$array_ring_y2 - 0.3}] metal1
+
+# ---------------------------------------------------------------- pnp array
+
+# Q1 in the middle of a 3 by 3 common centroid, the eight array devices around it; at the kit's
+# pitch neighbouring devices share their collector ring
+set pnp_pitch 6.44
+set pnp_order {Q2a Q2b Q2c Q2h Q1 Q2d Q2g Q2f Q2e}
+set pnp_x0 [expr {$array_ring_x2 + 3.0 + $ring_width + $ring_margin}]
+set pnp_y0 [expr {$ring_width + $ring_margin}]
+set centres [dict create]
+for {set i 0} {$i < 9} {incr i} {
+    set name [lindex $pnp_order $i]
+    set col [expr {$i % 3}]
+    set row [expr {2 - $i / 3}]
+    box 0um 0um 0um 0um
+    magic::gencell sky130::sky130_fd_pr__pnp_05v5_W3p40L3p40 $name
+    select cell $name
+    box values {*}[select bbox]
+    set x [expr {$pnp_x0 + $pnp_pitch * $col}]
+    set y [expr {$pnp_y0 + $pnp_pitch * $row}]
+    move to [g $x]um [g $y]um
+    select clear
+    dict set centres $name [list [expr {$x + 3.35}] [expr {$y + 3.35}]]
+    # base to the collector ring, both on vss
+    rect locali [expr {$x + 0.4}] [expr {$y + 3.1}] [expr {$x + 1.2}] [expr {$y + 3.6}]
+}
+
+# emitters of the array devices on a metal2 loop; Q1 leaves on metal3
+set loop {}
+foreach name {Q2a Q2b Q2c Q2d Q2e Q2f Q2g Q2h Q2a} {
+    lassign [dict get $centres $name] x y
+    via1 $x $y
+    if {[llength $loop]} {
+        lassign $loop px py
+        if {$px == $x} { vwire metal2 $x $py $y 0.5 } else { hwire metal2 $y $px $x 0.5 }
+    }
+    set loop [list $x $y]
+}
+lassign [dict get $centres Q2a] x y
+drop qb $x $y
+lassign [dict get $centres Q1] x y
+drop va $x $y metal1
+
+set pnp_x2 [expr {$pnp_x0 + 2 * $pnp_pitch + 6.7 + $ring_margin + $ring_width}]
+set pnp_y2 [expr {$pnp_y0 + 2 * $pnp_pitch + 6.7 + $ring_margin + $ring_width}]
+ring p [expr {$pnp_x0 - $ring_margin - $ring_width}] 0 $pnp_x2 $pnp_y2
+drop vss [expr {$pnp_x2 - 0.3}] [expr {$pnp_y2 - 0.3}] metal1
+
+# ---------------------------------------------------------------- bias and disable NMOS
+
+set nx0 [expr {$pnp_x2 + 3.0 + $ring_width + $ring_margin}]
+set ny0 [expr {$ring_width + $ring_margin}]
+set p [mos Mdn nfet_01v8 $nx0 $ny0]
+drop vss [dict get $p s] [mid $p] metal1
+drop vnb [dict get $p d] [mid $p] metal1
+drop dis [expr {([dict get $p gx1] + [dict get $p gx2]) / 2}] [dict get $p g] metal1
+set p [mos Mnb nfet_01v8 [expr {[dict get $p right] + $finger_gap}] $ny0]
+set mnb $p
+drop vss [dict get $p s] [mid $p] metal1
+rect metal1 [expr {[dict get $p gx2] - 0.2}] [expr {[dict get $p y2] - 0.2}] \
+    [expr {[dict get $p d] + 0.115}] [expr {[dict get $p g] + 0.115}]
+set p [mos Mcbn nfet_01v8 [expr {[dict get $p right] + $finger_gap}] $ny0]
+drop vss [dict get $p s] [mid $p] metal1
+drop vc [dict get $p d] [mid $p] metal1
+# vnb: the Mnb diode and the Mcbn gate on one bar
+set bar_y [expr {[dict get $p top] + 0.5}]
+hwire metal1 $bar_y [dict get $mnb gx1] [dict get $p gx2]
+foreach q [list $mnb $p] {
+    vwire metal1 [expr {([dict get $q gx1] + [dict get $q gx2]) / 2}] [dict get $q g] $bar_y 0.23
+}
+drop vnb [expr {([dict get $mnb gx1] + [dict get $mnb gx2]) / 2}] $bar_y metal1
+set nmos_x2 [expr {[dict get $p right] + $ring_margin + $ring_width}]
+set nmos_y2 [expr {$bar_y + 0.3 + $ring_margin + $ring_width}]
+ring p [expr {$nx0 - $ring_margin - $ring_width}] 0 $nmos_x2 $nmos_y2
+drop vss [expr {$nmos_x2 - 0.3}] [expr {$nmos_y2 - 0.3}] metal1
+
+# ---------------------------------------------------------------- bus channel
+
+set low_top [expr {max($array_ring_y2, $pnp_y2, $nmos_y2)}]
+set channel_y0 [expr {$low_top + 2.0}]
+set bus_y [dict create]
+set i 0
+foreach net $buses {
+    dict set bus_y $net [expr {$channel_y0 + $i * $bus_pitch}]
+    incr i
+}
+set channel_y1 [expr {$channel_y0 + ([llength $buses] - 1) * $bus_pitch}]
+
+# ---------------------------------------------------------------- PMOS: mirror, cascodes, bias, switches
+
+set pwell_x0 [expr {$array_x0 + 14.0}]
+set pwell_y0 [expr {$channel_y1 + 3.0}]
+set px0 [expr {$pwell_x0 + $ring_width + $ring_margin}]
+set py0 [expr {$pwell_y0 + $ring_width + $ring_margin}]
+
+lassign [dict get $size Mmira] w l nf
+lassign [dict get $size Mcopy] copy_w copy_l copy_nf
+set mirror_counts [dict create Mmira $nf Mmirb [lindex [dict get $size Mmirb] 2] Mmiro [lindex [dict get $size Mmiro] 2]]
+set copy_in_row [expr {double($copy_w) / $copy_nf == double($w) / $nf && $copy_l == $l}]
+if {$copy_in_row} { dict set mirror_counts Mcopy $copy_nf }
+lassign [dict get $size Mcasa] cw cl cnf
+set cascode_counts [dict create Mcasa $cnf Mcasb [lindex [dict get $size Mcasb] 2] Mcaso [lindex [dict get $size Mcaso] 2]]
+
+# lower row: a lane for the mirror's drops, then cascodes, Mcbp and the switches
+set lane_x [expr {$px0 + 1.0}]
+set cascode_x0 [expr {$px0 + 6.0}]
+set cascode [finger_row cascode pfet_01v8_lvt $cascode_x0 $py0 [interdigitate $cascode_counts] \
+    {Mcasa {pa va} Mcasb {pb vb} Mcaso {po vref}} {vdd pa pb po va vb vref} vc]
+set ty [dict get $cascode track_y]
+set right [expr {[dict get $cascode x2] - 1.5}]
+foreach net {va vb vref vdd} {
+    drop $net $right [dict get $ty $net]
+    set right [expr {$right - 1.0}]
+}
+drop vc $right [dict get $cascode bar_y] metal1
+
+set x [expr {[dict get $cascode x2] + 2.0}]
+if {!$copy_in_row} {
+    set p [mos Mcopy pfet_01v8_lvt $x $py0]
+    drop vdd [dict get $p s] [mid $p] metal1
+    drop vnb [dict get $p d] [mid $p] metal1
+    set gx [expr {([dict get $p gx1] + [dict get $p gx2]) / 2}]
+    drop vg $gx [dict get $p g] metal1
+    set x [expr {[dict get $p right] + 2.0}]
+}
+set p [mos Mcbp pfet_01v8_lvt $x $py0]
+drop vdd [dict get $p s] [mid $p] metal1
+rect metal1 [expr {[dict get $p gx2] - 0.2}] [expr {[dict get $p y2] - 0.2}] \
+    [expr {[dict get $p d] + 0.115}] [expr {[dict get $p g] + 0.115}]
+drop vc [dict get $p d] [mid $p] metal1
+set lower_top [dict get $cascode y2]
+
+# switches: Mdg2 and Mdg1 stacked onto vg, Mdc2 and Mdc1 onto vc, gates on dis_b
+set x [expr {[dict get $p right] + 2.0}]
+set switches {}
+foreach {name net} {Mdg2 vdd Mdg1 vg Mdc2 vdd Mdc1 vc} {
+    set p [mos $name pfet_01v8 $x $py0]
+    dict set switches $name $p
+    set x [expr {[dict get $p right] + $finger_gap}]
+}
+foreach {upper lower} {Mdg2 Mdg1 Mdc2 Mdc1} {
+    set a [dict get $switches $upper]
+    set b [dict get $switches $lower]
+    set my [expr {([dict get $a y1] + [dict get $a y2]) / 2}]
+    hwire metal1 $my [dict get $a d] [dict get $b s] 0.23
+}
+drop vdd [dict get [dict get $switches Mdg2] s] [mid [dict get $switches Mdg2]] metal1
+drop vg [dict get [dict get $switches Mdg1] d] [mid [dict get $switches Mdg1]] metal1
+drop vdd [dict get [dict get $switches Mdc2] s] [mid [dict get $switches Mdc2]] metal1
+drop vc [dict get [dict get $switches Mdc1] d] [mid [dict get $switches Mdc1]] metal1
+set first [dict get $switches Mdg2]
+set bar_y [expr {[dict get $first top] + 0.5}]
+hwire metal1 $bar_y [dict get $first gx1] [expr {$x + 1.0}]
+dict for {name q} $switches {
+    vwire metal1 [expr {([dict get $q gx1] + [dict get $q gx2]) / 2}] [dict get $q g] $bar_y 0.23
+}
+drop dis_b [expr {$x + 1.0}] $bar_y metal1
+set lower_x2 [expr {$x + 2.0}]
+
+# mirror row on top, the copy among the mirror fingers when its finger matches
+set mirror_y0 [expr {$lower_top + 3.0}]
+set mirror_nets {Mmira {vdd pa} Mmirb {vdd pb} Mmiro {vdd po} Mcopy {vdd vnb}}
+set mirror [finger_row mirror pfet_01v8_lvt $px0 $mirror_y0 [interdigitate $mirror_counts] \
+    $mirror_nets {vdd pa pb po vnb} vg]
+set mty [dict get $mirror track_y]
+drop vg $lane_x [dict get $mirror bar_y] metal1
+drop vdd [expr {$lane_x + 1.0}] [dict get $mty vdd]
+if {$copy_in_row} { drop vnb [expr {$lane_x + 2.0}] [dict get $mty vnb] }
+
+# mirror drains to cascode sources
+set x [expr {[dict get $cascode x1] + 1.0}]
+foreach net {pa pb po} {
+    set y1 [dict get $ty $net]
+    set y2 [dict get $mty $net]
+    via2 $x $y1
+    via2 $x $y2
+    vwire metal3 $x $y1 $y2 0.3
+    set x [expr {$x + 1.0}]
+}
+
+set pwell_x1 [expr {max([dict get $mirror x2], $lower_x2) + $ring_margin + $ring_width}]
+set pwell_y1 [expr {[dict get $mirror y2] + $ring_margin + $ring_width}]
+rect nwell [expr {$pwell_x0 - 0.2}] [expr {$pwell_y0 - 0.2}] [expr {$pwell_x1 + 0.2}] [expr {$pwell_y1 + 0.2}]
+ring n $pwell_x0 $pwell_y0 $pwell_x1 $pwell_y1
+drop vdd [expr {$pwell_x0 + 0.3}] [expr {$pwell_y0 + 0.3}] metal1
+
+# ---------------------------------------------------------------- drops and buses
+
+set xs [lsort -real [lmap d $drops {lindex $d 1}]]
+for {set i 1} {$i < [llength $xs]} {incr i} {
+    if {[lindex $xs $i] - [lindex $xs [expr {$i - 1}]] < 0.64} {
+        error "two drops meet at x = [lindex $xs $i]"
+    }
+}
+
+set span [dict create]
+foreach d $drops {
+    lassign $d net x y
+    set by [dict get $bus_y $net]
+    vwire metal3 $x $y $by 0.3
+    via3 $x $by
+    if {[dict exists $span $net]} {
+        lassign [dict get $span $net] a b
+        dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set span $net [list $x $x]
+    }
+}
+
+set index 1
+foreach net $buses {
+    lassign [dict get $span $net] a b
+    set by [dict get $bus_y $net]
+    set a [expr {min($a, $pwell_x0 - 4.0)}]
+    hwire metal4 $by $a $b 0.5
+    if {$net in $ports} {
+        box [g $a]um [g [expr {$by - 0.25}]]um [g [expr {$a + 1.0}]]um [g [expr {$by + 0.25}]]um
+        label $net c metal4
+        port make $index
+        incr index
+    }
+}
+
+# ---------------------------------------------------------------- write
+
+select top cell
+lassign [select bbox] x1 y1 x2 y2
+puts "bandgap_core layout: $rows rows of $columns resistor units, $slack empty; [llength $drops] drops"
+puts "bandgap_core layout: [format {%.2f x %.2f um} [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]]"
+save bandgap_core
+gds write bandgap_core.gds
+quit -noprompt
