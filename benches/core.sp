@@ -5,11 +5,10 @@ vsupply vdd 0 {vdd}
 vdis dis 0 0
 vdis_b dis_b 0 {vdd}
 
-* the servo stands in for bandgap_amp: vg rises when vb is above va, as in the macro
-eservo vg_ideal 0 vb va 1e4
-rservo vg_ideal vg 1k
-cservo vg vdd 1n
-.nodeset v(vg)=0.9 v(vc)=0.7
+* the servo stands in for bandgap_amp: vg rises when vb is above va, as in the macro, and stays
+* between the rails so that the operating point cannot run off to a false state
+bservo vg 0 v = {vdd} / 2 * (1 + tanh(2000 * (v(vb) - v(va))))
+.nodeset v(vg)=1.1
 
 .control
 set num_threads=1

@@ -605,10 +605,9 @@ set index 1
 foreach net $buses {
     lassign [dict get $span $net] a b
     set by [dict get $bus_y $net]
-    set a [expr {min($a, $pwell_x0 - 4.0)}]
     hwire metal4 $by $a $b 0.5
     if {$net in $ports} {
-        box [g $a]um [g [expr {$by - 0.25}]]um [g [expr {$a + 1.0}]]um [g [expr {$by + 0.25}]]um
+        box [g [expr {$a - 0.25}]]um [g [expr {$by - 0.25}]]um [g [expr {$a + 0.25}]]um [g [expr {$by + 0.25}]]um
         label $net c metal4
         port make $index
         incr index
