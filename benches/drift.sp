@@ -17,8 +17,9 @@ cpad vbe_pad 0 50p
 
 * Each point of the sweep is a fresh operating point, and res_xhigh_po can give a false one far from
 * the working point (seen at tt, -20 C). A nodeset near the working point steers it; the startup
-* and function benches show that power-up reaches that point.
-.nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65
+* and function benches show that power-up reaches that point. The fixture's core gets one too,
+* because without it every point of the sweep on the extracted core fell back to gmin stepping.
+.nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(fixture_vref)=0.6 v(fixture_va)=0.65 v(fixture_vb)=0.65
 
 * leakage fixture: copies of the blocks on vg, their vg and vc held at the macro's own
 vfixture fixture_vdd 0 dc {vdd}

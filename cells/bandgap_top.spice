@@ -12,16 +12,9 @@ xstartup vdd vss vg vc dis dis_b bandgap_startup
 * test pad, feedback sensed on the pad side of the output gate
 xbuffer vdd vss va vb vbe_pad vbe_pad vnb en en_b vbe_buffer
 
-* estimated wire loads between blocks, about 0.1 fF/um of routed length
-cwire_vg vg vss 12f
-cwire_vc vc vss 10f
-cwire_va va vss 8f
-cwire_vb vb vss 8f
-cwire_vnb vnb vss 10f
-cwire_vref vref vss 15f
+* estimated wire loads between blocks, about 0.1 fF/um of routed length; the nets of the drawn
+* core (vg vc va vb vnb vref dis dis_b) carry its extracted wiring instead
 cwire_pad vbe_pad vss 15f
-cwire_dis dis vss 6f
-cwire_dis_b dis_b vss 8f
 cwire_en en vss 6f
 cwire_en_b en_b vss 6f
 cwire_request disable_request vss 3f
