@@ -1,5 +1,3 @@
-# bandgap_core drawn from the kit's device generators; run by make in build/layout
-
 # device sizes: W L nf, as in cells/bandgap_core.devices
 set size {
     Mmira {40 20 4}  Mmirb {40 20 4}  Mmiro {40 20 4}
@@ -228,7 +226,7 @@ proc finger_row {prefix model x y order nets tracks gate} {
         y1 [dict get $p bottom] y2 [expr {$bar_y + 0.3}]]
 }
 
-# ---------------------------------------------------------------- resistor array
+# resistor array
 
 set resistors [dict keys $units]
 set total 0
@@ -393,7 +391,7 @@ set array_ring_y2 [expr {$array_y1 + $ring_margin + $ring_width}]
 ring p 0 0 $array_ring_x2 $array_ring_y2
 drop vss 0.3 [expr {$array_ring_y2 - 0.3}] metal1
 
-# ---------------------------------------------------------------- pnp array
+# pnp array
 
 # Q1 in the middle of a 3 by 3 common centroid, the eight array devices around it; at the kit's
 # pitch neighbouring devices share their collector ring
@@ -440,7 +438,7 @@ set pnp_y2 [expr {$pnp_y0 + 2 * $pnp_pitch + 6.7 + $ring_margin + $ring_width}]
 ring p [expr {$pnp_x0 - $ring_margin - $ring_width}] 0 $pnp_x2 $pnp_y2
 drop vss [expr {$pnp_x2 - 0.3}] [expr {$pnp_y2 - 0.3}] metal1
 
-# ---------------------------------------------------------------- bias and disable NMOS
+# bias and disable NMOS
 
 set nx0 [expr {$pnp_x2 + 3.0 + $ring_width + $ring_margin}]
 set ny0 [expr {$ring_width + $ring_margin}]
@@ -468,7 +466,7 @@ set nmos_y2 [expr {$bar_y + 0.3 + $ring_margin + $ring_width}]
 ring p [expr {$nx0 - $ring_margin - $ring_width}] 0 $nmos_x2 $nmos_y2
 drop vss [expr {$nmos_x2 - 0.3}] [expr {$nmos_y2 - 0.3}] metal1
 
-# ---------------------------------------------------------------- bus channel
+# bus channel
 
 set low_top [expr {max($array_ring_y2, $pnp_y2, $nmos_y2)}]
 set channel_y0 [expr {$low_top + 2.0}]
@@ -480,7 +478,7 @@ foreach net $buses {
 }
 set channel_y1 [expr {$channel_y0 + ([llength $buses] - 1) * $bus_pitch}]
 
-# ---------------------------------------------------------------- PMOS: mirror, cascodes, bias, switches
+# PMOS: mirror, cascodes, bias, switches
 
 set pwell_x0 [expr {$array_x0 + 14.0}]
 set pwell_y0 [expr {$channel_y1 + 3.0}]
@@ -578,7 +576,7 @@ rect nwell [expr {$pwell_x0 - 0.2}] [expr {$pwell_y0 - 0.2}] [expr {$pwell_x1 + 
 ring n $pwell_x0 $pwell_y0 $pwell_x1 $pwell_y1
 drop vdd [expr {$pwell_x0 + 0.3}] [expr {$pwell_y0 + 0.3}] metal1
 
-# ---------------------------------------------------------------- drops and buses
+# drops and buses
 
 set xs [lsort -real [lmap d $drops {lindex $d 1}]]
 for {set i 1} {$i < [llength $xs]} {incr i} {
@@ -614,7 +612,7 @@ foreach net $buses {
     }
 }
 
-# ---------------------------------------------------------------- write
+# write
 
 select top cell
 lassign [select bbox] x1 y1 x2 y2
