@@ -4,6 +4,9 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAF_CELLS := bandgap_core bandgap_amp bandgap_startup vbe_buffer mode_drivers
 NETLISTS := $(LEAF_CELLS:%=build/cells/%.spice) build/cells/mode_decoder.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/bandgap_core.gds
+PYTHON_EXE ?= python3
 BENCH ?= function
 CORNER ?= tt
 BUDGET_RUN := build/signoff/mismatch_budget.sim.mismatch_budget/spec/mismatch_budget/tt
@@ -12,9 +15,9 @@ CROSSING_CORNERS := ff_low_hot ss_high_cold ff_high_cold ss_low_hot sf_low_cold 
 CROSSING_BENCHES := function loop psrr drift line startup release testpad buffer_loop modes iddq
 CROSSING_LOG := build/crossings/crossings.log
 
-.PHONY: all netlists schematics test unit signoff sim crossings drift-tc mismatch-budget mismatch-long clean
+.PHONY: all netlists layout layout-png schematics test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -35,19 +38,36 @@ build/cells/mode_decoder.spice: build/mode_decoder/mode_decoder_mapped.json scri
 	@mkdir -p build/cells
 	python3 scripts/decoder_spice.py $< $@
 
+# magic exits 0 when a script fails, so the GDS's presence is checked
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@grep '^$* layout:' build/layout/$*.log || true
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $<"; exit 1; }
+
+layout-png: build/layout/bandgap_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/bandgap_core.png
+
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/bandgap_core.toml
 	signoff run signoff/bandgap.toml
+
+signoff-core: netlists layout
+	signoff run signoff/bandgap_core.toml
 
 test: unit signoff
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/bandgap.toml $(BENCH) --corner $(CORNER)
 
 # every run is made even after a failed one, and the target fails if any did
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@: > $(CROSSING_LOG)
 	@failed=0; \
@@ -61,16 +81,16 @@ crossings: netlists
 	echo "log in $(CROSSING_LOG)"; \
 	exit $$failed
 
-drift-tc: netlists
+drift-tc: netlists layout
 	python3 scripts/drift_tc.py $(CORNER)
 
 # both run outside CI; the budget offsets one device at a time by its own one-sigma mismatch
-mismatch-budget: netlists
+mismatch-budget: netlists layout
 	signoff sim benches/mismatch_budget.toml mismatch_budget --corner tt --schematic
 	signoff sim signoff/bandgap.toml mismatch --corner tt
 	python3 -m measure budget-table $(BUDGET_RUN)/budget.txt --sampled $(MISMATCH_VALUES)
 
-mismatch-long: netlists
+mismatch-long: netlists layout
 	signoff sim signoff/bandgap.toml mismatch --corner tt --samples 300
 	python3 -m measure spread $(MISMATCH_VALUES)
 
