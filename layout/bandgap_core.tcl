@@ -14,6 +14,9 @@ set unit_l 4
 set units {Rptat 25 Rvbea 253 Rvbeb 253 Rout 124}
 set resistor_ends {Rptat {qb vb} Rvbea {vss va} Rvbeb {vss vb} Rout {vss vref}}
 
+# output filter: MIM units of w by l um, nx by ny of them
+set filter {w 30 l 30 nx 3 ny 2}
+
 # spacing
 set finger_gap 1.0
 set unit_gap 1.0
@@ -92,9 +95,14 @@ proc device {name gencell parameters x y} {
         magic::gencell sky130::$gencell $name {*}$parameters
         dict set cells $key [instance list celldef $name]
     }
+    # a relative move, because move to takes the box in other units than select bbox gives, which
+    # misplaces a cell whose outline does not start at the origin (the MIM array)
     select cell $name
-    box values {*}[select bbox]
-    move to [g $x]um [g $y]um
+    lassign [select bbox] x1 y1
+    set dx [g [expr {$x - $x1 / 200.0}]]
+    set dy [g [expr {$y - $y1 / 200.0}]]
+    if {$dx >= 0} { move e ${dx}um } else { move w [expr {-$dx}]um }
+    if {$dy >= 0} { move n ${dy}um } else { move s [expr {-$dy}]um }
     select clear
     return [bounds $name]
 }
@@ -466,9 +474,32 @@ set nmos_y2 [expr {$bar_y + 0.3 + $ring_margin + $ring_width}]
 ring p [expr {$nx0 - $ring_margin - $ring_width}] 0 $nmos_x2 $nmos_y2
 drop vss [expr {$nmos_x2 - 0.3}] [expr {$nmos_y2 - 0.3}] metal1
 
+# output filter, top plate on vref and bottom plate on vss
+
+set fx0 [expr {$nmos_x2 + 4.0}]
+set b [device Cfilt sky130_fd_pr__cap_mim_m3_1 [concat $filter {dummy 0 square 0 bconnect 1 tconnect 1}] $fx0 0]
+lassign $b cx1 cy1 cx2 cy2
+puts "bandgap_core layout: filter [format {%.2f x %.2f um} [expr {$cx2 - $cx1}] [expr {$cy2 - $cy1}]]"
+
+# the generator joins the plates of a column only, the bottom ones by a metal4 strip at the
+# column's right edge, so the columns are joined by metal3 along the bottom edge and, above the
+# array where no strip reaches, by metal4 from each column's top-plate stub
+set column_pitch [expr {[dict get $filter w] + 3.06}]
+set stub_x [expr {$cx1 + 0.2 + [dict get $filter w] / 2.0}]
+set strap_y [expr {$cy2 + 1.0}]
+for {set k 0} {$k < [dict get $filter nx]} {incr k} {
+    vwire metal4 [expr {$stub_x + $k * $column_pitch}] [expr {$cy2 - 0.5}] $strap_y 0.52
+}
+hwire metal4 $strap_y $stub_x [expr {$stub_x + ([dict get $filter nx] - 1) * $column_pitch}] 0.6
+rect metal3 $cx1 $cy1 $cx2 [expr {$cy1 + 1.0}]
+via3 $stub_x $strap_y
+lappend drops [list vref $stub_x $strap_y]
+lappend drops [list vss [expr {$stub_x + 6.0}] [expr {$cy2 - 1.0}]]
+set filter_y2 [expr {$strap_y + 0.5}]
+
 # bus channel
 
-set low_top [expr {max($array_ring_y2, $pnp_y2, $nmos_y2)}]
+set low_top [expr {max($array_ring_y2, $pnp_y2, $nmos_y2, $filter_y2)}]
 set channel_y0 [expr {$low_top + 2.0}]
 set bus_y [dict create]
 set i 0
