@@ -1,6 +1,6 @@
 * release: start-up release point as a share of the nominal branch current
 * A closed-loop copy of the core gives the nominal current. A second copy has its mirror gates
-* swept from vdd down, and the start-up's kick current into them shows where it lets go.
+* ramped slowly down from vdd, and the start-up's kick current into them shows where it lets go.
 vsupply vdd 0 {vdd}
 
 * closed loop, for the nominal current
@@ -9,10 +9,10 @@ xamp vdd 0 vb va vg vnb bandgap_amp
 xstartup vdd 0 vg vc 0 vdd bandgap_startup
 cload vref 0 2p
 
-* open copy with its mirror gates forced
+* open copy with its mirror gates forced, 1 mV/us through the range where the kick lets go
 xcore_open vdd 0 vg_open vc_open va_open vb_open vref_open vnb_open 0 vdd bandgap_core
 xstartup_open vdd 0 vg_open vc_open 0 vdd bandgap_startup
-vforce vdd vg_open 0
+vforce vdd vg_open pwl(0 0 20u 0.3 720u 1.0)
 cload_open vref_open 0 2p
 
 * res_xhigh_po can give a false operating point, so the closed loop starts near its working point
@@ -20,10 +20,14 @@ cload_open vref_open 0 2p
 
 .control
 set num_threads=1
-dc vforce 0 1.2 0.001
-let share = 100 * v(vref_open) / v(vref)
+save v(xstartup.sense) v(xstartup_open.sense) i(vforce) v(vref)
+* a transient, because on the extracted core every point of a DC sweep fell back to gmin stepping;
+* the share is read on the replica's sense resistor, which lags the ramp by well under 1 us
+tran 0.5u 720u 0 0.5u
+let share = 100 * v(xstartup_open.sense) / v(xstartup.sense)
 let kick_ua = 1e6 * i(vforce)
-meas dc release_pct find share when kick_ua=1 cross=last
-meas dc kick_max_ua max kick_ua
+meas tran release_pct find share when kick_ua=1 cross=last
+meas tran kick_max_ua max kick_ua from=20u to=720u
+meas tran vref_v avg v(vref) from=600u to=720u
 .endc
 .end
