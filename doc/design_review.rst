@@ -24,60 +24,62 @@ First review
      - serious
      - The signed-off slope is centred negative. ``make drift-tc`` runs the drift deck on the kit's
        ``libs.tech/ngspice`` set. The item is open as a ``tool:`` row in ``signoff/pending``.
-     - resistor bench (cold-to-hot ratio 1.0032 under sign-off), drift bench (29.2 to 31.7 ppm/C),
-       ``make drift-tc`` (13.8, 26.6 and 17.1 ppm/C at tt, ss_cold and ff_hot)
+     - resistor bench (cold-to-hot ratio 1.0032 under sign-off), drift bench (29.4 to 32.0 ppm/C),
+       ``make drift-tc`` on the schematic core (13.8, 26.6 and 17.1 ppm/C at tt, ss_cold and ff_hot)
    * - R2
      - The start-up releases inside the dead zone, where va and vb differ by less than the
        amplifier's offset, and a mismatched part rests at a low-current state.
      - serious
      - The kick is released only when a replica of the branch current, behind a cascode, passes a
        threshold above the dead zone at every corner. It is held off in IDDQ and re-armed on exit.
-     - startup bench at every corner (17.5 to 31.5 us); project row startup_mismatch, 30 samples at
-       each corner (worst 32.1 us at ss_cold)
+     - startup bench at every corner (25.4 to 45.0 us); project row startup_mismatch, 30 samples at
+       each corner (worst 45.5 us at ss_cold)
    * - R3
      - Resistor ratios cannot be set finely enough with few, long units.
      - serious
      - One unit segment of w = 2.85 um for every ratioed resistor, r_ptat of at least 12 units.
        Unit counts stand beside each resistor in the core schematic.
-     - drift and function benches at tt (30.3 ppm/C, 0.59943 V); unit counts 25, 253, 253 and 124
+     - drift and function benches at tt (30.6 ppm/C, 0.59932 V); unit counts 25, 253, 253 and 124
    * - R4
      - The mismatch budget does not close with a 100 um2 input pair.
      - serious
      - Input devices of at least 520 um2 in weak inversion, mirror outputs of at least 200 um2 in
        strong inversion.
-     - mismatch row at tt (stretch, 0.70% against 0.5%, missed and listed); loop bench for the
-       pole that the larger pair adds (53.2 degrees at ss_cold)
+     - mismatch row at tt (stretch, 0.68% against 0.5%, missed and listed); ``make mismatch-budget``
+       (core mirrors 0.56%, pair 0.34%, load 0.31%, resistors 0.20%); loop bench for the pole that
+       the larger pair adds (50.8 degrees at ss_cold)
    * - R5
      - The VBE buffer's load error exceeds the pad budget at ss_cold with a 1 uA follower.
      - serious
      - The buffer is biased only in VBE mode, with the loop gain and output conductance set for
        the 10 MOhm pad load, and the pad gate inside its loop. Node b gets a dummy gate.
-     - testpad (at most 0.18 mV) and buffer_loop (at least 71.7 degrees) benches at every corner
+     - testpad (at most 0.19 mV) and buffer_loop (at least 72.3 degrees) benches at every corner
    * - R6
      - The stock flow's port buffers and decap cells alone can exceed the IDDQ target.
      - serious
      - The flow will run with DONT_BUFFER_PORTS = 1 and no decap fill. The decoder is simulated from
        the kit's cell netlists in every whole-circuit bench.
-     - iddq row at ff_hot (stretch, 6.3 nA on the mapped netlist); the flow is not built yet and is
+     - iddq row at ff_hot (stretch, 6.4 nA on the mapped netlist); the flow is not built yet and is
        listed in ``signoff/pending``
    * - R7
      - Headroom figures of the plan were off.
      - minor
      - Corrected figures are used for sizing.
-     - line row at ss_cold (0.0033%), function rows at every corner (0.59697 to 0.59961 V)
+     - line row at ss_cold (0.0033%), function rows at every corner (0.59684 to 0.59952 V)
    * - R8
      - A cascode bias fed through a cascode has a zero-current state after IDDQ that the kick
        cannot leave.
      - serious
      - The cascode bias and the amplifier tail are fed from an uncascoded copy on vg, and the
        start-up senses a branch copy behind a cascode.
-     - project row modes_recovery at every corner (at most 20.2 us)
+     - project row modes_recovery at every corner (at most 35.2 us)
    * - R9
      - A change between the two normal codes passes through IDDQ and cuts the cascodes.
      - serious
      - The disable is asserted only after at least 100 ns and released at once, and the pull-ups
        are long devices.
-     - project row modes_skew at every corner (at most 0.175%)
+     - project rows modes_skew at every corner (at most 0.053%) and
+       modes_disable_delay (at least 249 ns)
    * - R10
      - Leakage onto vg at ff, 100 C is multiplied into vref.
      - serious
@@ -89,7 +91,7 @@ First review
      - minor
      - Both decoder outputs are high in IDDQ, and the cells were chosen from the state-specific
        leakage of the kit's Liberty.
-     - iddq row at ff_hot (stretch, 6.3 nA for the whole macro)
+     - iddq row at ff_hot (stretch, 6.4 nA for the whole macro)
 
 Second review
 -------------
@@ -109,19 +111,91 @@ Second review
      - serious
      - The release threshold is a replica current into a res_xhigh_po sense resistor, so it tracks
        r_vbe, and is set above 61% of nominal current at -20 C.
-     - project rows startup_mismatch (worst 32.1 us at ss_cold) and startup_release (release at
-       77.9%, 79.5% and 69.1% of nominal current at tt, ss_cold and ff_hot)
+     - project rows startup_mismatch (worst 45.5 us at ss_cold) and startup_release (release at
+       81.2%, 83.9% and 72.2% of nominal current at tt, ss_cold and ff_hot, read on the replica)
    * - S2
      - The only configuration is of kind models, so the extracted rows can pass on the schematic.
      - serious
-     - A configuration of kind analog for the drawn core will carry the drift, line, PSRR and
-       supply rows on the extracted netlist. It is listed in ``signoff/pending`` until the layout
-       lands.
-     - not built yet
+     - The core is drawn, and every deck of ``signoff/bandgap.toml`` simulates its extraction. The
+       configuration of kind analog, ``signoff/bandgap_core.toml``, holds the drawn core to zero
+       DRC errors, an LVS match and a row of its own.
+     - ``signoff run signoff/bandgap_core.toml`` (DRC, LVS, pex, row core_vref, planted layout
+       fault); drift, line, psrr and supply rows on the extracted core
    * - S3
      - No row limits the modes bench, so a failed return from IDDQ or a wrong code 11 passes.
      - serious
      - Project rows hold the output in codes 00, 01 and 11 to the vref_corners window, the
        recovery from IDDQ to 100 us, and the skew excursion to 1%.
      - project rows modes_vref_normal, modes_vref_test, modes_vref_other_normal, modes_recovery,
-       modes_skew at every corner (0.59697 to 0.59961 V in every code)
+       modes_skew at every corner (0.59683 to 0.59952 V in every code)
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The start-up overshoots the output: vref peaks at 0.99 V for about 2 us during power-up from
+       the 10 us ramp at tt, at 1.15 V from a 1 us ramp at ff, 1.98 V, -20 C, and near 0.9 V on
+       the return after a 20 us collapse of the supply.
+     - serious
+     - Cfilt, 10.8 pF of MIM from vref to vss in the core, filters the output with r_out at 4 us.
+       A weaker kick, a larger compensation capacitor and less gate load on nodes a and b were
+       tried first and left vref between 0.71 and 0.81 V (design note on the start-up overshoot).
+     - project rows startup_peak at every corner and startup_peak_mismatch over 30 samples at each
+       corner (peak bench: 1 us ramp from cold, 10 us ramp after a collapse)
+   * - R13
+     - The leaf schematics are grids of kit symbols joined by net labels, typed out from device
+       tables, so the topology cannot be read from them at a review.
+     - minor
+     - Not made yet. The schematics are to be drawn with wires and become the sources.
+     - listed in ``signoff/pending`` (leaf_schematics)
+
+Review of the corners and mismatch
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Two of 300 mismatch samples at tt settled at vref near 1.7 V, because the first operating
+       point of a power-up deck put vb at -2768 V in one and the start-up's sense node at -1.45 GV
+       in the other, where the kit's res_xhigh_po expression misbehaves.
+     - serious
+     - Every deck that powers the macro up starts from uic, and the decks that need an operating
+       point set a nodeset on the sense node as well.
+     - ``make mismatch-long`` (300 samples from 0.5856 to 0.6131 V)
+   * - C2
+     - The mismatch stretch row cannot be met by sizing: the core mirrors carry 56% of the output's
+       variance, and the kit caps their length at 20 um.
+     - serious
+     - Not made yet. Series mirror and load devices gave 0.46% in the budget and change the drawn
+       core.
+     - ``make mismatch-budget``; mismatch row at tt (stretch, missed and listed)
+   * - C3
+     - At the crossings of the ranges the start-up releases at 57.6% and 63.4% of nominal current
+       at 1.4 V and 100 C and at 91.7% at ss, 1.98 V, -20 C, outside 65 to 90%.
+     - serious
+     - Not made yet. The pull-up's current follows the supply, and the sense device's threshold
+       follows process and temperature. The part starts at every crossing.
+     - ``make crossings`` (design note on the crossings); listed in ``signoff/pending``
+   * - C4
+     - The extracted core, with 675 resistor units, made the macro's decks several times slower,
+       and every point of a DC sweep on it fell back to gmin stepping.
+     - minor
+     - KLU for every deck, a nodeset on the drift fixture's core, and the release bench as a slow
+       transient on the replica's sense resistor.
+     - CI wall time in the README

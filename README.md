@@ -4,16 +4,18 @@ A 0.600 V bandgap reference hard macro for the supply-monitor and thermal-sensor
 SKY130 processor die, which buffer its output. It is a Banba current-mode bandgap: a PTAT current
 (VT ln 8 / r_ptat, from a unit pnp_05v5 beside an array of eight) and a VBE current (VBE1 / r_vbe)
 are summed by a cascoded PMOS mirror into an output resistor, so the output sits far below the
-1.4 V minimum supply. Every resistor is res_xhigh_po, and every figure is untrimmed. Two static
-pins select normal operation, the unit device's VBE on a test pad, or the core disabled for IDDQ.
+1.4 V minimum supply. A 10.8 pF MIM capacitor across the output resistor filters the output at
+4 us, which keeps the start-up's current overshoot off vref. Every resistor is res_xhigh_po, and
+every figure is untrimmed. Two static pins select normal operation, the unit device's VBE on a test
+pad, or the core disabled for IDDQ.
 
 ```
                      vdd (1.4 to 1.98 V)
    +------------------+-----------------------+------------------------------+
    | cascoded mirror, gates on vg, cascodes on vc; uncascoded copy -> vnb, vc |
    |    ia |          ib |               iout |                               |
-   |    va o          vb o                    o vref (2 pF)                   |
-   |    Q1 x1    r_ptat + Q2 x8         r_out |                               |
+   |    va o          vb o                    o vref (2 pF load)              |
+   |    Q1 x1    r_ptat + Q2 x8  r_out, Cfilt |                               |
    |  r_vbe_a      r_vbe_b                    |                               |
    +------------------------------------------+-------------------------------+
    va, vb --> bandgap_amp --> vg          bandgap_startup --> vg, vc
@@ -32,37 +34,67 @@ change between the two normal codes never disturbs the core.
 
 ## Results
 
-Figures from `signoff run signoff/bandgap.toml` (verdict SIGNOFF OPEN), every block simulated from
-its schematic, no block drawn yet. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C), ff_hot
+Figures from the CI run of `signoff run signoff/bandgap.toml` (`bash .ci/run` on a clean clone,
+verdict SIGNOFF OPEN). Every deck simulates the core from its layout extraction (capacitance only)
+and the amplifier, start-up, VBE buffer, drivers and decoder from their schematics, so signoff
+labels each row "on the schematic". Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C), ff_hot
 (ff, 1.98 V, 100 C).
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
-| vref_typical, output (V) | 0.594 to 0.606 | 0.59943 | | | schematic |
-| vref_corners, output (V) | 0.588 to 0.612 | 0.59943 | 0.59961 | 0.59697 | schematic |
-| drift, box method -20 to 100 C (ppm/C) | at most 80 | 30.3 | 31.7 | 29.2 | schematic |
-| line, 1.4 V against 1.8 V (%) | at most 0.5 | | 0.0033 | | schematic |
-| psrr at 1 kHz (dB) | at least 40 | 84.2 | 86.3 | 82.2 | schematic |
-| supply_current (uA) | at most 10 | 7.04 | | | schematic |
-| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 22.0 | 31.5 | 17.5 | schematic |
-| phase_margin of the core loop (deg) | at least 45 | 59.3 | 53.2 | 66.2 | schematic |
-| test_pad error in VBE mode (mV) | at most 3 | 0.157 | 0.183 | 0.128 | schematic |
-| buffer_phase_margin (deg) | at least 45 | 71.8 | 71.7 | 72.9 | schematic |
-| mismatch, sigma over mean of 30 samples (stretch) | at most 0.5% | 0.70% (missed) | | | schematic |
-| iddq (nA, stretch) | at most 50 | | | 6.31 | schematic |
-| modes: output in codes 00, 01 and 11 (V) | 0.588 to 0.612 | 0.59943 | 0.59961 | 0.59697 | schematic |
-| modes: recovery from IDDQ to 1% (us) | at most 100 | 13.7 | 20.2 | 9.5 | schematic |
-| modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.035 | 0.175 | 0.024 | schematic |
-| start-up, worst of 30 mismatch samples (us) | at most 100 | 22.3 | 32.1 | 17.9 | schematic |
-| start-up release, share of nominal current (%) | 65 to 90 | 77.9 | 79.5 | 69.1 | schematic |
-| net leakage onto vg at 100 C (nA) | at most 1 | | | 0.0022 | schematic |
+| vref_typical, output (V) | 0.594 to 0.606 | 0.59932 | | | core extracted |
+| vref_corners, output (V) | 0.588 to 0.612 | 0.59932 | 0.59952 | 0.59684 | core extracted |
+| drift, box method -20 to 100 C (ppm/C) | at most 80 | 30.6 | 32.0 | 29.4 | core extracted |
+| line, 1.4 V against 1.8 V (%) | at most 0.5 | | 0.0033 | | core extracted |
+| psrr at 1 kHz (dB) | at least 40 | 81.6 | 84.4 | 79.8 | core extracted |
+| supply_current (uA) | at most 10 | 6.93 | | | core extracted |
+| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 31.9 | 45.0 | 25.4 | core extracted |
+| phase_margin of the core loop (deg) | at least 45 | 57.5 | 50.8 | 65.2 | core extracted |
+| test_pad error in VBE mode (mV) | at most 3 | 0.159 | 0.185 | 0.130 | core extracted |
+| buffer_phase_margin (deg) | at least 45 | 72.5 | 72.3 | 73.5 | core extracted |
+| mismatch, sigma over mean of 30 samples (stretch) | at most 0.5% | 0.68% (missed) | | | core extracted |
+| iddq (nA, stretch) | at most 50 | | | 6.38 | core extracted |
+| modes: output in codes 00, 01 and 11 (V) | 0.588 to 0.612 | 0.59932 | 0.59952 | 0.59683 | core extracted |
+| modes: recovery from IDDQ to 1% (us) | at most 100 | 22.8 | 35.2 | 17.5 | core extracted |
+| modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.010 | 0.053 | 0.009 | core extracted |
+| modes: disable delay after code 10 appears (ns) | at least 100 | 255 | 443 | 249 | core extracted |
+| start-up, worst of 30 mismatch samples (us) | at most 100 | 32.4 | 45.5 | 25.7 | core extracted |
+| start-up release, share of nominal current on the replica (%) | 65 to 90 | 81.2 | 83.9 | 72.2 | core extracted |
+| start-up peak, 1 us ramp and return after a collapse (V) | at most 0.66 | 0.5993 | 0.5995 | 0.5968 | core extracted |
+| start-up peak, worst of 30 mismatch samples (V) | at most 0.66 | 0.6074 | 0.6096 | 0.6031 | core extracted |
+| net leakage onto vg at 100 C (nA) | at most 1 | | | 0.0022 | core extracted |
 | model_agreement, logic and flow rows | | not built | | | |
 
-The last rows down from modes are the project's own. The signed-off model set drops the body
-temperature coefficient of res_xhigh_po, so `make drift-tc` runs the drift deck on the kit's
-`libs.tech/ngspice` set (tc1 = -1.47e-3/K). It reads 13.8 ppm/C at tt, 26.6 ppm/C at ss_cold and
-17.1 ppm/C at ff_hot. The signed-off slope is centred near -26 ppm/C so that both stay well under
-the limit. Every open item, met or not, stands in `signoff/pending`, which CI prints.
+The rows down from modes are the project's own. The start-up peak rows read the output's largest
+value, which is its final value at every corner and sample, so the peak of the worst sample is
+that sample's own output. The signed-off model set drops the body temperature coefficient of
+res_xhigh_po, so `make drift-tc` runs the drift deck on the kit's `libs.tech/ngspice` set
+(tc1 = -1.47e-3/K) with the schematic core. It read 13.8 ppm/C at tt, 26.6 ppm/C at ss_cold and
+17.1 ppm/C at ff_hot before the output filter capacitor was added, which does not change a DC
+sweep. The signed-off slope is centred near -26 ppm/C so that both stay well under the limit.
+Every open item, met or not, stands in `signoff/pending`, which CI prints.
+
+Over 300 fixed-seed samples at tt on the schematic core, `make mismatch-long` reads 0.82% sigma over
+mean, a 3-sigma spread of 2.45% against 1.5% (missed, listed). `make mismatch-budget` puts 56% of
+the variance in the core mirrors (`doc/notes/mismatch-budget.md`).
+
+## The drawn core
+
+`layout/bandgap_core.tcl` draws the core in Magic from the kit's device generators. It measures
+461.85 by 134.86 um (62360 um2). The 675 res_xhigh_po units of w = 2.85 um and l = 4 um stand in
+nine rows of 73 with a dummy at each end, and r_vbe_a, r_vbe_b, r_ptat and r_out are dealt out
+evenly through every row and joined in series on metal. The nine pnps form a 3 by 3 common
+centroid with Q1 at the centre. The mirror fingers are interdigitated in one row with a dummy at
+each end, and so are the cascodes. The filter capacitor is six 30 by 30 um MIM units. Tap rings
+surround the resistor array, the pnp array, the NMOS devices and the PMOS well.
+
+The CI run of `signoff run signoff/bandgap_core.toml` ends SIGNOFF PASS: no error in the kit's
+KLayout deck or in Magic's full rules, an LVS match of every device and port, 4900 fF of extracted
+wiring capacitance, and the planted layout fault (a shorted r_ptat unit) caught by LVS. Its row
+holds the extracted core, with a testbench servo on vg, to the vref_corners window: 0.6002 V at tt,
+0.5992 V at ss_cold and 0.5986 V at ff_hot. Each drawn unit brings its own two heads, so every
+drawn resistor reads about 1.6% above the schematic's single instance, while the ratios hold
+within 0.01%. Which wire loads left `cells/bandgap_top.spice` is said there.
 
 The mirrors, the amplifier's load and every PMOS in a bias or signal path are pfet_01v8_lvt, not
 the pfet_01v8 that the specification names, because a long pfet_01v8 needs about 1.2 V of
@@ -82,9 +114,16 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make sim BENCH=function CORNER=tt` | one bench at one corner while designing |
 | `make drift-tc CORNER=tt` | the drift deck on the kit's `libs.tech/ngspice` set |
 | `make schematics` | types the leaf schematics and symbols out from their device tables |
+| `make layout` | draws the core in Magic into `build/layout/` |
+| `make signoff-core` | `signoff run signoff/bandgap_core.toml`: the drawn core alone, with DRC, LVS, pex, its own row and the planted layout fault |
+| `make layout-png` | writes `doc/bandgap_core.png` from the built GDS |
+| `make mismatch-budget` | each device group's share of the output's sigma beside the 30-sample figure (outside CI) |
+| `make mismatch-long` | the mismatch deck with 300 fixed-seed samples at tt, and its 3-sigma spread (outside CI) |
+| `make crossings` | the short benches at the six crossings of the ranges, logged in `build/crossings/` (outside CI) |
 
-A whole CI run (`bash .ci/run` on a clean clone) took 139 s of wall time on 8 cores, of which the
-spec check was 128 s.
+A whole CI run (`bash .ci/run` on a clean clone) took 1778 s of wall time on 8 cores, of which
+the spec check of `signoff/bandgap.toml` was 1665 s, most of it in the 30-sample start-up and peak
+rows on the extracted core.
 
 ## Layout of the project
 
@@ -93,11 +132,15 @@ spec check was 128 s.
 | `cells/*.devices` | device tables of the leaf cells, with the reason for each size |
 | `cells/*.sch`, `cells/*.sym` | xschem schematics and symbols, typed out from the tables by `scripts/schematic.py` |
 | `cells/bandgap_top.spice` | the hard macro, hand-written SPICE joining the blocks |
+| `layout/bandgap_core.tcl` | the core's layout, drawn in Magic from the kit's device generators |
+| `doc/bandgap_core.png` | picture of the drawn core, written by `scripts/layout_png.py` |
 | `rtl/mode_decoder.sv` | the mode decoder, mapped by `rtl/mode_decoder.ys` to sky130_fd_sc_hd cells |
 | `scripts/decoder_spice.py` | writes the mapped decoder as a SPICE netlist of the kit's cells |
 | `benches/` | one ngspice deck for each group of figures |
-| `measure/` | measurement code called from the decks' post scripts (drift, settling, loop gain, modes) |
-| `signoff/` | the configuration, the locked limits and the list of open items |
+| `measure/` | measurement code called from the decks' post scripts (drift, settling, loop gain, modes, mismatch budget) |
+| `signoff/` | the configurations of the macro and of the drawn core, the locked limits and the list of open items |
+| `crossings/` | the configuration of the crossings of the ranges, which CI does not run |
+| `benches/mismatch_budget.toml` | the configuration of the mismatch budget, which CI does not run |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review and design notes |
 

@@ -14,8 +14,9 @@ through that lag, the branch current overshoots by about 65% for about 2 us afte
 and the output branch, which has no loop of its own, passes the overshoot to vref through
 r_out and the 2 pF load (0.74 us).
 
-Attempts, read on the peak bench (`signoff sim signoff/bandgap.toml peak`, largest vref from the
-1 us and 10 us ramps, with the deck's corner edited to -20 C for the last column):
+Attempts, read on the schematic with the first form of the peak bench (`signoff sim
+signoff/bandgap.toml peak`, largest vref from cold power-up with a 1 us and with a 10 us ramp, with
+the deck's corner edited to -20 C for the last column):
 
 | change | tt | ss_cold | ff, 1.98 V, -20 C |
 |---|---|---|---|
@@ -32,5 +33,7 @@ The loop's own lag sets most of the overshoot, so a gentler kick alone leaves vr
 slows the start-up. Fix: Cfilt, a 10.8 pF MIM capacitor from vref to vss in the core, which with
 r_out filters the output at 4 us. vref no longer rises above its final value at any corner, on the
 return after a collapse, or over 30 mismatch samples (rows startup_peak and
-startup_peak_mismatch). Settling from the 10 us ramp grows from 22, 32 and 18 us to 30, 44 and
-24 us at tt, ss_cold and ff_hot, and the supply rejection at 1 kHz is unchanged.
+startup_peak_mismatch). On the schematic, settling from the 10 us ramp grows from 22, 32 and 18 us to 30, 44 and 24 us
+at tt, ss_cold and ff_hot (startup bench), and the supply rejection at 1 kHz is unchanged. The
+peak bench now powers up from cold with a 1 us ramp and returns with a 10 us ramp after the
+collapse, and the startup bench covers cold power-up from the 10 us ramp.
