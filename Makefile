@@ -12,7 +12,7 @@ CORNER ?= tt
 BUDGET_RUN := build/signoff/mismatch_budget.sim.mismatch_budget/spec/mismatch_budget/tt
 MISMATCH_VALUES := build/signoff/bandgap.sim.mismatch/spec/values.csv
 CROSSING_CORNERS := ff_low_hot ss_high_cold ff_high_cold ss_low_hot sf_low_cold fs_low_cold
-CROSSING_BENCHES := function loop psrr drift line startup release testpad buffer_loop modes iddq
+CROSSING_BENCHES := function loop psrr drift line startup peak release testpad buffer_loop modes iddq
 CROSSING_LOG := build/crossings/crossings.log
 
 .PHONY: all netlists layout layout-png schematics test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long clean
@@ -66,15 +66,16 @@ test: unit signoff
 sim: netlists layout
 	signoff sim signoff/bandgap.toml $(BENCH) --corner $(CORNER)
 
-# every run is made even after a failed one, and the target fails if any did
+# every run is made even after a failed one, and the target fails if any did; mismatch samples
+# belong to the sign-off corners, so none are drawn here
 crossings: netlists layout
 	@mkdir -p build/crossings
 	@: > $(CROSSING_LOG)
 	@failed=0; \
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    echo "$$ signoff sim crossings/bandgap.toml $$bench --corner $$corner" | tee -a $(CROSSING_LOG); \
-	    signoff sim crossings/bandgap.toml $$bench --corner $$corner 2>&1 | tee -a $(CROSSING_LOG); \
+	    echo "$$ signoff sim crossings/bandgap.toml $$bench --corner $$corner --samples 0" | tee -a $(CROSSING_LOG); \
+	    signoff sim crossings/bandgap.toml $$bench --corner $$corner --samples 0 2>&1 | tee -a $(CROSSING_LOG); \
 	    test $${PIPESTATUS[0]} -eq 0 || failed=1; \
 	  done; \
 	done; \

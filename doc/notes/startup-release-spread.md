@@ -1,10 +1,11 @@
 # Start-up release outside 65 to 90% at the crossings
 
-The release bench reads 57.6% at ff, 1.4 V, 100 C with res and cap high, 63.4% at ss, 1.4 V,
-100 C and 91.7% at ss, 1.98 V, -20 C with res and cap low, against the startup_release window of
-65 to 90% (`make crossings`). The sign-off corners read 69.1 to 79.5%, and the startup bench
-settles in 19.6 to 30.0 us at every crossing, so the part starts, but the margin that the row sets
-is lost.
+The release bench reads 61.4% at ff, 1.4 V, 100 C with res and cap high and 94.4% at ss, 1.98 V,
+-20 C with res and cap low, against the startup_release window of 65 to 90% (`make crossings`,
+core extracted, share read on the start-up's replica). The sign-off corners read 72.2 to 83.9%,
+and the startup bench settles in 19.7 to 42.3 us at every crossing, so the part starts, but the
+margin that the row sets is lost. An earlier pass on the schematic core, with the share read on
+vref in a DC sweep, read 57.6%, 91.7% and 63.4% (ss, 1.4 V, 100 C).
 
 The sense node sits at 0.66 to 0.68 V at nominal current at every one of these corners (operating
 point of the release deck), so the resistor tracks r_vbe as intended. The spread comes from the
