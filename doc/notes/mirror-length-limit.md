@@ -13,7 +13,7 @@ Trials on modified device tables, each judged with `make mismatch-budget` at tt 
 
 | trial | core mirrors (%) | load (%) | pair (%) | root sum of squares (%) | phase margin at ss_cold (deg) |
 |---|---|---|---|---|---|
-| sizes of the README run | 0.559 | 0.308 | 0.335 | 0.751 | 53.2 |
+| sizes of the README's run | 0.559 | 0.308 | 0.335 | 0.751 | 53.2 |
 | mirrors W = 40, L = 56 | no model | | | | |
 | mirrors W = 160, L = 20, nf = 16; Mcopy, Mload, Mout W = 40; Mrep, Mrepc W = 16 | 0.449 | 0.245 | 0.335 | 0.646 | 53.6 |
 | input pair W = 160, L = 6.5, nf = 16 | 0.559 | 0.294 | 0.237 | 0.706 | 44.6 |

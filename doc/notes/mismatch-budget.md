@@ -9,7 +9,8 @@ is applied to the device's delvto, a pnp draw to its own model copy, and a resis
 one of its head resistors. The groups add as a root sum of squares, because every draw is
 independent. The bench is `benches/mismatch_budget.toml`, which CI never runs.
 
-Budget at tt on the sizes of the sign-off run in the README (`make mismatch-budget`):
+Budget at tt on the schematic core, before the output filter capacitor, whose sizes are those of
+the README's run (`make mismatch-budget`):
 
 | group | devices | sigma (% of vref) | share of variance (%) |
 |---|---|---|---|
