@@ -103,14 +103,14 @@ source-gate voltage and leaves no headroom for a cascode at 1.4 V (`doc/notes/pf
 ## Running
 
 `signoff` is the project's sign-off command and is required (it is installed on the build machine,
-with ngspice, xschem, Yosys and the SKY130 PDK under `$PDK_ROOT`). Its last line is the verdict,
+with ngspice, xschem, Yosys, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`). Its last line is the verdict,
 and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `bash .ci/run` | installs the packages, builds everything from source and runs the tests (CI) |
-| `make test` | the test command: unit tests, then `signoff run signoff/bandgap.toml` |
+| `make test` | the test command: unit tests, then `signoff run` on `signoff/bandgap_core.toml` and on `signoff/bandgap.toml` |
 | `make sim BENCH=function CORNER=tt` | one bench at one corner while designing |
 | `make drift-tc CORNER=tt` | the drift deck on the kit's `libs.tech/ngspice` set |
 | `make schematics` | types the leaf schematics and symbols out from their device tables |
