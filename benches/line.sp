@@ -17,8 +17,7 @@ cpad vbe_pad 0 50p
 
 .control
 set num_threads=1
-* every node starts at 0 V with the supply, because res_xhigh_po can give a first operating point
-* far from any silicon state (seen with the start-up's sense node near -1.5 GV)
+* from 0 V with no operating point (design note on samples started from a false operating point)
 tran 0.2u 400u 0 0.2u uic
 meas tran vref_high_v avg v(vref) from=160u to=200u
 meas tran vref_low_v avg v(vref) from=360u to=400u

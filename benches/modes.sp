@@ -24,8 +24,7 @@ cpad vbe_pad 0 50p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* every node starts at 0 V with the supply, because res_xhigh_po can give a first operating point
-* far from any silicon state (seen with the start-up's sense node near -1.5 GV)
+* from 0 V with no operating point (design note on samples started from a false operating point)
 tran 0.2u 900u 0 0.5u uic
 wrdata modes.txt v(vref)
 meas tran supply_v avg v(vdd) from=290u to=300u

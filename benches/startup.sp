@@ -19,8 +19,7 @@ cpad vbe_pad 0 50p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* every node starts at 0 V with the supply, because res_xhigh_po can give a first operating point
-* far from any silicon state (seen with the start-up's sense node near -1.5 GV)
+* from 0 V with no operating point (design note on samples started from a false operating point)
 tran 0.1u 150u 0 0.2u uic
 wrdata startup.txt v(vref)
 meas tran vref_peak_v max v(vref)
