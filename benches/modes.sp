@@ -27,6 +27,21 @@ set wr_vecnames
 * from 0 V with no operating point (design note on samples started from a false operating point)
 tran 0.2u 900u 0 0.5u uic
 wrdata modes.txt v(vref)
+
+* supply current in each code
+meas tran normal_a avg i(vsupply) from=100u to=150u
+meas tran test_a avg i(vsupply) from=250u to=300u
+meas tran iddq_a avg i(vsupply) from=380u to=400u
+meas tran other_normal_a avg i(vsupply) from=580u to=600u
+let supply_00_ua = -1e6 * normal_a
+let supply_01_ua = -1e6 * test_a
+let supply_10_na = -1e9 * iddq_a
+let supply_11_ua = -1e6 * other_normal_a
+echo "supply_00_ua = $&supply_00_ua"
+echo "supply_01_ua = $&supply_01_ua"
+echo "supply_10_na = $&supply_10_na"
+echo "supply_11_ua = $&supply_11_ua"
+
 meas tran supply_v avg v(vdd) from=290u to=300u
 let half_v = supply_v / 2
 meas tran disable_s trig v(mode1) val=$&half_v rise=1 td=290u targ v(xdut.dis) val=$&half_v rise=1 td=290u

@@ -24,7 +24,10 @@ set num_threads=1
 op
 let vref_dc_v = v(vref)
 echo "vref_dc_v = $&vref_dc_v"
+set wr_singlescale
+set wr_vecnames
 ac dec 20 10 10meg
+wrdata psrr.txt v(vref)
 meas ac gain_1k_db find vdb(vref) at=1k
 let psrr_1k_db = -gain_1k_db
 echo "psrr_1k_db = $&psrr_1k_db"

@@ -18,7 +18,10 @@ cpad vbe_pad 0 50p
 .control
 set num_threads=1
 * from 0 V with no operating point (design note on samples started from a false operating point)
+set wr_singlescale
+set wr_vecnames
 tran 0.2u 400u 0 0.2u uic
+wrdata testpad.txt v(vbe_pad)
 meas tran vbe_normal_v avg v(xdut.va) from=160u to=200u
 meas tran pad_v avg v(vbe_pad) from=360u to=400u
 meas tran vref_test_v avg v(vref) from=360u to=400u
