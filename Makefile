@@ -9,13 +9,14 @@ LAYOUTS := build/layout/bandgap_core.gds
 PYTHON_EXE ?= python3
 BENCH ?= function
 CORNER ?= tt
+FLOW_NETLIST := build/flow/mode_decoder_placed.v
 BUDGET_RUN := build/signoff/mismatch_budget.sim.mismatch_budget/spec/mismatch_budget/tt
 MISMATCH_VALUES := build/signoff/bandgap.sim.mismatch/spec/values.csv
 CROSSING_CORNERS := ff_low_hot ss_high_cold ff_high_cold ss_low_hot sf_low_cold fs_low_cold
 CROSSING_BENCHES := function loop psrr drift line startup peak release testpad buffer_loop modes iddq
 CROSSING_LOG := build/crossings/crossings.log
 
-.PHONY: all netlists layout layout-png schematics test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long clean
+.PHONY: all netlists flow layout layout-png schematics test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long clean
 
 all: netlists layout
 
@@ -31,10 +32,13 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-build/mode_decoder/mode_decoder_mapped.json: rtl/mode_decoder.sv rtl/mode_decoder.ys
-	TMPDIR=/tmp yosys -q -s rtl/mode_decoder.ys
+# the decoder is simulated as placed and routed, tap and fill cells included
+flow: $(FLOW_NETLIST)
 
-build/cells/mode_decoder.spice: build/mode_decoder/mode_decoder_mapped.json scripts/decoder_spice.py
+$(FLOW_NETLIST): rtl/mode_decoder.sv rtl/mode_decoder.ys flow/run.sh flow/mode_decoder/config.mk flow/mode_decoder/constraint.sdc
+	flow/run.sh
+
+build/cells/mode_decoder.spice: $(FLOW_NETLIST) scripts/decoder_spice.py
 	@mkdir -p build/cells
 	python3 scripts/decoder_spice.py $< $@
 

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 import collections
-import json
 import os
+import re
 import sys
 
 PORTS = ["vdd", "vss", "mode1", "mode0", "disable_request", "test_n"]
-SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
-CONSTANTS = {"0": "vss", "1": "vdd"}
+SUPPLY_NETS = {"VDD": "vdd", "VSS": "vss"}
+SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+CONSTANTS = {"1'b0": "vss", "1'b1": "vdd"}
+IDENTIFIER = r"\\\S+|[A-Za-z_][\w$]*"
 
 
 def fail(message):
@@ -20,50 +22,88 @@ def kit_ports():
         return {words[1]: words[2:] for words in map(str.split, netlist) if words[:1] == [".subckt"]}
 
 
+def plain(name):
+    return name[1:] if name.startswith("\\") else name
+
+
+def read_module(path):
+    try:
+        with open(path) as source:
+            text = re.sub(r"/\*.*?\*/|//[^\n]*", "", source.read(), flags=re.S)
+    except (OSError, UnicodeDecodeError) as error:
+        fail(f"cannot read {path}: {error}")
+    found = re.search(r"\bmodule\s+mode_decoder\s*\((.*?)\)\s*;(.*?)\bendmodule", text, re.S)
+    if found is None:
+        fail(f"no module mode_decoder in {path}")
+
+    directions = {}
+    instances = []
+    for statement in filter(None, (part.strip() for part in found.group(2).split(";"))):
+        keyword = statement.split()[0]
+        if keyword in ("input", "output", "inout", "wire"):
+            if "[" in re.sub(r"\\\S+", "", statement):
+                fail(f"bus in '{statement}'")
+            for name in re.findall(IDENTIFIER, statement[len(keyword):]):
+                if keyword != "wire":
+                    directions[plain(name)] = keyword
+        elif keyword == "assign":
+            fail(f"'{statement}' joins two nets with no cell between them")
+        else:
+            cell = re.fullmatch(rf"(\S+)\s+({IDENTIFIER})\s*\((.*)\)", statement, re.S)
+            if cell is None:
+                fail(f"cannot read '{statement}'")
+            pins = {}
+            for pin, net in re.findall(r"\.(\w+)\s*\(\s*(.*?)\s*\)\s*(?:,|$)", cell.group(3), re.S):
+                pins[pin] = plain(net.strip()) if net.strip() else None
+            instances.append((cell.group(1), plain(cell.group(2)), pins))
+    return directions, instances
+
+
 def main():
     if len(sys.argv) != 3:
-        fail("usage: decoder_spice.py NETLIST.json OUTPUT.spice")
-    module = json.load(open(sys.argv[1]))["modules"].get("mode_decoder")
-    if module is None:
-        fail(f"no module mode_decoder in {sys.argv[1]}")
-    if sorted(module["ports"]) != sorted(PORTS[2:]):
-        fail(f"ports {', '.join(module['ports'])} differ from {', '.join(PORTS[2:])}")
+        fail("usage: decoder_spice.py ROUTED.v OUTPUT.spice")
+    directions, instances = read_module(sys.argv[1])
+    signals = sorted(name for name, kind in directions.items() if name not in SUPPLY_NETS or kind != "inout")
+    if signals != sorted(PORTS[2:]):
+        fail(f"ports {', '.join(signals)} differ from {', '.join(PORTS[2:])}")
     library = kit_ports()
 
-    names = {port["bits"][0]: name for name, port in module["ports"].items()}
-    uses = collections.Counter(list(names))
+    names = {port: port for port in PORTS[2:]}
+    uses = collections.Counter(PORTS[2:])
 
-    instances = []
-    for instance, cell in sorted(module["cells"].items()):
-        kind = cell["type"]
+    lines = []
+    for kind, instance, pins in instances:
         if kind not in library:
             fail(f"unknown cell {kind} ({instance})")
-        extra = set(cell["connections"]) - set(library[kind])
+        extra = set(pins) - set(library[kind])
         if extra:
             fail(f"{kind} ({instance}) has no port {', '.join(sorted(extra))}")
         nets = []
         for pin in library[kind]:
-            bits = cell["connections"].get(pin, [])
-            if pin in SUPPLIES:
-                nets.append(SUPPLIES[pin])
-            elif len(bits) != 1 or bits[0] in ("x", "z"):
+            net = pins.get(pin)
+            if pin in SUPPLY_PINS:
+                # the supplies come from the routed netlist, so a cell the grid missed shows here
+                if net != SUPPLY_PINS[pin]:
+                    fail(f"supply {pin} of {kind} ({instance}) is on {net or 'nothing'}, not {SUPPLY_PINS[pin]}")
+                nets.append(SUPPLY_NETS[net])
+            elif net is None:
                 fail(f"port {pin} of {kind} ({instance}) is unconnected")
-            elif bits[0] in CONSTANTS:
-                nets.append(CONSTANTS[bits[0]])
+            elif net in CONSTANTS:
+                nets.append(CONSTANTS[net])
+            elif net in SUPPLY_NETS:
+                nets.append(SUPPLY_NETS[net])
             else:
-                uses[bits[0]] += 1
-                nets.append(names.setdefault(bits[0], f"net{bits[0]}"))
-        instances.append((kind, nets))
+                uses[net] += 1
+                nets.append(names.setdefault(net, "net_" + re.sub(r"\W", "_", net)))
+        lines.append(f"x{len(lines)} {' '.join(nets)} {kind}")
 
     # every net needs two ends: a cell pin and a port, or two cell pins
-    for bit, count in uses.items():
+    for net, count in uses.items():
         if count < 2:
-            fail(f"net {names[bit]} is unconnected")
+            fail(f"net {net} is unconnected")
 
     lines = [f"* generated by scripts/decoder_spice.py from {sys.argv[1]}",
-             f".subckt mode_decoder {' '.join(PORTS)}"]
-    lines += [f"x{number} {' '.join(nets)} {kind}" for number, (kind, nets) in enumerate(instances)]
-    lines.append(".ends mode_decoder")
+             f".subckt mode_decoder {' '.join(PORTS)}"] + lines + [".ends mode_decoder"]
     with open(sys.argv[2], "w") as output:
         output.write("\n".join(lines) + "\n")
 
