@@ -17,7 +17,7 @@ export HOLD_SLACK_MARGIN = 0.05
 export DIE_AREA = 0 0 42.32 43.52
 export CORE_AREA = 5.52 5.44 36.8 38.08
 
-# six port buffers would leak about as much as the whole IDDQ budget allows the decoder
+# buffers on the ports would add leakage in IDDQ and drive that the static pins never need
 export DONT_BUFFER_PORTS = 1
 
 # decap cells leak in IDDQ, so the fill is plain fill cells only
