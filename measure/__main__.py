@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget, figures
+from . import budget, figures, model_bench
 from .waveform import MeasureError, complex_table, read_table, show
 
 
@@ -107,6 +107,10 @@ def spread(args):
     show("spread_3sigma_pct", 3 * value * 100)
 
 
+def run_model(args):
+    model_bench.main(args.folder)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -159,6 +163,10 @@ def main(argv=None):
     one = commands.add_parser("spread", help="3-sigma spread in % of the mismatch row in a values.csv")
     one.add_argument("file")
     one.set_defaults(run=spread)
+
+    one = commands.add_parser("model", help="fit the Verilog-A model from block runs and compare it with the macro")
+    one.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/model"))
+    one.set_defaults(run=run_model)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,279 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import figures, model
+from .waveform import MeasureError, read_table, show
+
+ROOT = Path(__file__).resolve().parent.parent
+TNOM = 27.0
+VDD = 1.8
+SWEEP = "-20 100 5"
+CURRENTS = [0.25e-6, 0.35e-6, 0.5e-6, 0.7e-6, 1.0e-6, 1.4e-6, 2.0e-6]
+RATIO = 8.0
+
+# working voltages of the resistor block, near the core's own
+RESISTOR_BIAS = {"va": 0.66, "vb": 0.66, "qb": 0.606, "vref": 0.6}
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+CONTROL_HEAD = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+
+def run(folder, name, text, background=False):
+    (folder / f"{name}.sp").write_text(text)
+    command = ["ngspice", "-b", f"{name}.sp"]
+    log = open(folder / f"{name}.log", "w")
+    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
+    return process if background else finish(folder, name, process)
+
+
+def finish(folder, name, process):
+    process.wait()
+    log = (folder / f"{name}.log").read_text()
+    problem = re.search(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*no such file.*)$", log)
+    if process.returncode != 0 or problem:
+        reason = problem[1].strip() if problem else f"exit {process.returncode}"
+        raise MeasureError(f"ngspice failed on {name}.sp ({reason}); see {folder / (name + '.log')}")
+    return log
+
+
+def header(title, environment):
+    return [f"* {title}", f".include {environment['header']}", f".include {environment['netlist']}"]
+
+
+def resistor_deck(environment, groups):
+    ports = ["vss", "va", "vb", "qb", "vref"]
+    lines = header("model: core resistors against temperature", environment)
+    lines += [f".subckt core_resistors {' '.join(ports)}"]
+    lines += [model.instance(found, "r", {port: port for port in ports}) for found in groups["resistors"]]
+    lines += [".ends core_resistors", "xres 0 va vb qb vref core_resistors"]
+    lines += [f"v{node} {node} 0 dc {volts}" for node, volts in RESISTOR_BIAS.items()]
+    lines += [CONTROL_HEAD + f"dc temp {SWEEP}",
+              "wrdata resistors.txt i(vva) i(vvb) i(vqb) i(vvref)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def resistors_from(table):
+    bias = RESISTOR_BIAS
+    drop = bias["vb"] - bias["qb"]
+    r_ptat = drop / table["i(vqb)"]
+    r_vbe_a = -bias["va"] / table["i(vva)"]
+    r_vbe_b = -bias["vb"] / (table["i(vvb)"] + table["i(vqb)"])
+    r_out = -bias["vref"] / table["i(vvref)"]
+    return {"r_ptat": r_ptat, "r_vbe_a": r_vbe_a, "r_vbe_b": r_vbe_b, "r_out": r_out}
+
+
+def pnp_deck(environment, groups):
+    lines = header("model: unit pnp and the pnp array against temperature at fixed emitter currents", environment)
+    saves = []
+    for index, current in enumerate(CURRENTS):
+        unit, array = f"eu{index}", f"ea{index}"
+        lines.append(model.instance(groups["unit"][0], f"u{index}", {"vss": "0", "va": unit}))
+        lines += [model.instance(found, f"a{index}", {"vss": "0", "qb": array}) for found in groups["array"]]
+        lines += [f"iu{index} 0 {unit} dc {current:g}", f"ia{index} 0 {array} dc {current:g}"]
+        saves += [f"v({unit})", f"v({array})"]
+    lines += [CONTROL_HEAD + f"dc temp {SWEEP}", f"wrdata pnps.txt {' '.join(saves)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def amplifier_deck(environment, groups, vbe, branch):
+    """The error amplifier with its output held at the core's mirror gate voltage for the branch
+    current; a servo on its input difference nulls the output current, so v(vb) - v(va) is the
+    offset that the loop settles at."""
+    lines = header("model: error amplifier offset at the core's common mode", environment)
+    nets = {"vdd": "vdd", "vss": "0", "vg": "vg", "po": "vg", "vnb": "vnb"}
+    lines += [model.instance(found, "target", nets) for found in groups["output_mirror"]]
+    lines += [model.instance(found, "target", nets) for found in groups["copy"] + groups["bias"]]
+    vbe27, slope = vbe
+    current, current_slope = branch
+    lines += [f"vsupply vdd 0 dc {VDD}",
+              f"bcommon va 0 v = {vbe27:.6g} + {slope:.6g} * (temper - {TNOM:g})",
+              f"bbranch vg 0 i = {current:.6g} + {current_slope:.6g} * (temper - {TNOM:g})",
+              "xamp vdd 0 vb va vg_amp vnb bandgap_amp",
+              "vnull vg_amp vg dc 0",
+              # a current out of the amplifier raises vg, so the servo lowers vb
+              "hservo vb va vnull -1e8",
+              f".nodeset v(vb)={vbe27:.4g} v(vg)={VDD - 0.7:.4g}",
+              CONTROL_HEAD + f"dc temp {SWEEP}",
+              "let offset = v(vb) - v(va)",
+              "wrdata amplifier.txt offset i(vnull)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def macro_lines(environment, title, supply):
+    lines = header(title, environment)
+    lines += [f".include {ROOT / 'cells' / 'bandgap_top.spice'}",
+              "xdut vdd 0 vref vbe_pad mode1 mode0 bandgap_top",
+              f"vsupply supply 0 dc {supply}", "rsupply supply vdd 1",
+              "vmode1 drive1 0 0", "vmode0 drive0 0 0", "rmode1 drive1 mode1 1k", "rmode0 drive0 mode0 1k",
+              "cload vref 0 2p", "rpad vbe_pad 0 10meg", "cpad vbe_pad 0 50p",
+              # false operating points of res_xhigh_po, as in the drift deck
+              ".nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.xstartup.sense)=0.68"]
+    return lines
+
+
+def line_deck(environment):
+    lines = macro_lines(environment, "model: output against supply at the corner's temperature", "{vdd}")
+    lines += [CONTROL_HEAD + "dc vsupply 1.98 1.4 -0.02", "wrdata line.txt v(vref)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transistor_deck(environment):
+    lines = macro_lines(environment, "model: the macro on transistors against temperature at 1.8 V", VDD)
+    lines += [CONTROL_HEAD + f"dc temp {SWEEP}", "wrdata transistors.txt v(vref)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def model_deck(osdi, cards):
+    lines = ["* model: Verilog-A output against temperature at 1.8 V", f"vsupply vdd 0 dc {VDD}"]
+    saves = []
+    for name, card in cards.items():
+        lines += [card, f"n{name} vdd 0 out_{name} {name}", f"cload_{name} out_{name} 0 2p"]
+        saves.append(f"v(out_{name})")
+    lines += [".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              "dc temp -20 100 1", f"wrdata model.txt {' '.join(saves)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def linear(celsius, values):
+    slope, at_tnom = np.polyfit(np.asarray(celsius, float) - TNOM, values, 1)
+    return at_tnom, slope
+
+
+def main(folder):
+    environment = {"header": os.environ.get("SIGNOFF_HEADER", ""), "netlist": os.environ.get("SIGNOFF_NETLIST", "")}
+    for key, path in environment.items():
+        if not path or not Path(path).is_file():
+            raise MeasureError(f"no {key} file ({path or 'SIGNOFF_' + key.upper() + ' unset'})")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    groups = model.core_devices(model.subckt_lines(Path(environment["netlist"]).read_text(), "bandgap_core"))
+
+    # the macro's sweep is the longest run and needs nothing fitted, so it runs beside the fits
+    transistors = run(folder, "transistors", transistor_deck(environment), background=True)
+    try:
+        parameters = fit(folder, environment, groups)
+    except Exception:
+        transistors.kill()
+        transistors.wait()
+        raise
+    finish(folder, "transistors", transistors)
+    macro = read_table(folder / "transistors.txt", ["temp-sweep", "v(vref)"])
+
+    # compile and run the model: fitted, and with the kit's resistor coefficients
+    osdi = folder / "bandgap.osdi"
+    compiled = subprocess.run(["openvaf", str(ROOT / "model" / "bandgap.va"), "-o", str(osdi)],
+                              cwd=folder, capture_output=True, text=True)
+    if compiled.returncode != 0 or not osdi.is_file():
+        raise MeasureError(f"openvaf failed: {compiled.stdout}{compiled.stderr}".strip())
+    cards = {"fitted": model.model_card("fitted", parameters)}
+    for name, (tc1, tc2) in model.KIT_TC.items():
+        first, second = model.kit_coefficients(tc1, tc2, TNOM)
+        cards[name] = model.model_card(name, {**parameters, "tc1": first, "tc2": second})
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    (folder / f"bandgap_{corner}.mod").write_text(
+        f"* bandgap model parameters at {corner}, fitted by python3 -m measure model\n"
+        + model.model_card(f"bandgap_{corner}", parameters) + "\n")
+    run(folder, "model", model_deck(osdi.name, cards))
+    names = ["temp-sweep"] + [f"v(out_{name})" for name in cards]
+    sweep = read_table(folder / "model.txt", names)
+
+    fitted = np.interp(macro["temp-sweep"], sweep["temp-sweep"], sweep["v(out_fitted)"])
+    error = np.abs(fitted - macro["v(vref)"])
+    show("model_error_mv", error.max() * 1e3)
+    show("model_error_at_c", float(macro["temp-sweep"][error.argmax()]))
+    show("model_vref_v", float(np.interp(TNOM, sweep["temp-sweep"], sweep["v(out_fitted)"])))
+    show("model_drift_ppm", figures.box_drift_ppm(sweep["temp-sweep"], sweep["v(out_fitted)"]))
+    for name in model.KIT_TC:
+        show(f"model_drift_{name}_ppm", figures.box_drift_ppm(sweep["temp-sweep"], sweep[f"v(out_{name})"]))
+    show("transistor_drift_ppm", figures.box_drift_ppm(macro["temp-sweep"], macro["v(vref)"]))
+
+
+def fit(folder, environment, groups):
+    """Model parameters from the block runs alone."""
+    run(folder, "resistors", resistor_deck(environment, groups))
+    table = read_table(folder / "resistors.txt", ["temp-sweep", "i(vva)", "i(vvb)", "i(vqb)", "i(vvref)"])
+    celsius = table["temp-sweep"]
+    ohms = resistors_from(table)
+    resistors = {name: model.fit_resistor(celsius, values, TNOM) for name, values in ohms.items()}
+    scale = sum(values for values in ohms.values()) / sum(resistors[name][0] for name in ohms)
+    _, tc1, tc2 = model.fit_resistor(celsius, scale, TNOM)
+
+    run(folder, "pnps", pnp_deck(environment, groups))
+    names = [f"v(e{kind}{index})" for index in range(len(CURRENTS)) for kind in "ua"]
+    table = read_table(folder / "pnps.txt", ["temp-sweep"] + names)
+    celsius = table["temp-sweep"]
+    unit = np.array([table[f"v(eu{index})"] for index in range(len(CURRENTS))])
+    array = np.array([table[f"v(ea{index})"] for index in range(len(CURRENTS))])
+
+    # the array's VBE difference at the core's own PTAT current, read between the simulated currents
+    r_ptat = resistors["r_ptat"]
+    scale_ptat = 1 + r_ptat[1] * (celsius - TNOM) + r_ptat[2] * (celsius - TNOM) ** 2
+    dvbe, bias = [], []
+    for column, temperature in enumerate(celsius):
+        difference = unit[:, column] - array[:, column]
+        current = model.thermal_voltage(temperature) * math.log(RATIO) / (r_ptat[0] * scale_ptat[column])
+        for _ in range(3):
+            current = model.at_current(CURRENTS, difference, current) / (r_ptat[0] * scale_ptat[column])
+        dvbe.append(model.at_current(CURRENTS, difference, current))
+        bias.append(current)
+    bias = np.array(bias)
+    eta, eta_residual = model.fit_eta(celsius, dvbe, RATIO)
+
+    # VBE fitted over the simulated currents that bracket the bias
+    near = [index for index, current in enumerate(CURRENTS) if bias.min() / 2 <= current <= bias.max() * 2]
+    grid = np.array(CURRENTS)[near][:, None] * np.ones_like(celsius)
+    vbe_fit, vbe_residual = model.fit_vbe(np.ones((len(near), 1)) * celsius, grid, unit[near], TNOM)
+    vbe_bias = np.array([model.at_current(CURRENTS, unit[:, column], bias[column]) for column in range(len(celsius))])
+
+    # branch current and common mode for the amplifier, from the fitted pieces
+    r_vbe = resistors["r_vbe_a"]
+    branch = bias + vbe_bias / (r_vbe[0] * (1 + r_vbe[1] * (celsius - TNOM) + r_vbe[2] * (celsius - TNOM) ** 2))
+    run(folder, "amplifier", amplifier_deck(environment, groups, linear(celsius, vbe_bias), linear(celsius, branch)))
+    table = read_table(folder / "amplifier.txt", ["temp-sweep", "offset", "i(vnull)"])
+    if np.abs(table["i(vnull)"]).max() > 1e-9:
+        raise MeasureError("the amplifier servo left more than 1 nA on its output")
+    vos, vos_tc = linear(table["temp-sweep"], table["offset"])
+
+    run(folder, "line", line_deck(environment))
+    table = read_table(folder / "line.txt", ["v-sweep", "v(vref)"])
+    supply, vref = table["v-sweep"], table["v(vref)"]
+    if not (np.all(vref > 0.4) and np.all(vref < 0.8)):
+        raise MeasureError(f"the supply sweep left the working point (vref {vref.min():g} to {vref.max():g} V)")
+    line = np.polyfit(supply, vref, 1)[0]
+
+    is_, n, xti, eg = vbe_fit
+    parameters = {"tnom": TNOM, "is": is_, "n": n, "xti": xti, "eg": eg, "ratio": RATIO, "eta": eta,
+                  "r_ptat": r_ptat[0], "r_vbe": r_vbe[0], "r_out": resistors["r_out"][0], "tc1": tc1, "tc2": tc2,
+                  "vos": vos, "vos_tc": vos_tc, "line": line, "vdd_nom": VDD}
+    show("fit_is_aa", is_ * 1e18)
+    show("fit_n", n)
+    show("fit_xti", xti)
+    show("fit_eg_v", eg)
+    show("fit_vbe_residual_uv", vbe_residual * 1e6)
+    show("fit_eta", eta)
+    show("fit_eta_residual_uv", eta_residual * 1e6)
+    show("fit_r_ptat_kohm", r_ptat[0] / 1e3)
+    show("fit_r_vbe_kohm", r_vbe[0] / 1e3)
+    show("fit_r_out_kohm", resistors["r_out"][0] / 1e3)
+    show("fit_vbe_mismatch_ppm", (resistors["r_vbe_b"][0] / r_vbe[0] - 1) * 1e6)
+    show("fit_tc1_ppm", tc1 * 1e6)
+    show("fit_vos_uv", vos * 1e6)
+    show("fit_vos_tc_nv", vos_tc * 1e9)
+    show("fit_line_mv_per_v", line * 1e3)
+    return parameters
