@@ -15,7 +15,7 @@ CROSSING_CORNERS := ff_low_hot ss_high_cold ff_high_cold ss_low_hot sf_low_cold 
 CROSSING_BENCHES := function loop psrr drift line startup peak release testpad buffer_loop modes iddq
 CROSSING_LOG := build/crossings/crossings.log
 
-.PHONY: all netlists layout layout-png schematics test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long clean
+.PHONY: all netlists layout layout-png schematics model test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long clean
 
 all: netlists layout
 
@@ -47,6 +47,13 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@grep '^$* layout:' build/layout/$*.log || true
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $<"; exit 1; }
+
+# the model bench compiles its own copy; this one is for decks outside signoff
+model: build/model/bandgap.osdi
+
+build/model/bandgap.osdi: model/bandgap.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 layout-png: build/layout/bandgap_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/bandgap_core.png
