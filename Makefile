@@ -16,7 +16,7 @@ CROSSING_CORNERS := ff_low_hot ss_high_cold ff_high_cold ss_low_hot sf_low_cold 
 CROSSING_BENCHES := function loop psrr drift line startup peak release testpad buffer_loop modes iddq
 CROSSING_LOG := build/crossings/crossings.log
 
-.PHONY: all netlists flow model layout layout-png schematics test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long clean
+.PHONY: all netlists flow model layout layout-png datasheet-plots schematics test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long clean
 
 all: netlists layout
 
@@ -61,6 +61,10 @@ build/model/bandgap.osdi: model/bandgap.va
 
 layout-png: build/layout/bandgap_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/bandgap_core.png
+
+# the curves come from the run folders that the last signoff run left
+datasheet-plots:
+	python3 scripts/datasheet_plots.py build/signoff/bandgap/spec doc/datasheet
 
 unit:
 	python3 -m pytest -q tests

@@ -100,10 +100,45 @@ The mirrors, the amplifier's load and every PMOS in a bias or signal path are pf
 the pfet_01v8 that the specification names, because a long pfet_01v8 needs about 1.2 V of
 source-gate voltage and leaves no headroom for a cascode at 1.4 V (`doc/notes/pfet-headroom.md`).
 
+## The decoder
+
+The decoder is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`, which
+`make netlists` also runs). The flow starts from the mapping of `rtl/mode_decoder.ys`, because its
+own synthesis picks nor2b_2 and nand2b_1, which leak more with both outputs high. Its ports are
+left unbuffered and its fill has no decap cells. It is timed at the slow (ss, 1.40 V, -40 C) and
+fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate, against a 10 ns bound from pin to
+output, a tenth of the disable delay. The die is 42.32 by 43.52 um, and the flow takes about 50 s.
+The whole-circuit decks simulate its routed netlist, tap and fill cells included, through the
+kit's cell netlists.
+
+The logic bench runs two Icarus testbenches of `rtl/mode_decoder.sv`. The first compares both
+outputs with the mode table at every code and at every change between codes, mode1 first and mode0
+first with 5 ns between them (76 checks). The second starts the pins unknown or undriven and counts
+the outputs still unknown once they are driven.
+
+## The model
+
+`model/bandgap.va` is a Verilog-A model of the output against temperature and supply for the
+converters' decks. It computes the unit pnp's VBE at its own current, the PTAT term across r_ptat,
+the resistors with one temperature coefficient, the amplifier's residual offset and the line
+slope, and drives vref through r_out with the 10.8 pF filter across it. The `model` bench fits its
+parameters at each corner from runs of the core's own pnps and resistors, of the error amplifier
+and of a supply sweep of the macro, never from the macro's output against temperature. It then
+compares the model with the macro on transistors from -20 to 100 C at 1.8 V.
+
+To use it in an ngspice deck, compile it (`make model`, or `openvaf model/bandgap.va -o
+bandgap.osdi`), load it in the control block with `pre_osdi bandgap.osdi`, and instantiate it as
+`nref vdd vss vref bandgap_tt` with a `.model bandgap_tt bandgap ...` card. The bench writes the
+card of each corner into its run folder (`signoff sim signoff/bandgap.toml model --corner tt`
+writes `build/signoff/bandgap.sim.model/spec/model/tt/bandgap_tt.mod`). The model follows `.temp`
+and the supply. On silicon the resistors carry the body temperature coefficient that the
+sign-off models drop; setting tc1 = -2.47e-3 and tc2 = 2.7e-6 gives the pessimistic case.
+
 ## Running
 
 `signoff` is the project's sign-off command and is required (it is installed on the build machine,
-with ngspice, xschem, Yosys, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`). Its last line is the verdict,
+with ngspice, xschem, Yosys, OpenROAD-flow-scripts, OpenVAF, Icarus Verilog, Magic, netgen,
+KLayout and the SKY130 PDK under `$PDK_ROOT`). Its last line is the verdict,
 and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`.
 
@@ -115,6 +150,9 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make drift-tc CORNER=tt` | the drift deck on the kit's `libs.tech/ngspice` set |
 | `make schematics` | types the leaf schematics and symbols out from their device tables |
 | `make layout` | draws the core in Magic into `build/layout/` |
+| `make flow` | the decoder through the OpenROAD flow into `build/flow/` (about 50 s) |
+| `make model` | compiles the Verilog-A model into `build/model/bandgap.osdi` |
+| `make datasheet-plots` | draws the datasheet's curves from the run folders of the last `signoff run` |
 | `make signoff-core` | `signoff run signoff/bandgap_core.toml`: the drawn core alone, with DRC, LVS, pex, its own row and the planted layout fault |
 | `make layout-png` | writes `doc/bandgap_core.png` from the built GDS |
 | `make mismatch-budget` | each device group's share of the output's sigma beside the 30-sample figure (outside CI) |
@@ -135,13 +173,16 @@ rows on the extracted core.
 | `layout/bandgap_core.tcl` | the core's layout, drawn in Magic from the kit's device generators |
 | `doc/bandgap_core.png` | picture of the drawn core, written by `scripts/layout_png.py` |
 | `rtl/mode_decoder.sv` | the mode decoder, mapped by `rtl/mode_decoder.ys` to sky130_fd_sc_hd cells |
-| `scripts/decoder_spice.py` | writes the mapped decoder as a SPICE netlist of the kit's cells |
-| `benches/` | one ngspice deck for each group of figures |
-| `measure/` | measurement code called from the decks' post scripts (drift, settling, loop gain, modes, mismatch budget) |
+| `flow/` | the decoder's OpenROAD flow script, configuration and constraints, and the Tcl that times the routed decoder |
+| `scripts/decoder_spice.py` | writes the routed decoder as a SPICE netlist of the kit's cells |
+| `model/bandgap.va` | the Verilog-A model of the output |
+| `benches/` | one ngspice deck for each group of figures, and the decoder's Icarus testbenches |
+| `measure/` | measurement code called from the decks' post scripts (drift, settling, loop gain, modes, mismatch budget) and the model's fit |
 | `signoff/` | the configurations of the macro and of the drawn core, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossings of the ranges, which CI does not run |
 | `benches/mismatch_budget.toml` | the configuration of the mismatch budget, which CI does not run |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
+| `doc/datasheet.rst` | the datasheet, with its curves in `doc/datasheet/` drawn by `scripts/datasheet_plots.py` |
 | `doc/` | design review and design notes |
 
 The specification was written from two theses (titles in translation): "Design of a CMOS voltage
