@@ -15,15 +15,11 @@ CROSSING_CORNERS := ff_low_hot ss_high_cold ff_high_cold ss_low_hot sf_low_cold 
 CROSSING_BENCHES := function loop psrr drift line startup peak release testpad buffer_loop modes iddq
 CROSSING_LOG := build/crossings/crossings.log
 
-.PHONY: all netlists layout layout-png schematics test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long clean
+.PHONY: all netlists layout layout-png test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long clean
 
 all: netlists layout
 
 netlists: $(NETLISTS)
-
-# the committed schematics are typed out from their device tables
-schematics:
-	for table in cells/*.devices; do python3 scripts/schematic.py $$table; done
 
 # xschem exits 0 on some failures, so the netlist's presence is checked
 build/cells/%.spice: cells/%.sch

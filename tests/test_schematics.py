@@ -1,32 +1,48 @@
+import os
+import re
+import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLES = sorted((ROOT / "cells").glob("*.devices"))
+CELLS = ["bandgap_core", "bandgap_amp", "bandgap_startup", "vbe_buffer", "mode_drivers"]
+XSCHEMRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
 
 
-@pytest.mark.parametrize("table", TABLES, ids=[table.stem for table in TABLES])
-def test_committed_schematic_is_the_generated_one(table, tmp_path):
-    copy = tmp_path / table.name
-    copy.write_text(table.read_text())
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "schematic.py"), str(copy)], capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    for suffix in (".sch", ".sym"):
-        assert copy.with_suffix(suffix).read_text() == table.with_suffix(suffix).read_text(), f"{table.stem}{suffix} differs from its table"
+def symbol_pins(cell):
+    text = (ROOT / "cells" / f"{cell}.sym").read_text()
+    pins = re.findall(r"^B 5 .*\{name=(\w+) dir=\w+ pinnumber=(\d+)\}", text, re.M)
+    return [name for name, _ in sorted(pins, key=lambda pin: int(pin[1]))]
 
 
-def test_generator_refuses_a_device_with_a_missing_pin(tmp_path):
-    table = tmp_path / "broken.devices"
-    table.write_text("port inout vdd\nM1 nfet_01v8 W=1 L=1 | D=a G=b S=vdd | no body\n")
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "schematic.py"), str(table)], capture_output=True, text=True)
-    assert done.returncode != 0 and "joins" in done.stderr
+@pytest.mark.parametrize("cell", CELLS)
+def test_schematic_is_drawn_with_wires(cell):
+    text = (ROOT / "cells" / f"{cell}.sch").read_text()
+    devices = len(re.findall(r"^C \{sky130_fd_pr/", text, re.M))
+    wires = len(re.findall(r"^N ", text, re.M))
+    assert devices > 0
+    assert wires >= 2 * devices, f"{cell}: {wires} wires for {devices} devices"
+    assert "generated" not in text
 
 
-def test_generator_refuses_a_device_without_a_reason(tmp_path):
-    table = tmp_path / "broken.devices"
-    table.write_text("port inout vdd\nM1 nfet_01v8 W=1 L=1 | D=a G=b S=vdd B=vdd\n")
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "schematic.py"), str(table)], capture_output=True, text=True)
-    assert done.returncode != 0
+@pytest.mark.parametrize("cell", CELLS)
+def test_symbol_has_no_generated_text(cell):
+    assert "generated" not in (ROOT / "cells" / f"{cell}.sym").read_text()
+
+
+@pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem is not installed")
+@pytest.mark.parametrize("cell", CELLS)
+def test_schematic_netlists_in_symbol_pin_order(cell, tmp_path):
+    (Path.home() / ".xschem").mkdir(exist_ok=True)
+    done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
+                           "--tcl", "set undo_type memory; set top_is_subckt 1",
+                           "-o", str(tmp_path), str(ROOT / "cells" / f"{cell}.sch")],
+                          capture_output=True, text=True, timeout=120)
+    netlist = tmp_path / f"{cell}.spice"
+    assert done.returncode == 0 and netlist.is_file(), done.stderr
+    text = netlist.read_text()
+    head = re.search(rf"^\.subckt {cell} (.*)$", text, re.M)
+    assert head and head[1].split() == symbol_pins(cell)
+    assert not re.search(r"\bnet\d+\b", text), f"{cell}: a net without a name"
