@@ -1,4 +1,4 @@
-# device sizes: W L nf, as in cells/bandgap_core.devices
+# device sizes: W L nf, as in cells/bandgap_core.sch
 set size {
     Mmira {40 20 4}  Mmirb {40 20 4}  Mmiro {40 20 4}
     Mcasa {20 2 2}   Mcasb {20 2 2}   Mcaso {20 2 2}

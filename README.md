@@ -148,7 +148,6 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make test` | the test command: unit tests, then `signoff run` on `signoff/bandgap_core.toml` and on `signoff/bandgap.toml` |
 | `make sim BENCH=function CORNER=tt` | one bench at one corner while designing |
 | `make drift-tc CORNER=tt` | the drift deck on the kit's `libs.tech/ngspice` set |
-| `make schematics` | types the leaf schematics and symbols out from their device tables |
 | `make layout` | draws the core in Magic into `build/layout/` |
 | `make flow` | the decoder through the OpenROAD flow into `build/flow/` (about 50 s) |
 | `make model` | compiles the Verilog-A model into `build/model/bandgap.osdi` |
@@ -167,8 +166,7 @@ rows on the extracted core.
 
 | path | contents |
 |---|---|
-| `cells/*.devices` | device tables of the leaf cells, with the reason for each size |
-| `cells/*.sch`, `cells/*.sym` | xschem schematics and symbols, typed out from the tables by `scripts/schematic.py` |
+| `cells/*.sch`, `cells/*.sym` | xschem schematics and symbols of the leaf cells, with the reason for each size beside its device |
 | `cells/bandgap_top.spice` | the hard macro, hand-written SPICE joining the blocks |
 | `layout/bandgap_core.tcl` | the core's layout, drawn in Magic from the kit's device generators |
 | `doc/bandgap_core.png` | picture of the drawn core, written by `scripts/layout_png.py` |
