@@ -25,7 +25,9 @@ First review
      - The signed-off slope is centred negative. ``make drift-tc`` runs the drift deck on the kit's
        ``libs.tech/ngspice`` set. The item is open as a ``tool:`` row in ``signoff/pending``.
      - resistor bench (cold-to-hot ratio 1.0032 under sign-off), drift bench (29.4 to 32.0 ppm/C),
-       ``make drift-tc`` on the schematic core (13.8, 26.6 and 17.1 ppm/C at tt, ss_cold and ff_hot)
+       ``make drift-tc`` on the schematic core (13.8, 26.6 and 17.1 ppm/C at tt, ss_cold and ff_hot);
+       project rows model_drift_kit_tc and model_drift_line_tc, the model with the coefficient
+       put back, held to 80 ppm/C at every corner (15.4 to 16.0 and 29.0 to 30.0 ppm/C)
    * - R2
      - The start-up releases inside the dead zone, where va and vb differ by less than the
        amplifier's offset, and a mismatched part rests at a low-current state.
@@ -57,10 +59,11 @@ First review
    * - R6
      - The stock flow's port buffers and decap cells alone can exceed the IDDQ target.
      - serious
-     - The flow will run with DONT_BUFFER_PORTS = 1 and no decap fill. The decoder is simulated from
-       the kit's cell netlists in every whole-circuit bench.
-     - iddq row at ff_hot (stretch, 6.4 nA on the mapped netlist); the flow is not built yet and is
-       listed in ``signoff/pending``
+     - The flow runs with DONT_BUFFER_PORTS = 1 and no decap fill. Every whole-circuit bench
+       simulates the flow's routed netlist, tap and fill cells included, from the kit's cell
+       netlists.
+     - iddq row at ff_hot (stretch, 6.4 nA on the routed netlist); flow rows (slack 0.858 ns slow
+       and 0.085 ns fast, no routing violation)
    * - R7
      - Headroom figures of the plan were off.
      - minor
@@ -155,8 +158,11 @@ Review of the first landing
      - The leaf schematics are grids of kit symbols joined by net labels, typed out from device
        tables, so the topology cannot be read from them at a review.
      - minor
-     - Not made yet. The schematics are to be drawn with wires and become the sources.
-     - listed in ``signoff/pending`` (leaf_schematics)
+     - The five leaf schematics are drawn with wires, supply at the top and ground at the bottom,
+       with the reason for each size beside its device. They are the sources, and the device
+       tables and their writer are gone.
+     - netlists equal to the former ones line for line; LVS of the core; function bench at tt
+       (0.59932 V, unchanged)
 
 Review of the corners and mismatch
 ----------------------------------
@@ -199,3 +205,36 @@ Review of the corners and mismatch
      - KLU for every deck, a nodeset on the drift fixture's core, and the release bench as a slow
        transient on the replica's sense resistor.
      - CI wall time in the README
+
+Review of the model, the decoder and the schematics
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The flow's own synthesis maps the decoder onto nor2b_2 and nand2b_1, which leak more than
+       and2b_1 and or2b_1 with both outputs high in IDDQ.
+     - minor
+     - The flow starts from the project's own mapping (``rtl/mode_decoder.ys``).
+     - iddq row at ff_hot on the routed netlist
+   * - V2
+     - The flow's final Verilog leaves out the tap and fill cells, so the whole-circuit decks would
+       not hold what is placed.
+     - minor
+     - The decks' netlist is written from the final database with its power pins, and every cell
+       is checked against the kit's netlist.
+     - unit tests of ``scripts/decoder_spice.py``; iddq row
+   * - V3
+     - The model's offset term is linear. With the planted amplifier fault (26 mV of offset) the
+       model is 65 mV from the transistors.
+     - minor
+     - The datasheet states that the model holds near the amplifier's real offset (about 14 uV).
+       The fault is still caught on the model's output.
+     - model_agreement row at every corner; planted fault on model_vref

@@ -1,0 +1,271 @@
+=====================================
+arbsubvolt 0.600 V bandgap reference
+=====================================
+
+The arbsubvolt macro is a 0.600 V bandgap reference for the supply-monitor and thermal-sensor
+converters of a SKY130 processor die. It is a Banba current-mode bandgap. A PTAT current
+(VT ln 8 / r_ptat, from a unit pnp beside an array of eight) and a VBE current (VBE / r_vbe) are
+summed by a cascoded PMOS mirror into an output resistor, so the output sits far below the 1.4 V
+minimum supply. The output is untrimmed. It is a high-impedance node filtered at 4 us, and every
+converter buffers it. Two static pins select normal operation, the unit pnp's VBE on a test pad,
+or the core disabled for IDDQ.
+
+Block diagram
+=============
+
+::
+
+                          vdd
+     +--------------------+---------------------+--------------------+
+     | bandgap_core: cascoded PMOS mirror (vg, vc), three branches   |
+     |     Q1, r_vbe_a       r_ptat, Q2 x8, r_vbe_b     r_out, Cfilt --+--> vref
+     +------------+-------------------+------------------------------+
+                  | va                | vb
+                  +----> bandgap_amp <+ ----> vg
+                  |      bandgap_startup ---> vg, vc (power-up only)
+                  +----> vbe_buffer --> pad gate -----------------------> vbe_pad
+     mode1, mode0 ---> mode_decoder ---> mode_drivers ---> dis, dis_b, en, en_b
+                          vss
+
+The error amplifier holds va equal to vb, so the branch current is VBE1 / r_vbe + VT ln 8 / r_ptat.
+The output branch copies it into r_out (356 kOhm nominal) with a 10.8 pF MIM capacitor across it.
+The start-up pulls vg low until a replica of the branch current passes 65 to 90% of its nominal
+value, and is re-armed on every return from IDDQ. In VBE mode a unity-gain buffer copies va to
+the pad through a transmission gate, with its feedback sensed on the pad side of the gate.
+
+Pins
+====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - pin
+     - type
+     - function
+   * - vdd
+     - supply
+     - 1.4 to 1.98 V
+   * - vss
+     - ground
+     - substrate and ground
+   * - vref
+     - analog out
+     - 0.600 V reference, high impedance, for gate loads only
+   * - vbe_pad
+     - analog out
+     - unit pnp's VBE in code 01, high impedance (gate open) in every other code
+   * - mode1
+     - digital in
+     - mode select, static CMOS level on vdd
+   * - mode0
+     - digital in
+     - mode select, static CMOS level on vdd
+
+Modes
+=====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 30 30
+
+   * - mode1 mode0
+     - mode
+     - core
+     - VBE buffer and pad gate
+   * - 0 0
+     - normal
+     - on
+     - off
+   * - 0 1
+     - VBE test
+     - on
+     - on
+   * - 1 0
+     - IDDQ
+     - off, start-up held off
+     - off
+   * - 1 1
+     - normal
+     - on
+     - off
+
+The disable is asserted at least 100 ns after code 10 appears on the pins and is released at
+once. A skewed change between the two normal codes (00 and 11) passes through 10 for less than
+that, so it never disturbs the core.
+
+Operating conditions
+====================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - parameter
+     - min
+     - max
+   * - supply vdd (V)
+     - 1.4
+     - 1.98
+   * - junction temperature (C)
+     - -20
+     - 100
+   * - capacitance on vref (pF)
+     - 0
+     - 2
+   * - DC current out of vref (nA)
+     - 0
+     - 0.3
+   * - tester load on vbe_pad, resistance (MOhm)
+     - 10
+     -
+   * - tester load on vbe_pad, capacitance (pF)
+     -
+     - 50
+
+vref is r_out in parallel with the output cascode, so each nanoampere drawn from it lowers the
+output by about 0.36 mV. Every figure below is simulated with 2 pF on vref and with 10 MOhm and
+50 pF on vbe_pad.
+
+Electrical characteristics
+==========================
+
+FIGURES_FROM_THE_RUN
+
+Supply current in each mode
+===========================
+
+SUPPLY_FROM_THE_RUN
+
+Typical curves
+==============
+
+The curves are drawn by ``scripts/datasheet_plots.py`` from the run folders of the sign-off run
+named above, with the core extracted.
+
+.. figure:: datasheet/vref_temperature.png
+
+   Output against temperature at the three corners.
+
+.. figure:: datasheet/vref_supply.png
+
+   Output and supply current against supply at tt and 27 C, on a 1 mV/us ramp from 2.0 V down
+   to 1.2 V.
+
+.. figure:: datasheet/psrr.png
+
+   Supply rejection against frequency at the three corners.
+
+.. figure:: datasheet/startup.png
+
+   Output during power-up from a 10 us supply ramp at the three corners.
+
+.. figure:: datasheet/mismatch.png
+
+   Output over 30 fixed-seed mismatch samples at tt.
+
+Production test
+===============
+
+VBE measurement
+---------------
+
+The pad carries the unit pnp's VBE at the core's own bias, which gives the die temperature and
+checks the PTAT core without trimming anything.
+
+1. Apply vdd and leave the pins at code 00 for at least 100 us, so that the core has settled.
+2. Drive code 01 (mode1 low, mode0 high). The core stays on and vref holds its value.
+3. Load vbe_pad with at least 10 MOhm and at most 50 pF.
+4. Wait PAD_WAIT before reading the pad.
+5. Read vbe_pad. It equals the unit pnp's VBE in normal mode within 3 mV at every corner
+   (PAD_ERROR at worst in the sign-off run). VBE falls by about 1.6 mV/K, and the model below
+   gives VBE against temperature at each corner.
+6. Return to code 00. The buffer and the pad gate turn off, and the pad floats.
+
+In code 01 the buffer's tail current flows and the macro draws about 63 uA (see the table of
+supply current), which no normal-mode limit covers.
+
+IDDQ measurement
+----------------
+
+1. Drive code 10 (mode1 high, mode0 low). The core is disabled 100 to 500 ns later, vg and vc
+   are pulled to vdd, and the amplifier and buffer tails to ground.
+2. Wait at least 150 us, so that the filter capacitor and the core's nodes have discharged.
+3. Measure the supply current. The limit is 50 nA at 1.98 V and 100 C (IDDQ_FIGURE in the sign-off
+   run).
+4. Return to code 00 or 11. The start-up re-arms and the output is within 1% of its value
+   RECOVERY_FIGURE later.
+
+Model
+=====
+
+``model/bandgap.va`` is a Verilog-A model of vref against temperature and supply, for the
+converters' decks. It computes the unit pnp's VBE at its own emitter current from its saturation
+current, emission coefficient, temperature exponent and band gap, and the PTAT current from
+eta VT ln 8 across r_ptat. The resistors are absolute values with one temperature coefficient, so
+the branch current and VBE follow the absolute resistance. The loop holds vb at va plus the
+amplifier's residual offset, and the output adds a straight line slope against supply. vref is
+driven through r_out with the 10.8 pF filter across it, so a converter's input sees the macro's
+own output impedance.
+
+The parameters are fitted at each corner by the ``model`` bench from simulations of blocks alone:
+the core's pnps at fixed emitter currents over temperature, its resistors at their working
+voltages, the error amplifier at the core's common mode, and a supply sweep of the macro. The
+macro's own output against temperature is used only for the comparison.
+
+MODEL_TABLE
+
+Compile the model with OpenVAF (``openvaf model/bandgap.va -o bandgap.osdi``, or ``make model``),
+load it in the deck's control block with ``pre_osdi bandgap.osdi``, and place it with a card of
+the corner::
+
+    .model bandgap_tt bandgap tnom=27 is=... r_out=... line=...
+    nref vdd vss vref bandgap_tt
+
+The card of each corner is written by ``signoff sim signoff/bandgap.toml model --corner CORNER``
+into the bench's run folder as ``bandgap_CORNER.mod``. The model follows ``.temp`` and the supply.
+The sign-off models of res_xhigh_po carry no body temperature coefficient, so the fitted tc1 holds
+only the resistor heads' share. Setting tc1 = -2.47e-3 and tc2 = 2.7e-6 gives the pessimistic
+silicon case (drift below). The offset term is linear, so the model holds near the amplifier's
+real offset of some tens of microvolts and not for an amplifier with millivolts of offset.
+
+Layout
+======
+
+The core (the mirror, the pnps, the resistors and the filter capacitor) is drawn, and every figure
+above is simulated on its extraction. It measures 461.85 by 134.86 um. The nine pnps form a 3 by 3
+common centroid with Q1 at the centre, the 675 resistor units stand in nine rows with end dummies
+and every resistor is dealt through every row, and the mirror and cascode fingers are
+interdigitated with dummies. The amplifier, start-up, VBE buffer, drivers and decoder are
+simulated from their schematics, the decoder from the routed netlist of its flow.
+
+.. figure:: bandgap_core.png
+
+   The drawn core.
+
+Departures from the specification
+=================================
+
+The mirrors, the amplifier's load and every PMOS in a bias or signal path are pfet_01v8_lvt, not
+pfet_01v8. A long pfet_01v8 needs about 1.2 V of source-gate voltage and leaves no headroom for a
+cascode at 1.4 V (design note on PMOS headroom).
+
+The mismatch stretch row is missed. Its figure is MISMATCH_RUN sigma over mean over 30 fixed-seed
+samples at tt in the sign-off run, against 0.5%. Over 300 samples on the schematic core
+(``make mismatch-long``) it is 0.82%, a 3-sigma spread of 2.45% against 1.5%. The core mirrors
+carry 56% of the output's variance (``make mismatch-budget``), and the kit's models cap their
+length at 20 um. Mirrors and load of two series devices gave 0.46% in the budget, a change of the
+drawn core that has not been made. The one-shot trim of r_out that removes this spread is later
+work.
+
+The sign-off models of res_xhigh_po carry no body temperature coefficient, so the drift figures
+above are those of resistors without one. With the coefficient put back into the model, the
+drift reads DRIFT_147 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K) and DRIFT_247 ppm/C
+at the value of the sign-off set's own model line (tc1 = -2.47e-3/K), at tt, ss_cold and ff_hot.
+Both are held to 80 ppm/C at every corner.
+
+Outside the sign-off corners, at the crossings of process, supply and temperature
+(``make crossings``), the start-up releases at 61.4% of nominal current at ff, 1.4 V and 100 C and
+at 94.4% at ss, 1.98 V and -20 C, outside the design window of 65 to 90%. The macro starts at
+every crossing. The drift sweep at sf, 1.4 V and -20 C meets a false operating point of the
+simulator at 25 C, so no drift figure stands for that crossing.
