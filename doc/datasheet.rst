@@ -130,12 +130,181 @@ output by about 0.36 mV. Every figure below is simulated with 2 pF on vref and w
 Electrical characteristics
 ==========================
 
-FIGURES_FROM_THE_RUN
+Every figure below is from the CI run of ``signoff run signoff/bandgap.toml`` at commit 2baf1ed
+(``bash .ci/run`` on a clean clone, verdict SIGNOFF PASS). The core is simulated from its layout
+extraction and the other analog blocks from their schematics, the decoder from its routed netlist,
+with 2 pF on vref and 10 MOhm and 50 pF on vbe_pad. Rows marked "model" are figures of the
+Verilog-A model fitted at the corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C,
+resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 12
+
+   * - parameter
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - from
+   * - output voltage (V)
+     - 0.588 to 0.612
+     - 0.59932
+     - 0.59952
+     - 0.59684
+     - extracted core
+   * - drift, box method, -20 to 100 C (ppm/C)
+     - at most 80
+     - 30.6
+     - 32.0
+     - 29.4
+     - extracted core
+   * - drift with tc1 = -1.47e-3/K on the resistors (ppm/C)
+     - at most 80
+     - 15.7
+     - 16.0
+     - 15.4
+     - model
+   * - drift with tc1 = -2.47e-3/K on the resistors (ppm/C)
+     - at most 80
+     - 29.5
+     - 30.0
+     - 29.0
+     - model
+   * - output at 1.4 V against 1.8 V (%)
+     - at most 0.5
+     -
+     - 0.0033
+     -
+     - extracted core
+   * - PSRR at 1 kHz (dB)
+     - at least 40
+     - 81.6
+     - 84.4
+     - 79.8
+     - extracted core
+   * - supply current, normal mode (uA)
+     - at most 10 at tt
+     - 6.93
+     - 5.96
+     - 8.16
+     - extracted core
+   * - start-up, settling to 1% after a 10 us supply ramp (us)
+     - at most 100
+     - 31.9
+     - 45.0
+     - 25.4
+     - extracted core
+   * - start-up, worst of 30 mismatch samples (us)
+     - at most 100
+     - 32.4
+     - 45.5
+     - 25.7
+     - extracted core
+   * - largest output during power-up, 1 us ramp and return after a collapse (V)
+     - at most 0.66
+     - 0.5993
+     - 0.5995
+     - 0.5968
+     - extracted core
+   * - the same, worst of 30 mismatch samples (V)
+     - at most 0.66
+     - 0.6074
+     - 0.6096
+     - 0.6031
+     - extracted core
+   * - phase margin of the core loop (deg)
+     - at least 45
+     - 57.5
+     - 50.8
+     - 65.2
+     - extracted core
+   * - phase margin of the VBE buffer (deg)
+     - at least 45
+     - 72.5
+     - 72.3
+     - 73.5
+     - extracted core
+   * - test pad against VBE in normal mode (mV)
+     - at most 3
+     - 0.159
+     - 0.185
+     - 0.130
+     - extracted core
+   * - test pad settling to 0.1% after code 01 (us)
+     -
+     - 3.6
+     - 7.9
+     - 0.84
+     - extracted core
+   * - output sigma over mean, 30 mismatch samples (%)
+     - at most 0.5 (stretch)
+     - 0.68
+     -
+     -
+     - extracted core
+   * - supply current in IDDQ mode, settled (nA)
+     - at most 50 (stretch)
+     -
+     -
+     - 6.38
+     - extracted core
+   * - recovery from IDDQ to 1% of final (us)
+     - at most 100
+     - 22.8
+     - 35.2
+     - 17.5
+     - extracted core
+   * - delay from code 10 to the disable (ns)
+     - at least 100
+     - 255
+     - 443
+     - 249
+     - extracted core
+   * - start-up release, share of nominal current (%)
+     - 65 to 90
+     - 81.2
+     - 83.9
+     - 72.2
+     - extracted core
+   * - model against transistors, -20 to 100 C at 1.8 V (mV)
+     - at most 1
+     - 0.123
+     - 0.099
+     - 0.192
+     - model
 
 Supply current in each mode
 ===========================
 
-SUPPLY_FROM_THE_RUN
+The supply current in each code is read from the modes bench of the same run, which steps the pins
+through the codes after power-up. The IDDQ figure there is taken 80 to 100 us after code 10 is
+driven. The settled IDDQ row above is read 150 to 200 us after a power-up in code 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14
+
+   * - code
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 00, normal (uA)
+     - 6.93
+     - 5.96
+     - 8.16
+   * - 01, VBE test (uA)
+     - 63.2
+     - 55.5
+     - 72.7
+   * - 10, IDDQ (nA)
+     - 0.58
+     - 0.46
+     - 7.01
+   * - 11, normal (uA)
+     - 6.93
+     - 5.96
+     - 8.16
 
 Typical curves
 ==============
@@ -176,9 +345,9 @@ checks the PTAT core without trimming anything.
 1. Apply vdd and leave the pins at code 00 for at least 100 us, so that the core has settled.
 2. Drive code 01 (mode1 low, mode0 high). The core stays on and vref holds its value.
 3. Load vbe_pad with at least 10 MOhm and at most 50 pF.
-4. Wait PAD_WAIT before reading the pad.
+4. Wait at least 50 us before reading the pad. The pad settles to 0.1% within 7.9 us at ss_cold.
 5. Read vbe_pad. It equals the unit pnp's VBE in normal mode within 3 mV at every corner
-   (PAD_ERROR at worst in the sign-off run). VBE falls by about 1.6 mV/K, and the model below
+   (0.185 mV at worst in the sign-off run). VBE falls by about 1.6 mV/K, and the model below
    gives VBE against temperature at each corner.
 6. Return to code 00. The buffer and the pad gate turn off, and the pad floats.
 
@@ -190,11 +359,11 @@ IDDQ measurement
 
 1. Drive code 10 (mode1 high, mode0 low). The core is disabled 100 to 500 ns later, vg and vc
    are pulled to vdd, and the amplifier and buffer tails to ground.
-2. Wait at least 150 us, so that the filter capacitor and the core's nodes have discharged.
-3. Measure the supply current. The limit is 50 nA at 1.98 V and 100 C (IDDQ_FIGURE in the sign-off
-   run).
+2. Wait at least 100 us, so that the filter capacitor and the core's nodes have discharged.
+3. Measure the supply current. The limit is 50 nA at 1.98 V and 100 C (6.38 nA in the sign-off
+   run, settled).
 4. Return to code 00 or 11. The start-up re-arms and the output is within 1% of its value
-   RECOVERY_FIGURE later.
+   35.2 us later at worst.
 
 Model
 =====
@@ -213,7 +382,82 @@ the core's pnps at fixed emitter currents over temperature, its resistors at the
 voltages, the error amplifier at the core's common mode, and a supply sweep of the macro. The
 macro's own output against temperature is used only for the comparison.
 
-MODEL_TABLE
+The fitted parameters of the CI run named above (tnom = 27 C, ratio = 8, vdd_nom = 1.8 V):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 14 14 14
+
+   * - parameter
+     - meaning
+     - tt
+     - ss_cold
+     - ff_hot
+   * - is
+     - saturation current of the unit pnp (A)
+     - 5.363e-18
+     - 4.618e-18
+     - 6.496e-18
+   * - n
+     - emission coefficient
+     - 1.0124
+     - 1.0128
+     - 1.0127
+   * - xti
+     - temperature exponent of is
+     - 5.570
+     - 5.555
+     - 5.575
+   * - eg
+     - band gap (V)
+     - 1.1093
+     - 1.1102
+     - 1.1085
+   * - eta
+     - PTAT slope over the ideal VT ln 8
+     - 1.0122
+     - 1.0127
+     - 1.0118
+   * - r_ptat
+     - r_ptat at 27 C (kOhm)
+     - 72.74
+     - 83.59
+     - 61.88
+   * - r_vbe
+     - r_vbe at 27 C (kOhm)
+     - 736.20
+     - 846.06
+     - 626.33
+   * - r_out
+     - r_out at 27 C (kOhm)
+     - 360.83
+     - 414.68
+     - 306.98
+   * - tc1
+     - first-order coefficient of the resistors (1/K)
+     - -1.48e-05
+     - -1.45e-05
+     - -1.53e-05
+   * - tc2
+     - second-order coefficient (1/K2)
+     - -4e-07
+     - -3.92e-07
+     - -4.11e-07
+   * - vos
+     - amplifier offset, vb - va (uV)
+     - -13.5
+     - -14.3
+     - -13.1
+   * - vos_tc
+     - offset coefficient (nV/K)
+     - -70.4
+     - -70.9
+     - -73.8
+   * - line
+     - output slope against supply (mV/V)
+     - 0.061
+     - 0.048
+     - 0.092
 
 Compile the model with OpenVAF (``openvaf model/bandgap.va -o bandgap.osdi``, or ``make model``),
 load it in the deck's control block with ``pre_osdi bandgap.osdi``, and place it with a card of
@@ -227,7 +471,8 @@ into the bench's run folder as ``bandgap_CORNER.mod``. The model follows ``.temp
 The sign-off models of res_xhigh_po carry no body temperature coefficient, so the fitted tc1 holds
 only the resistor heads' share. Setting tc1 = -2.47e-3 and tc2 = 2.7e-6 gives the pessimistic
 silicon case (drift below). The offset term is linear, so the model holds near the amplifier's
-real offset of some tens of microvolts and not for an amplifier with millivolts of offset.
+real offset of some tens of microvolts. It agreed within 0.34 mV with an amplifier of 6.9 mV
+offset, and was 65 mV off with one of 26 mV.
 
 Layout
 ======
@@ -250,7 +495,7 @@ The mirrors, the amplifier's load and every PMOS in a bias or signal path are pf
 pfet_01v8. A long pfet_01v8 needs about 1.2 V of source-gate voltage and leaves no headroom for a
 cascode at 1.4 V (design note on PMOS headroom).
 
-The mismatch stretch row is missed. Its figure is MISMATCH_RUN sigma over mean over 30 fixed-seed
+The mismatch stretch row is missed. Its figure is 0.68% sigma over mean over 30 fixed-seed
 samples at tt in the sign-off run, against 0.5%. Over 300 samples on the schematic core
 (``make mismatch-long``) it is 0.82%, a 3-sigma spread of 2.45% against 1.5%. The core mirrors
 carry 56% of the output's variance (``make mismatch-budget``), and the kit's models cap their
@@ -260,8 +505,8 @@ work.
 
 The sign-off models of res_xhigh_po carry no body temperature coefficient, so the drift figures
 above are those of resistors without one. With the coefficient put back into the model, the
-drift reads DRIFT_147 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K) and DRIFT_247 ppm/C
-at the value of the sign-off set's own model line (tc1 = -2.47e-3/K), at tt, ss_cold and ff_hot.
+drift reads 15.4 to 16.0 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K) and 29.0 to 30.0 ppm/C
+at the value of the sign-off set's own model line (tc1 = -2.47e-3/K), over tt, ss_cold and ff_hot.
 Both are held to 80 ppm/C at every corner.
 
 Outside the sign-off corners, at the crossings of process, supply and temperature

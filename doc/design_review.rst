@@ -232,9 +232,10 @@ Review of the model, the decoder and the schematics
        is checked against the kit's netlist.
      - unit tests of ``scripts/decoder_spice.py``; iddq row
    * - V3
-     - The model's offset term is linear. With the planted amplifier fault (26 mV of offset) the
-       model is 65 mV from the transistors.
+     - The model's offset term is linear. With the amplifier's load mirror output at twice its
+       width (26 mV of offset at tt) the model is 65 mV from the transistors.
      - minor
      - The datasheet states that the model holds near the amplifier's real offset (about 14 uV).
-       The fault is still caught on the model's output.
+       The planted fault, the same device at 12 um (6.9 mV), still agrees within 0.34 mV and is
+       caught on the model's output (0.558 V at tt).
      - model_agreement row at every corner; planted fault on model_vref

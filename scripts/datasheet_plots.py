@@ -17,6 +17,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 CORNERS = {"tt": "tt, 1.8 V", "ss_cold": "ss, 1.4 V", "ff_hot": "ff, 1.98 V"}
+TEMPERATURES = {"tt": "27 C", "ss_cold": "-20 C", "ff_hot": "100 C"}
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 SIZE = (5.0, 3.2)
 
@@ -79,6 +80,7 @@ def psrr(run, out):
     for corner, label in CORNERS.items():
         _, values = table(run / "psrr" / corner / "psrr.txt")
         gain = np.hypot(values[:, 1], values[:, 2])
+        label = f"{label}, {TEMPERATURES[corner]}"
         axes.semilogx(values[:, 0], -20 * np.log10(gain), color=COLOURS[corner], label=label)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
@@ -91,6 +93,7 @@ def startup(run, out):
     for corner, label in CORNERS.items():
         _, values = table(run / "startup" / corner / "startup.txt")
         shown = values[:, 0] <= 100e-6
+        label = f"{label}, {TEMPERATURES[corner]}"
         axes.plot(values[shown, 0] * 1e6, values[shown, 1] * 1e3, color=COLOURS[corner], label=label)
     axes.set_xlabel("time (us), supply ramp from 1 us to 11 us")
     axes.set_ylabel("vref (mV)")

@@ -34,10 +34,10 @@ change between the two normal codes never disturbs the core.
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/bandgap.toml` (`bash .ci/run` on a clean clone,
-verdict SIGNOFF OPEN). Every deck simulates the core from its layout extraction (capacitance only)
-and the amplifier, start-up, VBE buffer, drivers and decoder from their schematics, so signoff
-labels each row "on the schematic". Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C), ff_hot
+Figures from the CI run of `signoff run signoff/bandgap.toml` at commit 2baf1ed (`bash .ci/run` on
+a clean clone, verdict SIGNOFF PASS). Every deck simulates the core from its layout extraction
+(capacitance only), the amplifier, start-up, VBE buffer and drivers from their schematics and the
+decoder from its routed netlist, so signoff labels each row "on the schematic". Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C), ff_hot
 (ff, 1.98 V, 100 C).
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
@@ -63,7 +63,16 @@ labels each row "on the schematic". Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 
 | start-up peak, 1 us ramp and return after a collapse (V) | at most 0.66 | 0.5993 | 0.5995 | 0.5968 | core extracted |
 | start-up peak, worst of 30 mismatch samples (V) | at most 0.66 | 0.6074 | 0.6096 | 0.6031 | core extracted |
 | net leakage onto vg at 100 C (nA) | at most 1 | | | 0.0022 | core extracted |
-| model_agreement, logic and flow rows | | not built | | | |
+| model_agreement, model against transistors, -20 to 100 C at 1.8 V (mV) | at most 1 | 0.123 | 0.099 | 0.192 | model, core extracted |
+| model_vref, the model's output at 27 C (V) | 0.588 to 0.612 | 0.59937 | 0.59974 | 0.59896 | model |
+| model_drift, the model's drift (ppm/C) | at most 80 | 33.0 | 32.5 | 33.5 | model |
+| model_drift_kit_tc, drift with tc1 = -1.47e-3/K (ppm/C) | at most 80 | 15.7 | 16.0 | 15.4 | model |
+| model_drift_line_tc, drift with tc1 = -2.47e-3/K (ppm/C) | at most 80 | 29.5 | 30.0 | 29.0 | model |
+| logic_bench, failed checks of the decoder testbench | at most 0 | 0 | | | RTL |
+| logic_reset, decoder outputs unknown after reset | at most 0 | 0 | | | RTL |
+| flow_slack_slow, worst setup or hold slack, 5% derate (ns) | at least 0 | 0.858 | | | routed decoder |
+| flow_slack_fast, the same at the fast Liberty (ns) | at least 0 | 0.085 | | | routed decoder |
+| flow_violations, detailed-routing violations | at most 0 | 0 | | | routed decoder |
 
 The rows down from modes are the project's own. The start-up peak rows read the output's largest
 value, which is its final value at every corner and sample, so the peak of the worst sample is
@@ -71,12 +80,26 @@ that sample's own output. The signed-off model set drops the body temperature co
 res_xhigh_po, so `make drift-tc` runs the drift deck on the kit's `libs.tech/ngspice` set
 (tc1 = -1.47e-3/K) with the schematic core. It read 13.8 ppm/C at tt, 26.6 ppm/C at ss_cold and
 17.1 ppm/C at ff_hot before the output filter capacitor was added, which does not change a DC
-sweep. The signed-off slope is centred near -26 ppm/C so that both stay well under the limit.
+sweep. The signed-off slope is centred near -26 ppm/C so that both stay well under the limit. The
+rows model_drift_kit_tc and model_drift_line_tc put the coefficient back into the Verilog-A model
+fitted at each corner, and hold it to the drift limit.
 Every open item, met or not, stands in `signoff/pending`, which CI prints.
 
 Over 300 fixed-seed samples at tt on the schematic core, `make mismatch-long` reads 0.82% sigma over
 mean, a 3-sigma spread of 2.45% against 1.5% (missed, listed). `make mismatch-budget` puts 56% of
 the variance in the core mirrors (`doc/notes/mismatch-budget.md`).
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each must turn a passing
+item into a failing one. All four were caught in the CI run named above.
+
+| fault | patch | caught by |
+|---|---|---|
+| the error amplifier joined with its inputs swapped | `tests/faults/amp_inputs_swapped.patch` | vref_typical |
+| the amplifier's load mirror output drawn at 12 um against 10 um, about 7 mV of offset | `tests/faults/amp_load_width.patch` | model_vref, the model's output (0.558 V at tt in a bench run) |
+| a shorted r_ptat unit in the core's layout | `tests/faults/ptat_unit_shorted.patch` | LVS of the core |
+| code 11 decoded as IDDQ | `tests/faults/code11_disables.patch` | logic_bench (19 failed checks) |
 
 ## The drawn core
 
