@@ -28,7 +28,7 @@ Block diagram
                           vss
 
 The error amplifier holds va equal to vb, so the branch current is VBE1 / r_vbe + VT ln 8 / r_ptat.
-The output branch copies it into r_out (356 kOhm nominal) with a 10.8 pF MIM capacitor across it.
+The output branch copies it into r_out (361 kOhm at tt) with a 10.8 pF MIM capacitor across it.
 The start-up pulls vg low until a replica of the branch current passes 65 to 90% of its nominal
 value, and is re-armed on every return from IDDQ. In VBE mode a unity-gain buffer copies va to
 the pad through a transmission gate, with its feedback sensed on the pad side of the gate.
@@ -347,12 +347,12 @@ checks the PTAT core without trimming anything.
 3. Load vbe_pad with at least 10 MOhm and at most 50 pF.
 4. Wait at least 50 us before reading the pad. The pad settles to 0.1% within 7.9 us at ss_cold.
 5. Read vbe_pad. It equals the unit pnp's VBE in normal mode within 3 mV at every corner
-   (0.185 mV at worst in the sign-off run). VBE falls by about 1.6 mV/K, and the model below
-   gives VBE against temperature at each corner.
+   (0.185 mV at worst in the sign-off run). VBE falls by about 1.6 mV/K. The unit pnp's
+   parameters in the model's table give VBE against temperature at each corner.
 6. Return to code 00. The buffer and the pad gate turn off, and the pad floats.
 
-In code 01 the buffer's tail current flows and the macro draws about 63 uA (see the table of
-supply current), which no normal-mode limit covers.
+In code 01 the buffer's tail current flows, and the macro draws 55 to 73 uA over the corners
+(table of supply current). The supply current limit applies to the normal mode only.
 
 IDDQ measurement
 ----------------
@@ -493,7 +493,7 @@ Departures from the specification
 
 The mirrors, the amplifier's load and every PMOS in a bias or signal path are pfet_01v8_lvt, not
 pfet_01v8. A long pfet_01v8 needs about 1.2 V of source-gate voltage and leaves no headroom for a
-cascode at 1.4 V (design note on PMOS headroom).
+cascode at 1.4 V (design note "pfet_01v8 has no headroom at 1.4 V").
 
 The mismatch stretch row is missed. Its figure is 0.68% sigma over mean over 30 fixed-seed
 samples at tt in the sign-off run, against 0.5%. Over 300 samples on the schematic core
@@ -505,12 +505,13 @@ work.
 
 The sign-off models of res_xhigh_po carry no body temperature coefficient, so the drift figures
 above are those of resistors without one. With the coefficient put back into the model, the
-drift reads 15.4 to 16.0 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K) and 29.0 to 30.0 ppm/C
-at the value of the sign-off set's own model line (tc1 = -2.47e-3/K), over tt, ss_cold and ff_hot.
-Both are held to 80 ppm/C at every corner.
+drift reads 15.4 to 16.0 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K) and 29.0 to
+30.0 ppm/C at the value of the sign-off set's own model line (tc1 = -2.47e-3/K), over tt, ss_cold
+and ff_hot. Both are held to 80 ppm/C at every corner.
 
-Outside the sign-off corners, at the crossings of process, supply and temperature
-(``make crossings``), the start-up releases at 61.4% of nominal current at ff, 1.4 V and 100 C and
-at 94.4% at ss, 1.98 V and -20 C, outside the design window of 65 to 90%. The macro starts at
-every crossing. The drift sweep at sf, 1.4 V and -20 C meets a false operating point of the
-simulator at 25 C, so no drift figure stands for that crossing.
+Outside the sign-off corners, at the crossings of process, supply and temperature (``make
+crossings``, figures in the design note "Crossings of the specification's ranges"), the start-up
+releases at 61.4% of nominal current at ff, 1.4 V and 100 C and at 94.4% at ss, 1.98 V and -20 C,
+outside the design window of 65 to 90%. The macro starts at every crossing. The drift sweep at sf,
+1.4 V and -20 C meets a false operating point of the simulator at 25 C, so no drift figure stands
+for that crossing.

@@ -92,7 +92,7 @@ the variance in the core mirrors (`doc/notes/mismatch-budget.md`).
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and each must turn a passing
-item into a failing one. All four were caught in the CI run named above.
+item into a failing one. All four were caught in the CI run at a273f2f.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -181,9 +181,9 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make mismatch-long` | the mismatch deck with 300 fixed-seed samples at tt, and its 3-sigma spread (outside CI) |
 | `make crossings` | the short benches at the six crossings of the ranges, logged in `build/crossings/` (outside CI) |
 
-A whole CI run (`bash .ci/run` on a clean clone) took 1778 s of wall time on 8 cores, of which
-the spec check of `signoff/bandgap.toml` was 1665 s, most of it in the 30-sample start-up and peak
-rows on the extracted core.
+A whole CI run (`bash .ci/run` on a clean clone at a273f2f) took 1786 s of wall time on 8 cores.
+The spec check of `signoff/bandgap.toml` took 1485 s, most of it in the 30-sample start-up and
+peak rows on the extracted core, and its three planted faults 225 s.
 
 ## Layout of the project
 
