@@ -471,8 +471,9 @@ into the bench's run folder as ``bandgap_CORNER.mod``. The model follows ``.temp
 The sign-off models of res_xhigh_po carry no body temperature coefficient, so the fitted tc1 holds
 only the resistor heads' share. Setting tc1 = -2.47e-3 and tc2 = 2.7e-6 gives the pessimistic
 silicon case (drift below). The offset term is linear, so the model holds near the amplifier's
-real offset of some tens of microvolts. It agreed within 0.34 mV with an amplifier of 6.9 mV
-offset, and was 65 mV off with one of 26 mV.
+real offset of some tens of microvolts. With the amplifier's load mirror output drawn at 12 um
+(6.9 mV of offset) it agreed within 0.34 mV at every corner, and at 20 um (26 mV) it was 65 mV off
+at tt (``signoff sim signoff/bandgap.toml model`` on patched copies).
 
 Layout
 ======

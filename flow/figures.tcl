@@ -24,11 +24,12 @@ read_spef -corner slow $results/6_final.spef
 read_spef -corner fast $results/6_final.spef
 read_sdc $root/flow/mode_decoder/constraint.sdc
 
-# an unconstrained pin would leave a slack of infinity
+# the routed decoder keeps its six ports, supplies included
 if {[llength [get_ports -quiet *]] != 6} {
   puts stderr "expected six ports on the routed decoder"
   exit 1
 }
+# an unconstrained path would leave a slack of infinity
 foreach corner {slow fast} {
   set setup [worst_slack -corner $corner -max]
   set hold [worst_slack -corner $corner -min]

@@ -1,13 +1,12 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import budget, figures, model_bench
+from . import budget, figures, model_bench, ngspice
 from .waveform import MeasureError, complex_table, read_table, show
 
 
@@ -73,13 +72,7 @@ def run_budget(args):
     folder = Path(args.folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = budget.deck(Path(args.bench).read_text(), header_path.resolve(), netlist_path.resolve(), Path(args.top).resolve(), entries)
-    (folder / "budget.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "budget.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "budget.log").write_text(log)
-    problem = re.search(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*)$", log)
-    if done.returncode != 0 or problem:
-        raise MeasureError(f"ngspice failed ({problem[1].strip() if problem else f'exit {done.returncode}'}); see {folder / 'budget.log'}")
+    log = ngspice.run(folder, "budget", text)
     nominal, outputs = budget.read_results(log, len(entries))
     budget.write_table(folder / "budget.txt", nominal, entries, outputs)
     sigma, total, _ = budget.shares(*budget.read_table(folder / "budget.txt"))

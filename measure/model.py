@@ -105,14 +105,6 @@ def fit_vbe(celsius, current, vbe, tnom):
     return (math.exp(n_log_is / n), n, n_xti / n, eg), residual
 
 
-def model_vbe(celsius, current, parameters, tnom):
-    is_, n, xti, eg = parameters
-    vt = thermal_voltage(celsius)
-    ratio = (np.asarray(celsius, float) + KELVIN) / (tnom + KELVIN)
-    log_is = math.log(is_) + xti * np.log(ratio) + eg / (n * vt) * (ratio - 1.0)
-    return n * vt * (np.log(current) - log_is)
-
-
 def at_current(currents, values, target):
     """Values measured at a few currents, read at target by interpolation in ln I."""
     currents = np.asarray(currents, float)

@@ -1,13 +1,12 @@
 import math
 import os
-import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from . import figures, model
+from .ngspice import finish, run
 from .waveform import MeasureError, read_table, show
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,35 +19,11 @@ RATIO = 8.0
 # working voltages of the resistor block, near the core's own
 RESISTOR_BIAS = {"va": 0.66, "vb": 0.66, "qb": 0.606, "vref": 0.6}
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set ngbehavior=hsa
-"""
-
 CONTROL_HEAD = """.control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 """
-
-
-def run(folder, name, text, background=False):
-    (folder / f"{name}.sp").write_text(text)
-    command = ["ngspice", "-b", f"{name}.sp"]
-    log = open(folder / f"{name}.log", "w")
-    process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, text=True)
-    return process if background else finish(folder, name, process)
-
-
-def finish(folder, name, process):
-    process.wait()
-    log = (folder / f"{name}.log").read_text()
-    problem = re.search(r"(?im)^\s*(error\b.*|.*simulation\(s\) aborted.*|.*timestep too small.*|.*no such file.*)$", log)
-    if process.returncode != 0 or problem:
-        reason = problem[1].strip() if problem else f"exit {process.returncode}"
-        raise MeasureError(f"ngspice failed on {name}.sp ({reason}); see {folder / (name + '.log')}")
-    return log
 
 
 def header(title, environment):
@@ -161,7 +136,6 @@ def main(folder):
             raise MeasureError(f"no {key} file ({path or 'SIGNOFF_' + key.upper() + ' unset'})")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     groups = model.core_devices(model.subckt_lines(Path(environment["netlist"]).read_text(), "bandgap_core"))
 
     # the macro's sweep is the longest run and needs nothing fitted, so it runs beside the fits

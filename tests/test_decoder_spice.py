@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 
 ROUTED = """module mode_decoder (disable_request,
@@ -72,50 +74,26 @@ def test_cells_get_the_kit_port_order_and_supplies(tmp_path):
                          ".ends mode_decoder"]
 
 
-def test_unknown_cell_fails(tmp_path):
-    done, target = convert(tmp_path, ROUTED.replace("sky130_fd_sc_hd__or2b_1", "sky130_fd_sc_hd__nokit_1"))
-    assert done.returncode != 0 and "unknown cell" in done.stderr and not target.exists()
+BROKEN = {
+    "unknown_cell": (ROUTED.replace("sky130_fd_sc_hd__or2b_1", "sky130_fd_sc_hd__nokit_1"), "unknown cell"),
+    "unconnected_port": (ROUTED.replace(".B(mode1),", ""), "unconnected"),
+    "empty_connection": (ROUTED.replace(".B(mode1),", ".B(),"), "unconnected"),
+    "dangling_output": (ROUTED.replace(".X(disable_request)", ".X(spare)"), "unconnected"),
+    "supply_on_the_wrong_net": (ROUTED.replace(".VPWR(VDD));\n sky130_fd_sc_hd__tapvpwrvgnd_1",
+                                               ".VPWR(VSS));\n sky130_fd_sc_hd__tapvpwrvgnd_1"), "VPWR"),
+    "missing_supply": (ROUTED.replace(" (.VGND(VSS),\n    .VPWR(VDD));", " (.VPWR(VDD));"), "VGND"),
+    "feedthrough": (ROUTED.replace("endmodule", " assign test_n = mode1;\nendmodule"), "assign"),
+    "missing_port": (ROUTED.replace(" input mode1;\n", ""), "ports"),
+    "garbled_input": ("module other (a);\n input a;\nendmodule\n", "no module mode_decoder"),
+}
 
 
-def test_unconnected_port_fails(tmp_path):
-    done, target = convert(tmp_path, ROUTED.replace(".B(mode1),", ""))
-    assert done.returncode != 0 and "unconnected" in done.stderr and not target.exists()
-
-
-def test_empty_connection_fails(tmp_path):
-    done, target = convert(tmp_path, ROUTED.replace(".B(mode1),", ".B(),"))
-    assert done.returncode != 0 and "unconnected" in done.stderr and not target.exists()
-
-
-def test_dangling_output_fails(tmp_path):
-    done, _ = convert(tmp_path, ROUTED.replace(".X(disable_request)", ".X(spare)"))
-    assert done.returncode != 0 and "unconnected" in done.stderr
-
-
-def test_supply_on_the_wrong_net_fails(tmp_path):
-    done, target = convert(tmp_path, ROUTED.replace(".VPWR(VDD));\n sky130_fd_sc_hd__tapvpwrvgnd_1",
-                                                    ".VPWR(VSS));\n sky130_fd_sc_hd__tapvpwrvgnd_1"))
-    assert done.returncode != 0 and "VPWR" in done.stderr and not target.exists()
-
-
-def test_missing_supply_fails(tmp_path):
-    done, target = convert(tmp_path, ROUTED.replace(" (.VGND(VSS),\n    .VPWR(VDD));", " (.VPWR(VDD));"))
-    assert done.returncode != 0 and "VGND" in done.stderr and not target.exists()
-
-
-def test_feedthrough_fails(tmp_path):
-    done, target = convert(tmp_path, ROUTED.replace("endmodule", " assign test_n = mode1;\nendmodule"))
-    assert done.returncode != 0 and "assign" in done.stderr and not target.exists()
-
-
-def test_missing_port_fails(tmp_path):
-    done, target = convert(tmp_path, ROUTED.replace(" input mode1;\n", ""))
-    assert done.returncode != 0 and "ports" in done.stderr and not target.exists()
-
-
-def test_garbled_input_fails(tmp_path):
-    done, target = convert(tmp_path, "module other (a);\n input a;\nendmodule\n")
-    assert done.returncode != 0 and "no module mode_decoder" in done.stderr and not target.exists()
+@pytest.mark.parametrize("case", BROKEN)
+def test_broken_netlist_fails(tmp_path, case):
+    netlist, message = BROKEN[case]
+    assert netlist != ROUTED
+    done, target = convert(tmp_path, netlist)
+    assert done.returncode != 0 and message in done.stderr and not target.exists()
 
 
 def test_missing_input_fails(tmp_path):

@@ -53,11 +53,19 @@ def test_resistor_fit_returns_its_coefficients():
     assert tc2 == pytest.approx(3e-6)
 
 
+def vbe_of(celsius, current, parameters, tnom):
+    is_, n, xti, eg = parameters
+    vt = model.thermal_voltage(celsius)
+    ratio = (np.asarray(celsius, float) + model.KELVIN) / (tnom + model.KELVIN)
+    log_is = math.log(is_) + xti * np.log(ratio) + eg / (n * vt) * (ratio - 1.0)
+    return n * vt * (np.log(current) - log_is)
+
+
 def test_vbe_fit_recovers_the_generating_parameters():
     parameters = (5e-18, 1.012, 4.5, 1.11)
     celsius = np.linspace(-20, 100, 13)[None, :] * np.ones((4, 1))
     current = np.array([0.4e-6, 0.7e-6, 1.0e-6, 1.4e-6])[:, None] * np.ones_like(celsius)
-    vbe = model.model_vbe(celsius, current, parameters, 27)
+    vbe = vbe_of(celsius, current, parameters, 27)
     fitted, residual = model.fit_vbe(celsius, current, vbe, 27)
     assert residual < 1e-9
     for value, expected in zip(fitted, parameters):

@@ -97,9 +97,9 @@ item into a failing one. All four were caught in the CI run at a273f2f.
 | fault | patch | caught by |
 |---|---|---|
 | the error amplifier joined with its inputs swapped | `tests/faults/amp_inputs_swapped.patch` | vref_typical |
-| the amplifier's load mirror output drawn at 12 um against 10 um, about 7 mV of offset | `tests/faults/amp_load_width.patch` | model_vref, the model's output (0.558 V at tt in a bench run) |
+| the amplifier's load mirror output drawn at 12 um against 10 um, about 7 mV of offset | `tests/faults/amp_load_width.patch` | model_vref, the model's output (0.558 V from `signoff sim signoff/bandgap.toml model --corner tt` on a patched copy) |
 | a shorted r_ptat unit in the core's layout | `tests/faults/ptat_unit_shorted.patch` | LVS of the core |
-| code 11 decoded as IDDQ | `tests/faults/code11_disables.patch` | logic_bench (19 failed checks) |
+| code 11 decoded as IDDQ | `tests/faults/code11_disables.patch` | logic_bench (19 failed checks from `signoff sim signoff/bandgap.toml logic` on a patched copy) |
 
 ## The drawn core
 
@@ -111,7 +111,7 @@ centroid with Q1 at the centre. The mirror fingers are interdigitated in one row
 each end, and so are the cascodes. The filter capacitor is six 30 by 30 um MIM units. Tap rings
 surround the resistor array, the pnp array, the NMOS devices and the PMOS well.
 
-The CI run of `signoff run signoff/bandgap_core.toml` ends SIGNOFF PASS: no error in the kit's
+The CI run of `signoff run signoff/bandgap_core.toml` at a273f2f ends SIGNOFF PASS: no error in the kit's
 KLayout deck or in Magic's full rules, an LVS match of every device and port, 4900 fF of extracted
 wiring capacitance, and the planted layout fault (a shorted r_ptat unit) caught by LVS. Its row
 holds the extracted core, with a testbench servo on vg, to the vref_corners window: 0.6002 V at tt,
@@ -130,7 +130,8 @@ The decoder is placed and routed by the stock OpenROAD flow on sky130hd (`make f
 own synthesis picks nor2b_2 and nand2b_1, which leak more with both outputs high. Its ports are
 left unbuffered and its fill has no decap cells. It is timed at the slow (ss, 1.40 V, -40 C) and
 fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate, against a 10 ns bound from pin to
-output, a tenth of the disable delay. The die is 42.32 by 43.52 um, and the flow takes about 50 s.
+output, a tenth of the disable delay. The die is 42.32 by 43.52 um, and the flow took 42 s in the
+CI run at a273f2f.
 The whole-circuit decks simulate its routed netlist, tap and fill cells included, through the
 kit's cell netlists.
 
@@ -172,7 +173,7 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make sim BENCH=function CORNER=tt` | one bench at one corner while designing |
 | `make drift-tc CORNER=tt` | the drift deck on the kit's `libs.tech/ngspice` set |
 | `make layout` | draws the core in Magic into `build/layout/` |
-| `make flow` | the decoder through the OpenROAD flow into `build/flow/` (about 50 s) |
+| `make flow` | the decoder through the OpenROAD flow into `build/flow/` |
 | `make model` | compiles the Verilog-A model into `build/model/bandgap.osdi` |
 | `make datasheet-plots` | draws the datasheet's curves from the run folders of the last `signoff run` |
 | `make signoff-core` | `signoff run signoff/bandgap_core.toml`: the drawn core alone, with DRC, LVS, pex, its own row and the planted layout fault |
