@@ -182,9 +182,9 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make mismatch-long` | the mismatch deck with 300 fixed-seed samples at tt, and its 3-sigma spread (outside CI) |
 | `make crossings` | the short benches at the six crossings of the ranges, logged in `build/crossings/` (outside CI) |
 
-A whole CI run (`bash .ci/run` on a clean clone at a273f2f) took 1786 s of wall time on 8 cores.
-The spec check of `signoff/bandgap.toml` took 1485 s, most of it in the 30-sample start-up and
-peak rows on the extracted core, and its three planted faults 225 s.
+A whole CI run (`bash .ci/run` on a clean clone at 1700c1c) took 1922 s of wall time on 8 cores
+(1786 s at a273f2f). The spec check of `signoff/bandgap.toml` took 1601 s, most of it in the
+30-sample start-up and peak rows on the extracted core, and its three planted faults 240 s.
 
 ## Layout of the project
 
