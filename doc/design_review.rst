@@ -233,7 +233,8 @@ Review of the model, the decoder and the schematics
      - unit tests of ``scripts/decoder_spice.py``; iddq row
    * - V3
      - The model's offset term is linear. With the amplifier's load mirror output at twice its
-       width (26 mV of offset at tt) the model is 65 mV from the transistors.
+       width (26 mV of offset at tt) the model is 65 mV from the transistors (``signoff sim
+       signoff/bandgap.toml model`` on a patched copy, as for the two figures below).
      - minor
      - The datasheet states that the model holds near the amplifier's real offset (about 14 uV).
        The planted fault, the same device at 12 um (6.9 mV), still agrees within 0.34 mV and is

@@ -87,6 +87,13 @@ def fit_resistor(celsius, ohms, tnom):
     return at_tnom, first / at_tnom, second / at_tnom
 
 
+def resistance(fitted, celsius, tnom):
+    """A resistor fitted by fit_resistor, at each temperature."""
+    at_tnom, first, second = fitted
+    step = np.asarray(celsius, float) - tnom
+    return at_tnom * (1.0 + first * step + second * step * step)
+
+
 def fit_vbe(celsius, current, vbe, tnom):
     """VBE = n VT ln(I / IS(T)), IS(T) = IS (T/T0)^xti exp(eg / (n VT) (T/T0 - 1)), by least squares.
 

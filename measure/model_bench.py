@@ -197,13 +197,13 @@ def fit(folder, environment, groups):
 
     # the array's VBE difference at the core's own PTAT current, read between the simulated currents
     r_ptat = resistors["r_ptat"]
-    scale_ptat = 1 + r_ptat[1] * (celsius - TNOM) + r_ptat[2] * (celsius - TNOM) ** 2
+    ohms_ptat = model.resistance(r_ptat, celsius, TNOM)
     dvbe, bias = [], []
     for column, temperature in enumerate(celsius):
         difference = unit[:, column] - array[:, column]
-        current = model.thermal_voltage(temperature) * math.log(RATIO) / (r_ptat[0] * scale_ptat[column])
+        current = model.thermal_voltage(temperature) * math.log(RATIO) / ohms_ptat[column]
         for _ in range(3):
-            current = model.at_current(CURRENTS, difference, current) / (r_ptat[0] * scale_ptat[column])
+            current = model.at_current(CURRENTS, difference, current) / ohms_ptat[column]
         dvbe.append(model.at_current(CURRENTS, difference, current))
         bias.append(current)
     bias = np.array(bias)
@@ -217,7 +217,7 @@ def fit(folder, environment, groups):
 
     # branch current and common mode for the amplifier, from the fitted pieces
     r_vbe = resistors["r_vbe_a"]
-    branch = bias + vbe_bias / (r_vbe[0] * (1 + r_vbe[1] * (celsius - TNOM) + r_vbe[2] * (celsius - TNOM) ** 2))
+    branch = bias + vbe_bias / model.resistance(r_vbe, celsius, TNOM)
     run(folder, "amplifier", amplifier_deck(environment, groups, linear(celsius, vbe_bias), linear(celsius, branch)))
     table = read_table(folder / "amplifier.txt", ["temp-sweep", "offset", "i(vnull)"])
     if np.abs(table["i(vnull)"]).max() > 1e-9:

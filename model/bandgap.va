@@ -34,6 +34,7 @@ module bandgap(vdd, vss, vref);
 
     real t, t0, dt, vt, scale, rp, rv, ro, log_is, offset;
     real i_unit, i_array, vbe1, dvbe, vref_dc;
+    integer step;
 
     analog begin
         t = $temperature;
@@ -48,16 +49,15 @@ module bandgap(vdd, vss, vref);
         log_is = ln(is) + xti * ln(t / t0) + eg / (n * vt) * (t / t0 - 1.0);
 
         // the loop holds vb at va + offset; equal branch currents then give
-        // i_unit + va / rv = i_array + vb / rv
+        // i_unit + va / rv = i_array + vb / rv, solved by fixed-point steps from equal currents;
+        // each step shrinks the error by about offset / (rv i_array), near 1e-5 at tens of uV
         offset = vos + vos_tc * dt;
-        i_array = (eta * vt * ln(ratio) + offset) / rp;
-        i_unit = i_array + offset / rv;
-        dvbe = eta * vt * ln(ratio * i_unit / i_array);
-        i_array = (dvbe + offset) / rp;
-        i_unit = i_array + offset / rv;
-        dvbe = eta * vt * ln(ratio * i_unit / i_array);
-        i_array = (dvbe + offset) / rp;
-        i_unit = i_array + offset / rv;
+        dvbe = eta * vt * ln(ratio);
+        for (step = 0; step < 3; step = step + 1) begin
+            i_array = (dvbe + offset) / rp;
+            i_unit = i_array + offset / rv;
+            dvbe = eta * vt * ln(ratio * i_unit / i_array);
+        end
 
         vbe1 = n * vt * (ln(i_unit) - log_is);
         vref_dc = ro * (i_unit + vbe1 / rv) + line * (V(vdd, vss) - vdd_nom);

@@ -51,6 +51,7 @@ def test_resistor_fit_returns_its_coefficients():
     assert at_tnom == pytest.approx(72e3)
     assert tc1 == pytest.approx(-1.5e-3)
     assert tc2 == pytest.approx(3e-6)
+    assert model.resistance((at_tnom, tc1, tc2), celsius, 27) == pytest.approx(ohms)
 
 
 def vbe_of(celsius, current, parameters, tnom):

@@ -116,8 +116,12 @@ KLayout deck or in Magic's full rules, an LVS match of every device and port, 49
 wiring capacitance, and the planted layout fault (a shorted r_ptat unit) caught by LVS. Its row
 holds the extracted core, with a testbench servo on vg, to the vref_corners window: 0.6002 V at tt,
 0.5992 V at ss_cold and 0.5986 V at ff_hot. Each drawn unit brings its own two heads, so every
-drawn resistor reads about 1.6% above the schematic's single instance, while the ratios hold
-within 0.01%. Which wire loads left `cells/bandgap_top.spice` is said there.
+drawn resistor reads above the schematic's single instance at tt and 27 C: r_ptat 72.74 against
+71.63 kOhm (+1.54%), r_vbe 736.2 against 724.5 kOhm (+1.62%), r_out 360.8 against 355.1 kOhm
+(+1.62%). The drawn values are the model bench's fit in the CI run at 2baf1ed, and the single
+instances an operating point of each in ngspice under the same tt header at the same voltage.
+So r_out over r_vbe holds within 0.01%, and r_out over r_ptat rises by 0.07%, about 0.2 mV on the
+PTAT share of vref. Which wire loads left `cells/bandgap_top.spice` is said there.
 
 The mirrors, the amplifier's load and every PMOS in a bias or signal path are pfet_01v8_lvt, not
 the pfet_01v8 that the specification names, because a long pfet_01v8 needs about 1.2 V of
