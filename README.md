@@ -188,7 +188,9 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 
 A whole CI run (`bash .ci/run` on a clean clone at 1700c1c) took 1922 s of wall time on 8 cores
 (1786 s at a273f2f). The spec check of `signoff/bandgap.toml` took 1601 s, most of it in the
-30-sample start-up and peak rows on the extracted core, and its three planted faults 240 s.
+30-sample start-up and peak rows on the extracted core, and its three planted faults 240 s. A run
+at 5decef8 took 2030 s (spec check 1687 s). Those two are over the specification's aim of 30
+minutes (1800 s), which stays open in `signoff/pending`.
 
 ## Layout of the project
 
