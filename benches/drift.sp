@@ -15,10 +15,10 @@ cload vref 0 2p
 rpad vbe_pad 0 10meg
 cpad vbe_pad 0 50p
 
-* Each point of the sweep is a fresh operating point, and res_xhigh_po can give a false one far from
-* the working point (seen at tt, -20 C). A nodeset near the working point steers it; the startup
-* and function benches show that power-up reaches that point. The fixture's core gets one too,
-* because without it every point of the sweep on the extracted core fell back to gmin stepping.
+* Every point of the sweep is a fresh operating point, and res_xhigh_po can give a false one far
+* from the working point, so the nodesets steer each point and the control block checks it. The
+* fixture's core gets them too, because without them every point on the extracted core fell back
+* to gmin stepping.
 .nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.xstartup.sense)=0.68 v(fixture_vref)=0.6 v(fixture_va)=0.65 v(fixture_vb)=0.65 v(xstartup_copy.sense)=0.68
 
 * leakage fixture: copies of the blocks on vg, their vg and vc held at the macro's own
@@ -34,12 +34,74 @@ cfixture fixture_vref 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc temp -20 100 5
-wrdata drift.txt v(vref)
-meas dc vref_cold_v find v(vref) at=-20
-meas dc vref_hot_v find v(vref) at=100
-meas dc fixture_hot_a find i(vgate) at=100
-let vg_leak_na = abs(1e9 * fixture_hot_a)
+setplot const
+let sweep_temp = vector(26) * 5 - 20
+let sweep_temp[10] = 27
+let point = 11
+while point < 26
+  let sweep_temp[point] = point * 5 - 25
+  let point = point + 1
+end
+let sweep_vref = vector(26) * 0
+let point = 0
+let retried = 0
+let failed = 0
+let rail = 0
+let fixture_hot_a = 0
+let vref_27_v = 0
+let attempt = 0
+while point < 26
+  let temp_c = sweep_temp[point]
+  option temp = $&temp_c
+  let attempt = 0
+
+  * a point off the working point is solved again from a power-up transient (optran with no
+  * other method), and the default optran is restored after it: a net outside the rails marks a
+  * false solution of res_xhigh_po, and va apart from vb a loop out of regulation
+  repeat 2
+    if const.attempt eq 1
+      echo "point at $&const.temp_c C off the working point, solved again from a transient"
+      let const.retried = const.retried + 1
+      optran 0 0 0 0.2u 150u 0
+    end
+    op
+    optran 1 1 1 100n 10u 0
+    let const.rail = v(vdd) / 2
+    let outside = (abs(v(xdut.va) - const.rail) gt const.rail) + (abs(v(xdut.vb) - const.rail) gt const.rail) + (abs(v(xdut.vg) - const.rail) gt const.rail) + (abs(v(xdut.vc) - const.rail) gt const.rail) + (abs(v(vref) - const.rail) gt const.rail) + (abs(v(fixture_va) - const.rail) gt const.rail) + (abs(v(fixture_vb) - const.rail) gt const.rail) + (abs(v(fixture_vref) - const.rail) gt const.rail) + (abs(v(xdut.va) - v(xdut.vb)) gt 5e-3)
+    if outside eq 0
+      break
+    end
+    let const.attempt = const.attempt + 1
+  end
+  if outside gt 0
+    echo "point at $&const.temp_c C off the working point after the transient"
+    let const.failed = const.failed + 1
+  else
+    let const.sweep_vref[const.point] = v(vref)
+  end
+  if const.temp_c eq 27
+    let const.vref_27_v = v(vref)
+  end
+  if const.temp_c eq 100
+    let const.fixture_hot_a = i(vgate)
+  end
+  setplot const
+  let point = point + 1
+end
+
+* no table is written unless every point is the working one, so the post fails
+setplot new
+let temperature = const.sweep_temp
+let vref = const.sweep_vref
+setscale temperature
+if const.failed eq 0
+  wrdata drift.txt vref
+end
+let vg_leak_na = abs(1e9 * const.fixture_hot_a)
+let vref_27_v = const.vref_27_v
+let retried_points = const.retried
 echo "vg_leak_na = $&vg_leak_na"
+echo "vref_27_v = $&vref_27_v"
+echo "retried_points = $&retried_points"
 .endc
 .end

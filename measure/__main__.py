@@ -11,9 +11,9 @@ from .waveform import MeasureError, complex_table, read_table, show
 
 
 def drift(args):
-    table = read_table(args.file, ["temp-sweep", args.signal])
-    show("drift_ppm", figures.box_drift_ppm(table["temp-sweep"], table[args.signal]))
-    slope = np.polyfit(table["temp-sweep"], table[args.signal], 1)[0]
+    table = read_table(args.file, [args.scale, args.signal])
+    show("drift_ppm", figures.box_drift_ppm(table[args.scale], table[args.signal]))
+    slope = np.polyfit(table[args.scale], table[args.signal], 1)[0]
     show("slope_ppm", slope / table[args.signal].mean() * 1e6)
 
 
@@ -110,6 +110,7 @@ def main(argv=None):
 
     one = commands.add_parser("drift", help="box drift of a temperature sweep")
     one.add_argument("file")
+    one.add_argument("--scale", default="temp-sweep")
     one.add_argument("--signal", default="v(vref)")
     one.set_defaults(run=drift)
 

@@ -33,6 +33,18 @@ def test_drift_prints_its_figure(tmp_path):
     assert found["slope_ppm"] < 0
 
 
+def test_drift_reads_named_columns(tmp_path):
+    temperature = np.linspace(-20, 100, 26)
+    write(tmp_path / "drift.txt", ["temperature", "vref"], [temperature, 0.6 * (1 + 50e-6 * temperature)])
+    code, out, _ = run("drift", tmp_path / "drift.txt", "--scale", "temperature", "--signal", "vref")
+    assert code == 0
+    found = figures_of(out)
+    assert found["drift_ppm"] == pytest.approx(50 / (1 + 50e-6 * 40), rel=1e-3)
+    assert found["slope_ppm"] > 0
+    code, _, err = run("drift", tmp_path / "drift.txt")
+    assert code != 0 and "no column temp-sweep" in err
+
+
 @pytest.mark.parametrize("case", ["drift_garbled.txt", "drift_short_range.txt", "drift_missing_column.txt", "drift_truncated.txt", "no_such_file.txt"])
 def test_drift_fails_on_a_bad_file(case):
     code, out, err = run("drift", CASES / case)
