@@ -17,8 +17,9 @@ make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$PROJECT_ROOT/flow/mode_decoder/con
   WORK_HOME="$WORK" FLOW_HOME="$FLOW_HOME" finish > "$WORK/flow.log" 2>&1 ||
   { tail -30 "$WORK/flow.log"; echo "flow failed, log in $WORK/flow.log"; exit 1; }
 
-# 6_final.v leaves out the tap and fill cells, which the whole-circuit decks must hold as placed
+# the final database written out again, because 6_final.v leaves out the tap and fill cells, which
+# the whole-circuit decks must hold
 openroad -no_init -exit <(echo "read_db $RESULTS/6_final.odb
-write_verilog -include_pwr_gnd $WORK/mode_decoder_placed.v") > "$WORK/netlist.log" 2>&1
-test -s "$WORK/mode_decoder_placed.v" || { cat "$WORK/netlist.log"; exit 1; }
+write_verilog -include_pwr_gnd $WORK/mode_decoder_final.v") > "$WORK/netlist.log" 2>&1
+test -s "$WORK/mode_decoder_final.v" || { cat "$WORK/netlist.log"; exit 1; }
 echo "flow: $(( $(date +%s) - start )) s, results in $RESULTS"
