@@ -1,9 +1,9 @@
-* startup: output settling after a 10 us supply ramp that starts at 1 us, because a run from uic records no point at 0 s
+* startup: output settling after a 10 us supply ramp that starts at 1 us, then a 20 us collapse of the supply and its return with a 1 us ramp
 .include ../cells/bandgap_top.spice
 xdut vdd 0 vref vbe_pad mode1 mode0 bandgap_top
 
 * supply and mode pins
-vsupply supply 0 pwl(0 0 1u 0 11u {vdd})
+vsupply supply 0 pwl(0 0 1u 0 11u {vdd} 120u {vdd} 121u 0 141u 0 142u {vdd})
 rsupply supply vdd 1
 vmode1 drive1 0 0
 vmode0 drive0 0 0
@@ -19,9 +19,18 @@ cpad vbe_pad 0 50p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* from 0 V with no operating point (design note on samples started from a false operating point)
-tran 0.1u 150u 0 0.2u uic
+save v(vref)
+* from 0 V with no operating point (design note on samples started from a false operating point);
+* the settling time is read before the collapse, the peak over the whole run
+tran 0.1u 222u 0 0.2u uic
 wrdata startup.txt v(vref)
-meas tran vref_peak_v max v(vref)
+meas tran vref_power_up_v max v(vref) from=0 to=120u
+meas tran vref_return_1us_v max v(vref) from=120u to=222u
+meas tran vref_final_v avg v(vref) from=212u to=222u
+let vref_peak_v = vref_power_up_v
+if vref_return_1us_v > vref_peak_v
+  let vref_peak_v = vref_return_1us_v
+end
+print vref_peak_v
 .endc
 .end

@@ -19,7 +19,12 @@ def drift(args):
 
 def settle(args):
     table = read_table(args.file, ["time", args.signal])
-    show(args.name, figures.settle_time(table["time"], table[args.signal], args.start, args.band) * 1e6)
+    time, volts = table["time"], table[args.signal]
+    if args.stop is not None:
+        if args.stop <= args.start or args.stop > time[-1]:
+            raise MeasureError(f"the stop {args.stop:g} s lies outside {args.start:g} to {time[-1]:g} s")
+        time, volts = time[time <= args.stop], volts[time <= args.stop]
+    show(args.name, figures.settle_time(time, volts, args.start, args.band) * 1e6)
 
 
 def loop(args):
@@ -118,6 +123,7 @@ def main(argv=None):
     one.add_argument("file")
     one.add_argument("--signal", default="v(vref)")
     one.add_argument("--start", type=float, required=True)
+    one.add_argument("--stop", type=float)
     one.add_argument("--band", type=float, default=0.01)
     one.add_argument("--name", default="settle_us")
     one.set_defaults(run=settle)

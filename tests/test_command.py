@@ -62,6 +62,21 @@ def test_settle_prints_microseconds(tmp_path):
     assert figures_of(out)["settle_us"] == pytest.approx(10 + 5 * np.log(100), rel=5e-3)
 
 
+def test_settle_stops_before_a_later_event(tmp_path):
+    time = np.linspace(0, 300e-6, 6001)
+    volts = np.where(time < 10e-6, 0, 0.6 * (1 - np.exp(-(time - 10e-6) / 5e-6)))
+    volts = np.where(time >= 150e-6, 0.3, volts)
+    write(tmp_path / "ramp.txt", ["time", "v(vref)"], [time, volts])
+    code, out, _ = run("settle", tmp_path / "ramp.txt", "--start", 0, "--stop", 140e-6)
+    assert code == 0
+    assert figures_of(out)["settle_us"] == pytest.approx(10 + 5 * np.log(100), rel=5e-3)
+    code, out, _ = run("settle", tmp_path / "ramp.txt", "--start", 0)
+    assert code == 0 and figures_of(out)["settle_us"] == pytest.approx(150, rel=1e-3)
+    for stop in (0, 400e-6):
+        code, out, err = run("settle", tmp_path / "ramp.txt", "--start", 0, "--stop", stop)
+        assert code != 0 and "settle_us" not in out and "stop" in err
+
+
 def test_loop_fails_on_a_header_without_imaginary_parts():
     code, out, err = run("loop", CASES / "loop_odd_header.txt", CASES / "loop_odd_header.txt", "--node", "v(x)", "--current", "i(vinj)")
     assert code != 0 and "phase_margin_deg" not in out
