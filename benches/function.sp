@@ -18,7 +18,7 @@ cpad vbe_pad 0 50p
 .control
 set num_threads=1
 * from 0 V with no operating point (design note on samples started from a false operating point)
-tran 0.2u 250u 0 0.2u uic
+tran 0.5u 250u 0 0.5u uic
 meas tran vref_v avg v(vref) from=200u to=250u
 meas tran va_v avg v(xdut.va) from=200u to=250u
 meas tran vb_v avg v(xdut.vb) from=200u to=250u

@@ -18,7 +18,7 @@ cpad vbe_pad 0 50p
 .control
 set num_threads=1
 * from 0 V with no operating point (design note on samples started from a false operating point)
-tran 0.2u 120u 0 0.2u uic
+tran 0.5u 120u 0 0.5u uic
 meas tran vref_v avg v(vref) from=100u to=120u
 .endc
 .end
