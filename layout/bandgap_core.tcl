@@ -1,11 +1,22 @@
 # device sizes: W L nf, as in cells/bandgap_core.sch
 set size {
-    Mmira {40 20 4}  Mmirb {40 20 4}  Mmiro {40 20 4}
-    Mcasa {20 2 2}   Mcasb {20 2 2}   Mcaso {20 2 2}
-    Mcopy {10 20 1}
-    Mnb   {1 4 1}    Mcbp  {2 20 1}   Mcbn  {1 4 1}
-    Mdg2  {1 1 1}    Mdg1  {1 1 1}    Mdc2  {1 1 1}    Mdc1  {1 1 1}
-    Mdn   {1 1 1}
+    Mmira1 {40 20 4}  Mmira2 {40 20 4}
+    Mmirb1 {40 20 4}  Mmirb2 {40 20 4}
+    Mmiro1 {40 20 4}  Mmiro2 {40 20 4}
+    Mcopy1 {10 20 1}  Mcopy2 {10 20 1}
+    Mcasa  {20 2 2}   Mcasb  {20 2 2}   Mcaso {20 2 2}
+    Mcbp1  {2 20 1}   Mcbp2  {2 20 1}
+    Mnb    {1 4 1}    Mcbn   {1 4 1}
+    Mdg2   {1 1 1}    Mdg1   {1 1 1}    Mdc2  {1 1 1}    Mdc1  {1 1 1}
+    Mdn    {1 1 1}
+}
+
+# stacks: upper device, lower device, mid node, lower drain
+set stacks {
+    Mmira {Mmira1 Mmira2 ma pa}
+    Mmirb {Mmirb1 Mmirb2 mb pb}
+    Mmiro {Mmiro1 Mmiro2 mo po}
+    Mcopy {Mcopy1 Mcopy2 mn vnb}
 }
 
 # resistors: units of w 2.85 um and l 4 um each
@@ -13,17 +24,19 @@ set unit_w 2.85
 set unit_l 4
 set units {Rptat 25 Rvbea 253 Rvbeb 253 Rout 124}
 set resistor_ends {Rptat {qb vb} Rvbea {vss va} Rvbeb {vss vb} Rout {vss vref}}
+set array_rows 9
 
 # output filter: MIM units of w by l um, nx by ny of them
 set filter {w 30 l 30 nx 3 ny 2}
 
-# spacing
-set finger_gap 1.0
-set unit_gap 1.0
-set row_gap 1.2
+# spacing; the resistor gaps are the kit's own spacing of res_xhigh_po units
+set finger_gap 0.5
+set mirror_row_gap 1.0
+set unit_gap 0.48
+set row_gap 0.52
 set ring_width 0.6
 set ring_margin 1.5
-set bus_pitch 1.2
+set bus_pitch 1.0
 set buses {vdd vss vg vc va vb vref vnb dis dis_b qb}
 set ports {vdd vss vg vc va vb vref vnb dis dis_b}
 
@@ -31,6 +44,8 @@ drc off
 load bandgap_core -force
 set cells [dict create]
 set drops {}
+set risers {}
+set finger_count [dict create]
 
 # geometry in um, snapped to the 5 nm grid
 proc g {v} { return [format %.3f [expr {round($v * 200) / 200.0}]] }
@@ -81,6 +96,15 @@ proc drop {net x y {from metal2}} {
     if {$from eq "metal1"} { via1 $x $y }
     via2 $x $y
     lappend drops [list $net $x $y]
+}
+
+# a metal3 column joining one net's metal2 tracks in several rows
+proc riser {net x ys} {
+    global risers
+    foreach y $ys { via2 $x $y }
+    set ys [lsort -real $ys]
+    vwire metal3 $x [lindex $ys 0] [lindex $ys end] 0.3
+    lappend risers [list $net $x]
 }
 
 # place a generated device with its bounding box's lower left at x y
@@ -141,21 +165,25 @@ proc mos {name model x y {sized ""}} {
     return [mos_pins $kind $b]
 }
 
-# tap ring of diffusion, local interconnect and metal1 around a box
+# tap strip of diffusion, local interconnect and metal1
+proc tap {type x1 y1 x2 y2} {
+    if {$type eq "n"} { lassign {nsd nsc} diffusion contact } else { lassign {psd psc} diffusion contact }
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect locali $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    set cx1 [expr {$x1 + 0.215}]; set cy1 [expr {$y1 + 0.215}]
+    set cx2 [expr {$x2 - 0.215}]; set cy2 [expr {$y2 - 0.215}]
+    rect $contact $cx1 $cy1 $cx2 $cy2
+    rect mcon $cx1 $cy1 $cx2 $cy2
+}
+
 proc ring {type x1 y1 x2 y2} {
     global ring_width
-    if {$type eq "n"} { lassign {nsd nsc} diffusion contact } else { lassign {psd psc} diffusion contact }
     set w $ring_width
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] $x1 [expr {$y2 - $w}] $x2 $y2 \
-                           $x1 $y1 [expr {$x1 + $w}] $y2 [expr {$x2 - $w}] $y1 $x2 $y2] {
-        rect $diffusion $a $b $c $d
-        rect locali $a $b $c $d
-        rect metal1 $a $b $c $d
-        set cx1 [expr {$a + 0.215}]; set cy1 [expr {$b + 0.215}]
-        set cx2 [expr {$c - 0.215}]; set cy2 [expr {$d - 0.215}]
-        rect $contact $cx1 $cy1 $cx2 $cy2
-        rect mcon $cx1 $cy1 $cx2 $cy2
-    }
+    tap $type $x1 $y1 $x2 [expr {$y1 + $w}]
+    tap $type $x1 [expr {$y2 - $w}] $x2 $y2
+    tap $type $x1 $y1 [expr {$x1 + $w}] $y2
+    tap $type [expr {$x2 - $w}] $y1 $x2 $y2
 }
 
 # finger order: half of every device's fingers, its mirror image, odd fingers in the middle
@@ -183,15 +211,14 @@ proc interdigitate {counts} {
 
 # a row of matched fingers with a dummy at either end; each track is a metal2 net across the row
 proc finger_row {prefix model x y order nets tracks gate} {
-    global size finger_gap
+    global size finger_gap finger_count
     set fingers [concat ${prefix}_dummy $order ${prefix}_dummy]
     set pins {}
-    set count [dict create]
     set xi $x
     foreach name $fingers {
         set device [expr {$name eq "${prefix}_dummy" ? [lindex $order 0] : $name}]
-        dict incr count $name
-        set p [mos ${name}_[dict get $count $name] $model $xi $y $device]
+        dict incr finger_count $name
+        set p [mos ${name}_[dict get $finger_count $name] $model $xi $y $device]
         lappend pins [list $name $p]
         set xi [expr {[dict get $p right] + $finger_gap}]
     }
@@ -249,17 +276,9 @@ delete
 set unit_pitch [expr {$unit_w + $unit_gap}]
 set row_pitch [expr {$unit_h + $row_gap}]
 
-# row length near the mirror row's width, with the fewest empty places
-lassign [dict get $size Mmira] w l nf
-set mirror_fingers [expr {3 * $nf + 2}]
-set target [expr {int($mirror_fingers * ($l + 0.94 + $finger_gap) / $unit_pitch) - 6}]
-set best {}
-for {set n [expr {int($target * 0.8)}]} {$n <= int($target * 1.1)} {incr n} {
-    set rows [expr {($total + $n - 1) / $n}]
-    set slack [expr {$rows * $n - $total}]
-    if {$best eq "" || $slack < [lindex $best 2]} { set best [list $n $rows $slack] }
-}
-lassign $best columns rows slack
+set rows $array_rows
+set columns [expr {($total + $rows - 1) / $rows}]
+set slack [expr {$rows * $columns - $total}]
 
 # units dealt out in row order, each place to the resistor furthest behind its share
 set slots {}
@@ -302,7 +321,7 @@ proc track {row side name} {
     return [expr {$y0 + $unit_h - 0.36 - 0.5 * $k}]
 }
 
-# draw the units; rows run down from the top, row 0 nearest the bus channel
+# draw the units; rows run down from the top, row 0 nearest the buses
 set unit_count [dict create]
 set members [dict create]
 for {set r 0} {$r < $rows} {incr r} {
@@ -399,13 +418,113 @@ set array_ring_y2 [expr {$array_y1 + $ring_margin + $ring_width}]
 ring p 0 0 $array_ring_x2 $array_ring_y2
 drop vss 0.3 [expr {$array_ring_y2 - 0.3}] metal1
 
+# output filter over the array, top plate on vref and bottom plate on vss
+
+set fx0 [expr {$array_x0 + $unit_pitch}]
+set b [device Cfilt sky130_fd_pr__cap_mim_m3_1 [concat $filter {dummy 0 square 0 bconnect 1 tconnect 1}] $fx0 0]
+lassign $b cx1 cy1 cx2 cy2
+puts "bandgap_core layout: filter [format {%.2f x %.2f um} [expr {$cx2 - $cx1}] [expr {$cy2 - $cy1}]]"
+
+# the generator joins the plates of a column only, the bottom ones by a metal4 strip at the
+# column's right edge, so the columns are joined by metal3 along the bottom edge and, above the
+# array where no strip reaches, by metal4 from each column's top-plate stub
+set column_pitch [expr {[dict get $filter w] + 3.06}]
+set stub_x [expr {$cx1 + 0.2 + [dict get $filter w] / 2.0}]
+set strap_y [expr {$cy2 + 1.0}]
+for {set k 0} {$k < [dict get $filter nx]} {incr k} {
+    vwire metal4 [expr {$stub_x + $k * $column_pitch}] [expr {$cy2 - 0.5}] $strap_y 0.52
+}
+hwire metal4 $strap_y $stub_x [expr {$stub_x + ([dict get $filter nx] - 1) * $column_pitch}] 0.6
+rect metal3 $cx1 $cy1 $cx2 [expr {$cy1 + 1.0}]
+via3 $stub_x $strap_y
+lappend drops [list vref $stub_x $strap_y]
+lappend drops [list vss [expr {$stub_x + 6.0}] [expr {$cy2 - 1.0}]]
+set filter_y2 [expr {$strap_y + 0.3}]
+
+# buses on metal4 across the top of the core, above the filter
+set channel_y0 [expr {$filter_y2 + 1.0}]
+set bus_y [dict create]
+set i 0
+foreach net $buses {
+    dict set bus_y $net [expr {$channel_y0 + $i * $bus_pitch}]
+    incr i
+}
+if {[dict get $bus_y [lindex $buses end]] + 0.25 > $array_ring_y2} {
+    error "buses run past the top of the resistor array"
+}
+
+# PMOS: cascodes, vc diode and switches in the lower well
+
+set pwell_x0 [expr {$array_ring_x2 + 3.0}]
+set px0 [expr {$pwell_x0 + $ring_width + $ring_margin}]
+set py0 [expr {$ring_width + $ring_margin}]
+
+lassign [dict get $size Mcasa] cw cl cnf
+set cascode_counts [dict create Mcasa $cnf Mcasb [lindex [dict get $size Mcasb] 2] Mcaso [lindex [dict get $size Mcaso] 2]]
+set cascode [finger_row cascode pfet_01v8_lvt $px0 $py0 [interdigitate $cascode_counts] \
+    {Mcasa {pa va} Mcasb {pb vb} Mcaso {po vref}} {vdd pa pb po va vb vref} vc]
+set ty [dict get $cascode track_y]
+set right [expr {[dict get $cascode x2] - 1.5}]
+foreach net {va vb vref} {
+    drop $net $right [dict get $ty $net]
+    set right [expr {$right - 1.0}]
+}
+drop vc $right [dict get $cascode bar_y] metal1
+
+# vc diode: Mcbp1 from vdd to mc, Mcbp2 from mc to vc, both gates on vc
+set x [expr {[dict get $cascode x2] + 2.0}]
+set upper [mos Mcbp1 pfet_01v8_lvt $x $py0]
+set lower [mos Mcbp2 pfet_01v8_lvt [expr {[dict get $upper right] + $finger_gap + 0.5}] $py0]
+drop vdd [dict get $upper s] [mid $upper] metal1
+hwire metal1 [mid $upper] [dict get $upper d] [dict get $lower s] 0.23
+rect metal1 [expr {[dict get $lower gx2] - 0.2}] [expr {[dict get $lower y2] - 0.2}] \
+    [expr {[dict get $lower d] + 0.115}] [expr {[dict get $lower g] + 0.115}]
+drop vc [dict get $lower d] [mid $lower] metal1
+set bar_y [expr {[dict get $upper top] + 0.5}]
+hwire metal1 $bar_y [dict get $upper gx1] [dict get $lower gx2]
+foreach q [list $upper $lower] {
+    vwire metal1 [expr {([dict get $q gx1] + [dict get $q gx2]) / 2}] [dict get $q g] $bar_y 0.23
+}
+
+# switches: Mdg2 and Mdg1 stacked onto vg, Mdc2 and Mdc1 onto vc, gates on dis_b
+set x [expr {[dict get $lower right] + 2.0}]
+set switches {}
+foreach {name net} {Mdg2 vdd Mdg1 vg Mdc2 vdd Mdc1 vc} {
+    set p [mos $name pfet_01v8 $x $py0]
+    dict set switches $name $p
+    set x [expr {[dict get $p right] + $finger_gap + 0.5}]
+}
+foreach {upper lower} {Mdg2 Mdg1 Mdc2 Mdc1} {
+    set a [dict get $switches $upper]
+    set b [dict get $switches $lower]
+    set my [expr {([dict get $a y1] + [dict get $a y2]) / 2}]
+    hwire metal1 $my [dict get $a d] [dict get $b s] 0.23
+}
+drop vdd [dict get [dict get $switches Mdg2] s] [mid [dict get $switches Mdg2]] metal1
+drop vg [dict get [dict get $switches Mdg1] d] [mid [dict get $switches Mdg1]] metal1
+drop vdd [dict get [dict get $switches Mdc2] s] [mid [dict get $switches Mdc2]] metal1
+drop vc [dict get [dict get $switches Mdc1] d] [mid [dict get $switches Mdc1]] metal1
+set first [dict get $switches Mdg2]
+set bar_y [expr {[dict get $first top] + 0.5}]
+hwire metal1 $bar_y [dict get $first gx1] [expr {$x + 1.0}]
+dict for {name q} $switches {
+    vwire metal1 [expr {([dict get $q gx1] + [dict get $q gx2]) / 2}] [dict get $q g] $bar_y 0.23
+}
+drop dis_b [expr {$x + 1.0}] $bar_y metal1
+
+set lower_x1 [expr {$x + 2.0 + $ring_margin + $ring_width}]
+set lower_y1 [expr {[dict get $cascode y2] + $ring_margin + $ring_width}]
+rect nwell [expr {$pwell_x0 - 0.2}] -0.2 [expr {$lower_x1 + 0.2}] [expr {$lower_y1 + 0.2}]
+ring n $pwell_x0 0 $lower_x1 $lower_y1
+drop vdd [expr {$lower_x1 - 0.3}] [expr {$lower_y1 - 0.3}] metal1
+
 # pnp array
 
 # Q1 in the middle of a 3 by 3 common centroid, the eight array devices around it; at the kit's
 # pitch neighbouring devices share their collector ring
 set pnp_pitch 6.44
 set pnp_order {Q2a Q2b Q2c Q2h Q1 Q2d Q2g Q2f Q2e}
-set pnp_x0 [expr {$array_ring_x2 + 3.0 + $ring_width + $ring_margin}]
+set pnp_x0 [expr {$lower_x1 + 3.0 + $ring_width + $ring_margin}]
 set pnp_y0 [expr {$ring_width + $ring_margin}]
 set centres [dict create]
 for {set i 0} {$i < 9} {incr i} {
@@ -454,12 +573,12 @@ set p [mos Mdn nfet_01v8 $nx0 $ny0]
 drop vss [dict get $p s] [mid $p] metal1
 drop vnb [dict get $p d] [mid $p] metal1
 drop dis [expr {([dict get $p gx1] + [dict get $p gx2]) / 2}] [dict get $p g] metal1
-set p [mos Mnb nfet_01v8 [expr {[dict get $p right] + $finger_gap}] $ny0]
+set p [mos Mnb nfet_01v8 [expr {[dict get $p right] + 1.0}] $ny0]
 set mnb $p
 drop vss [dict get $p s] [mid $p] metal1
 rect metal1 [expr {[dict get $p gx2] - 0.2}] [expr {[dict get $p y2] - 0.2}] \
     [expr {[dict get $p d] + 0.115}] [expr {[dict get $p g] + 0.115}]
-set p [mos Mcbn nfet_01v8 [expr {[dict get $p right] + $finger_gap}] $ny0]
+set p [mos Mcbn nfet_01v8 [expr {[dict get $p right] + 1.0}] $ny0]
 drop vss [dict get $p s] [mid $p] metal1
 drop vc [dict get $p d] [mid $p] metal1
 # vnb: the Mnb diode and the Mcbn gate on one bar
@@ -474,145 +593,96 @@ set nmos_y2 [expr {$bar_y + 0.3 + $ring_margin + $ring_width}]
 ring p [expr {$nx0 - $ring_margin - $ring_width}] 0 $nmos_x2 $nmos_y2
 drop vss [expr {$nmos_x2 - 0.3}] [expr {$nmos_y2 - 0.3}] metal1
 
-# output filter, top plate on vref and bottom plate on vss
+# PMOS: mirror stacks in the upper well
 
-set fx0 [expr {$nmos_x2 + 4.0}]
-set b [device Cfilt sky130_fd_pr__cap_mim_m3_1 [concat $filter {dummy 0 square 0 bconnect 1 tconnect 1}] $fx0 0]
-lassign $b cx1 cy1 cx2 cy2
-puts "bandgap_core layout: filter [format {%.2f x %.2f um} [expr {$cx2 - $cx1}] [expr {$cy2 - $cy1}]]"
-
-# the generator joins the plates of a column only, the bottom ones by a metal4 strip at the
-# column's right edge, so the columns are joined by metal3 along the bottom edge and, above the
-# array where no strip reaches, by metal4 from each column's top-plate stub
-set column_pitch [expr {[dict get $filter w] + 3.06}]
-set stub_x [expr {$cx1 + 0.2 + [dict get $filter w] / 2.0}]
-set strap_y [expr {$cy2 + 1.0}]
-for {set k 0} {$k < [dict get $filter nx]} {incr k} {
-    vwire metal4 [expr {$stub_x + $k * $column_pitch}] [expr {$cy2 - 0.5}] $strap_y 0.52
+# every stack device gives half its fingers to each of two rows; the upper devices fill the
+# top two rows and the lower devices the next two, each row centroidal for a, b and the output
+lassign [dict get $size Mmira1] w l nf
+foreach {stack devices} $stacks {
+    foreach device [lrange $devices 0 1] {
+        lassign [dict get $size $device] dw dl dnf
+        if {double($dw) / $dnf != double($w) / $nf || $dl != $l} {
+            error "$device: finger differs from the mirror's, so it cannot sit in the mirror rows"
+        }
+    }
 }
-hwire metal4 $strap_y $stub_x [expr {$stub_x + ([dict get $filter nx] - 1) * $column_pitch}] 0.6
-rect metal3 $cx1 $cy1 $cx2 [expr {$cy1 + 1.0}]
-via3 $stub_x $strap_y
-lappend drops [list vref $stub_x $strap_y]
-lappend drops [list vss [expr {$stub_x + 6.0}] [expr {$cy2 - 1.0}]]
-set filter_y2 [expr {$strap_y + 0.5}]
-
-# bus channel
-
-set low_top [expr {max($array_ring_y2, $pnp_y2, $nmos_y2, $filter_y2)}]
-set channel_y0 [expr {$low_top + 2.0}]
-set bus_y [dict create]
-set i 0
-foreach net $buses {
-    dict set bus_y $net [expr {$channel_y0 + $i * $bus_pitch}]
-    incr i
-}
-set channel_y1 [expr {$channel_y0 + ([llength $buses] - 1) * $bus_pitch}]
-
-# PMOS: mirror, cascodes, bias, switches
-
-set pwell_x0 [expr {$array_x0 + 14.0}]
-set pwell_y0 [expr {$channel_y1 + 3.0}]
-set px0 [expr {$pwell_x0 + $ring_width + $ring_margin}]
-set py0 [expr {$pwell_y0 + $ring_width + $ring_margin}]
-
-lassign [dict get $size Mmira] w l nf
-lassign [dict get $size Mcopy] copy_w copy_l copy_nf
-set mirror_counts [dict create Mmira $nf Mmirb [lindex [dict get $size Mmirb] 2] Mmiro [lindex [dict get $size Mmiro] 2]]
-set copy_in_row [expr {double($copy_w) / $copy_nf == double($w) / $nf && $copy_l == $l}]
-if {$copy_in_row} { dict set mirror_counts Mcopy $copy_nf }
-lassign [dict get $size Mcasa] cw cl cnf
-set cascode_counts [dict create Mcasa $cnf Mcasb [lindex [dict get $size Mcasb] 2] Mcaso [lindex [dict get $size Mcaso] 2]]
-
-# lower row: a lane for the mirror's drops, then cascodes, Mcbp and the switches
-set lane_x [expr {$px0 + 1.0}]
-set cascode_x0 [expr {$px0 + 6.0}]
-set cascode [finger_row cascode pfet_01v8_lvt $cascode_x0 $py0 [interdigitate $cascode_counts] \
-    {Mcasa {pa va} Mcasb {pb vb} Mcaso {po vref}} {vdd pa pb po va vb vref} vc]
-set ty [dict get $cascode track_y]
-set right [expr {[dict get $cascode x2] - 1.5}]
-foreach net {va vb vref vdd} {
-    drop $net $right [dict get $ty $net]
-    set right [expr {$right - 1.0}]
-}
-drop vc $right [dict get $cascode bar_y] metal1
-
-set x [expr {[dict get $cascode x2] + 2.0}]
-if {!$copy_in_row} {
-    set p [mos Mcopy pfet_01v8_lvt $x $py0]
-    drop vdd [dict get $p s] [mid $p] metal1
-    drop vnb [dict get $p d] [mid $p] metal1
-    set gx [expr {([dict get $p gx1] + [dict get $p gx2]) / 2}]
-    drop vg $gx [dict get $p g] metal1
-    set x [expr {[dict get $p right] + 2.0}]
-}
-set p [mos Mcbp pfet_01v8_lvt $x $py0]
-drop vdd [dict get $p s] [mid $p] metal1
-rect metal1 [expr {[dict get $p gx2] - 0.2}] [expr {[dict get $p y2] - 0.2}] \
-    [expr {[dict get $p d] + 0.115}] [expr {[dict get $p g] + 0.115}]
-drop vc [dict get $p d] [mid $p] metal1
-set lower_top [dict get $cascode y2]
-
-# switches: Mdg2 and Mdg1 stacked onto vg, Mdc2 and Mdc1 onto vc, gates on dis_b
-set x [expr {[dict get $p right] + 2.0}]
-set switches {}
-foreach {name net} {Mdg2 vdd Mdg1 vg Mdc2 vdd Mdc1 vc} {
-    set p [mos $name pfet_01v8 $x $py0]
-    dict set switches $name $p
-    set x [expr {[dict get $p right] + $finger_gap}]
-}
-foreach {upper lower} {Mdg2 Mdg1 Mdc2 Mdc1} {
-    set a [dict get $switches $upper]
-    set b [dict get $switches $lower]
-    set my [expr {([dict get $a y1] + [dict get $a y2]) / 2}]
-    hwire metal1 $my [dict get $a d] [dict get $b s] 0.23
-}
-drop vdd [dict get [dict get $switches Mdg2] s] [mid [dict get $switches Mdg2]] metal1
-drop vg [dict get [dict get $switches Mdg1] d] [mid [dict get $switches Mdg1]] metal1
-drop vdd [dict get [dict get $switches Mdc2] s] [mid [dict get $switches Mdc2]] metal1
-drop vc [dict get [dict get $switches Mdc1] d] [mid [dict get $switches Mdc1]] metal1
-set first [dict get $switches Mdg2]
-set bar_y [expr {[dict get $first top] + 0.5}]
-hwire metal1 $bar_y [dict get $first gx1] [expr {$x + 1.0}]
-dict for {name q} $switches {
-    vwire metal1 [expr {([dict get $q gx1] + [dict get $q gx2]) / 2}] [dict get $q g] $bar_y 0.23
-}
-drop dis_b [expr {$x + 1.0}] $bar_y metal1
-set lower_x2 [expr {$x + 2.0}]
-
-# mirror row on top, the copy among the mirror fingers when its finger matches
-set mirror_y0 [expr {$lower_top + 3.0}]
-set mirror_nets {Mmira {vdd pa} Mmirb {vdd pb} Mmiro {vdd po} Mcopy {vdd vnb}}
-set mirror [finger_row mirror pfet_01v8_lvt $px0 $mirror_y0 [interdigitate $mirror_counts] \
-    $mirror_nets {vdd pa pb po vnb} vg]
-set mty [dict get $mirror track_y]
-drop vg $lane_x [dict get $mirror bar_y] metal1
-drop vdd [expr {$lane_x + 1.0}] [dict get $mty vdd]
-if {$copy_in_row} { drop vnb [expr {$lane_x + 2.0}] [dict get $mty vnb] }
-
-# mirror drains to cascode sources
-set x [expr {[dict get $cascode x1] + 1.0}]
-foreach net {pa pb po} {
-    set y1 [dict get $ty $net]
-    set y2 [dict get $mty $net]
-    via2 $x $y1
-    via2 $x $y2
-    vwire metal3 $x $y1 $y2 0.3
-    set x [expr {$x + 1.0}]
+set mirror_rows {}
+foreach level {0 1} {
+    foreach part {0 1} {
+        set counts [dict create]
+        set nets [dict create]
+        set mids {}
+        set drains {}
+        foreach {stack devices} $stacks {
+            lassign $devices upper lower mid drain
+            set device [lindex $devices $level]
+            set n [lindex [dict get $size $device] 2]
+            set n [expr {$part == 0 ? $n - $n / 2 : $n / 2}]
+            if {$n == 0} continue
+            dict set counts $device $n
+            lappend mids $mid
+            if {$level == 0} {
+                dict set nets $device [list vdd $mid]
+            } else {
+                dict set nets $device [list $mid $drain]
+                lappend drains $drain
+            }
+        }
+        lappend mirror_rows [list mirror$level$part $counts $nets [concat vdd $mids $drains]]
+    }
 }
 
-set pwell_x1 [expr {max([dict get $mirror x2], $lower_x2) + $ring_margin + $ring_width}]
-set pwell_y1 [expr {[dict get $mirror y2] + $ring_margin + $ring_width}]
-rect nwell [expr {$pwell_x0 - 0.2}] [expr {$pwell_y0 - 0.2}] [expr {$pwell_x1 + 0.2}] [expr {$pwell_y1 + 0.2}]
-ring n $pwell_x0 $pwell_y0 $pwell_x1 $pwell_y1
-drop vdd [expr {$pwell_x0 + 0.3}] [expr {$pwell_y0 + 0.3}] metal1
+set mirror_y0 [expr {max($lower_y1, $pnp_y2, $nmos_y2) + 3.0}]
+set y [expr {$mirror_y0 + $ring_width + $ring_margin}]
+set row_tracks {}
+set bars {}
+set mirror_x2 $px0
+foreach item [lreverse $mirror_rows] {
+    lassign $item prefix counts nets tracks
+    set row [finger_row $prefix pfet_01v8_lvt $px0 $y [interdigitate $counts] $nets $tracks vg]
+    lappend row_tracks [dict get $row track_y]
+    lappend bars [dict get $row bar_y]
+    set mirror_x2 [expr {max($mirror_x2, [dict get $row x2])}]
+    set y [expr {[dict get $row y2] + $mirror_row_gap}]
+    if {$prefix eq "mirror10"} {
+        set strip_y [expr {$y - $mirror_row_gap + 1.0}]
+        set y [expr {$strip_y + $ring_width + 1.0}]
+    }
+}
+set mirror_y1 [expr {$y - $mirror_row_gap + $ring_margin + $ring_width}]
+
+# row joins on metal3 over the left dummies, where no finger has a contact
+set column_x [expr {$px0 + 1.2}]
+foreach net {vdd vg ma mb mo mn pa pb po vnb} {
+    set ys {}
+    foreach row [concat $row_tracks [list [dict get $cascode track_y]]] {
+        if {[dict exists $row $net]} { lappend ys [dict get $row $net] }
+    }
+    switch $net {
+        vdd { foreach ty $ys { drop vdd $column_x $ty } }
+        vg { foreach by $bars { drop vg $column_x $by metal1 } }
+        vnb { foreach ty $ys { drop vnb $column_x $ty } }
+        default { riser $net $column_x $ys }
+    }
+    set column_x [expr {$column_x + 0.8}]
+}
+
+set mirror_x1 [expr {$mirror_x2 + $ring_margin + $ring_width}]
+rect nwell [expr {$pwell_x0 - 0.2}] [expr {$mirror_y0 - 0.2}] [expr {$mirror_x1 + 0.2}] [expr {$mirror_y1 + 0.2}]
+ring n $pwell_x0 $mirror_y0 $mirror_x1 $mirror_y1
+# a tap strip between the upper and lower devices keeps the inner rows within 15 um of a tap (LU.3)
+tap n $pwell_x0 $strip_y $mirror_x1 [expr {$strip_y + $ring_width}]
+drop vdd [expr {$mirror_x1 - 0.3}] [expr {$mirror_y1 - 0.3}] metal1
 
 # drops and buses
 
-set xs [lsort -real [lmap d $drops {lindex $d 1}]]
-for {set i 1} {$i < [llength $xs]} {incr i} {
-    if {[lindex $xs $i] - [lindex $xs [expr {$i - 1}]] < 0.64} {
-        error "two drops meet at x = [lindex $xs $i]"
+# metal3 columns of different nets must stand apart
+set verticals [lsort -real -index 1 [concat [lmap d $drops {lrange $d 0 1}] $risers]]
+for {set i 1} {$i < [llength $verticals]} {incr i} {
+    lassign [lindex $verticals [expr {$i - 1}]] net_a x_a
+    lassign [lindex $verticals $i] net_b x_b
+    if {$net_a ne $net_b && $x_b - $x_a < 0.64} {
+        error "$net_a and $net_b meet at x = $x_b"
     }
 }
 
@@ -620,7 +690,8 @@ set span [dict create]
 foreach d $drops {
     lassign $d net x y
     set by [dict get $bus_y $net]
-    vwire metal3 $x $y $by 0.3
+    # a drop shorter than its two via pads is drawn as wide as the pads, to leave no notch
+    vwire metal3 $x $y $by [expr {abs($y - $by) < 0.8 ? 0.38 : 0.3}]
     via3 $x $by
     if {[dict exists $span $net]} {
         lassign [dict get $span $net] a b
