@@ -29,9 +29,10 @@ set array_rows 9
 # output filter: MIM units of w by l um, nx by ny of them
 set filter {w 30 l 30 nx 3 ny 2}
 
-# spacing; the resistor gaps are the kit's own spacing of res_xhigh_po units
+# spacing
 set finger_gap 0.5
 set mirror_row_gap 1.0
+# resistor units at the kit's own spacing
 set unit_gap 0.48
 set row_gap 0.52
 set ring_width 0.6
@@ -280,6 +281,15 @@ set rows $array_rows
 set columns [expr {($total + $rows - 1) / $rows}]
 set slack [expr {$rows * $columns - $total}]
 
+# a resistor with neither end on vss is kept to an even number of rows, so that both of its ends
+# leave on the right, next to the pnp array and the cascodes
+set spans [dict create]
+foreach name $resistors {
+    set span $rows
+    if {[lindex [dict get $resistor_ends $name] 0] ne "vss" && $rows % 2} { incr span -1 }
+    dict set spans $name [expr {$span * $columns}]
+}
+
 # units dealt out in row order, each place to the resistor furthest behind its share
 set slots {}
 set placed [dict create]
@@ -289,12 +299,16 @@ for {set k 0} {$k < $rows * $columns} {incr k} {
     set worst 0.0
     foreach name $resistors {
         set n [dict get $units $name]
-        if {[dict get $placed $name] >= $n} continue
-        set lag [expr {double($k + 1) * $n / $total - [dict get $placed $name]}]
+        set span [dict get $spans $name]
+        if {[dict get $placed $name] >= $n || $k >= $span} continue
+        set lag [expr {double($k + 1) * $n / $span - [dict get $placed $name]}]
         if {$pick eq "dummy" || $lag > $worst} { set pick $name; set worst $lag }
     }
     if {$pick ne "dummy"} { dict incr placed $pick }
     lappend slots $pick
+}
+dict for {name n} $units {
+    if {[dict get $placed $name] < $n} { error "$name: [dict get $placed $name] of $n units placed" }
 }
 
 # side lanes: per resistor a metal1 strap column, an end drop and a start drop
@@ -385,17 +399,17 @@ dict for {name n} $units {
     set ends {}
     foreach r $chain_rows { lappend ends [row_chain $r $name] }
 
-    # start: the first row's left end, to the ring or to a drop
-    set first [lindex $ends 0 0]
+    # start: the first row's left end to the ring, or its right end to a drop
     if {$start_net eq "vss"} {
-        set ty [row_end $first [expr {$ring_width / 2}]]
+        set ty [row_end [lindex $ends 0 0] [expr {$ring_width / 2}]]
         via1 [expr {$ring_width / 2}] $ty
+        set side right
     } else {
-        set x [lane left $k 1.6]
-        drop $start_net $x [row_end $first $x]
+        set x [lane right $k 1.6]
+        drop $start_net $x [row_end [lindex $ends 0 1] $x]
+        set side left
     }
 
-    set side right
     for {set i 0} {$i < [llength $chain_rows] - 1} {incr i} {
         set index [expr {$side eq "right" ? 1 : 0}]
         set x [lane $side $k 0]
@@ -416,13 +430,16 @@ dict for {name n} $units {
 set array_ring_x2 [expr {$array_x1 + $side_width + $ring_margin + $ring_width}]
 set array_ring_y2 [expr {$array_y1 + $ring_margin + $ring_width}]
 ring p 0 0 $array_ring_x2 $array_ring_y2
-drop vss 0.3 [expr {$array_ring_y2 - 0.3}] metal1
+drop vss [expr {$array_ring_x2 - 0.3}] [expr {$array_ring_y2 - 0.3}] metal1
 
 # output filter over the array, top plate on vref and bottom plate on vss
 
-set fx0 [expr {$array_x0 + $unit_pitch}]
-set b [device Cfilt sky130_fd_pr__cap_mim_m3_1 [concat $filter {dummy 0 square 0 bconnect 1 tconnect 1}] $fx0 0]
-lassign $b cx1 cy1 cx2 cy2
+# placed at the origin first, then moved to end one unit short of the array's right edge
+set b [device Cfilt sky130_fd_pr__cap_mim_m3_1 [concat $filter {dummy 0 square 0 bconnect 1 tconnect 1}] 0 0]
+select cell Cfilt
+move e [g [expr {$array_x1 - $unit_pitch - [lindex $b 2]}]]um
+select clear
+lassign [bounds Cfilt] cx1 cy1 cx2 cy2
 puts "bandgap_core layout: filter [format {%.2f x %.2f um} [expr {$cx2 - $cx1}] [expr {$cy2 - $cy1}]]"
 
 # the generator joins the plates of a column only, the bottom ones by a metal4 strip at the
@@ -436,9 +453,10 @@ for {set k 0} {$k < [dict get $filter nx]} {incr k} {
 }
 hwire metal4 $strap_y $stub_x [expr {$stub_x + ([dict get $filter nx] - 1) * $column_pitch}] 0.6
 rect metal3 $cx1 $cy1 $cx2 [expr {$cy1 + 1.0}]
-via3 $stub_x $strap_y
-lappend drops [list vref $stub_x $strap_y]
-lappend drops [list vss [expr {$stub_x + 6.0}] [expr {$cy2 - 1.0}]]
+set tap_x [expr {$stub_x + ([dict get $filter nx] - 1) * $column_pitch}]
+via3 $tap_x $strap_y
+lappend drops [list vref $tap_x $strap_y]
+lappend drops [list vss [expr {$tap_x + 6.0}] [expr {$cy2 - 1.0}]]
 set filter_y2 [expr {$strap_y + 0.3}]
 
 # buses on metal4 across the top of the core, above the filter
