@@ -31,6 +31,7 @@ set filter {w 30 l 30 nx 3 ny 2}
 
 # spacing
 set finger_gap 0.5
+set device_gap 1.0
 set mirror_row_gap 1.0
 # resistor units at the kit's own spacing
 set unit_gap 0.48
@@ -335,7 +336,7 @@ proc track {row side name} {
     return [expr {$y0 + $unit_h - 0.36 - 0.5 * $k}]
 }
 
-# draw the units; rows run down from the top, row 0 nearest the buses
+# draw the units, rows running down from row 0 at the top
 set unit_count [dict create]
 set members [dict create]
 for {set r 0} {$r < $rows} {incr r} {
@@ -477,8 +478,8 @@ set pwell_x0 [expr {$array_ring_x2 + 3.0}]
 set px0 [expr {$pwell_x0 + $ring_width + $ring_margin}]
 set py0 [expr {$ring_width + $ring_margin}]
 
-lassign [dict get $size Mcasa] cw cl cnf
-set cascode_counts [dict create Mcasa $cnf Mcasb [lindex [dict get $size Mcasb] 2] Mcaso [lindex [dict get $size Mcaso] 2]]
+set cascode_counts [dict create]
+foreach name {Mcasa Mcasb Mcaso} { dict set cascode_counts $name [lindex [dict get $size $name] 2] }
 set cascode [finger_row cascode pfet_01v8_lvt $px0 $py0 [interdigitate $cascode_counts] \
     {Mcasa {pa va} Mcasb {pb vb} Mcaso {po vref}} {vdd pa pb po va vb vref} vc]
 set ty [dict get $cascode track_y]
@@ -492,7 +493,7 @@ drop vc $right [dict get $cascode bar_y] metal1
 # vc diode: Mcbp1 from vdd to mc, Mcbp2 from mc to vc, both gates on vc
 set x [expr {[dict get $cascode x2] + 2.0}]
 set upper [mos Mcbp1 pfet_01v8_lvt $x $py0]
-set lower [mos Mcbp2 pfet_01v8_lvt [expr {[dict get $upper right] + $finger_gap + 0.5}] $py0]
+set lower [mos Mcbp2 pfet_01v8_lvt [expr {[dict get $upper right] + $device_gap}] $py0]
 drop vdd [dict get $upper s] [mid $upper] metal1
 hwire metal1 [mid $upper] [dict get $upper d] [dict get $lower s] 0.23
 rect metal1 [expr {[dict get $lower gx2] - 0.2}] [expr {[dict get $lower y2] - 0.2}] \
@@ -510,7 +511,7 @@ set switches {}
 foreach {name net} {Mdg2 vdd Mdg1 vg Mdc2 vdd Mdc1 vc} {
     set p [mos $name pfet_01v8 $x $py0]
     dict set switches $name $p
-    set x [expr {[dict get $p right] + $finger_gap + 0.5}]
+    set x [expr {[dict get $p right] + $device_gap}]
 }
 foreach {upper lower} {Mdg2 Mdg1 Mdc2 Mdc1} {
     set a [dict get $switches $upper]
@@ -591,12 +592,12 @@ set p [mos Mdn nfet_01v8 $nx0 $ny0]
 drop vss [dict get $p s] [mid $p] metal1
 drop vnb [dict get $p d] [mid $p] metal1
 drop dis [expr {([dict get $p gx1] + [dict get $p gx2]) / 2}] [dict get $p g] metal1
-set p [mos Mnb nfet_01v8 [expr {[dict get $p right] + 1.0}] $ny0]
+set p [mos Mnb nfet_01v8 [expr {[dict get $p right] + $device_gap}] $ny0]
 set mnb $p
 drop vss [dict get $p s] [mid $p] metal1
 rect metal1 [expr {[dict get $p gx2] - 0.2}] [expr {[dict get $p y2] - 0.2}] \
     [expr {[dict get $p d] + 0.115}] [expr {[dict get $p g] + 0.115}]
-set p [mos Mcbn nfet_01v8 [expr {[dict get $p right] + 1.0}] $ny0]
+set p [mos Mcbn nfet_01v8 [expr {[dict get $p right] + $device_gap}] $ny0]
 drop vss [dict get $p s] [mid $p] metal1
 drop vc [dict get $p d] [mid $p] metal1
 # vnb: the Mnb diode and the Mcbn gate on one bar
@@ -613,8 +614,8 @@ drop vss [expr {$nmos_x2 - 0.3}] [expr {$nmos_y2 - 0.3}] metal1
 
 # PMOS: mirror stacks in the upper well
 
-# every stack device gives half its fingers to each of two rows; the upper devices fill the
-# top two rows and the lower devices the next two, each row centroidal for a, b and the output
+# every stack device gives half its fingers to each of two rows, the upper devices to the top
+# two rows and the lower devices to the next two, so that each row is centroidal on its own
 lassign [dict get $size Mmira1] w l nf
 foreach {stack devices} $stacks {
     foreach device [lrange $devices 0 1] {
@@ -632,7 +633,7 @@ foreach level {0 1} {
         set mids {}
         set drains {}
         foreach {stack devices} $stacks {
-            lassign $devices upper lower mid drain
+            lassign [lrange $devices 2 3] mid drain
             set device [lindex $devices $level]
             set n [lindex [dict get $size $device] 2]
             set n [expr {$part == 0 ? $n - $n / 2 : $n / 2}]
@@ -662,6 +663,7 @@ foreach item [lreverse $mirror_rows] {
     lappend bars [dict get $row bar_y]
     set mirror_x2 [expr {max($mirror_x2, [dict get $row x2])}]
     set y [expr {[dict get $row y2] + $mirror_row_gap}]
+    # tap strip above the lower devices
     if {$prefix eq "mirror10"} {
         set strip_y [expr {$y - $mirror_row_gap + 1.0}]
         set y [expr {$strip_y + $ring_width + 1.0}]
@@ -669,7 +671,7 @@ foreach item [lreverse $mirror_rows] {
 }
 set mirror_y1 [expr {$y - $mirror_row_gap + $ring_margin + $ring_width}]
 
-# row joins on metal3 over the left dummies, where no finger has a contact
+# row joins on metal3 over the left dummies, clear of their contacts
 set column_x [expr {$px0 + 1.2}]
 foreach net {vdd vg ma mb mo mn pa pb po vnb} {
     set ys {}
