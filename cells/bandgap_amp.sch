@@ -4,13 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {bandgap_amp: error amplifier, holds va at vb through vg} 60 -520 0 0 0.4 0.4 {}
-T {same density as the
-core mirror, so nd
-sits at vg; offset 20 uV} 60 -260 0 0 0.2 0.2 {}
-T {equals Mload} 600 -320 0 0 0.2 0.2 {}
-T {520 um2 in weak inversion
-for 0.34 mV of pair sigma} 60 -180 0 0 0.2 0.2 {}
+T {bandgap_amp: error amplifier, holds va at vb through vg} 60 -600 0 0 0.4 0.4 {}
+T {two L 20 in series, since the
+models end at 20 um; same
+density as the core mirror, so
+nd sits at vg} 60 -430 0 0 0.2 0.2 {}
+T {equal Mload1, Mload2} 540 -420 0 0 0.2 0.2 {}
+T {1300 um2 in weak inversion
+for 0.21 mV of pair sigma} 60 -180 0 0 0.2 0.2 {}
 T {equals Minb; lvt leaves 0.22 V
 on the tail at ff_hot} 540 -180 0 0 0.2 0.2 {}
 T {10.8 pF dominant pole on vg,
@@ -18,18 +19,26 @@ to vdd for supply rejection} 680 -230 0 0 0.2 0.2 {}
 T {0.42 uA, copy of the core's
 bias diode} 60 -60 0 0 0.2 0.2 {}
 T {second copy, 0.84 uA in all} 540 -70 0 0 0.2 0.2 {}
-N 60 -390 760 -390 {lab=vdd}
-N 280 -330 280 -390 {lab=vdd}
-N 480 -330 480 -390 {lab=vdd}
-N 280 -300 250 -300 {lab=vdd}
-N 250 -300 250 -390 {lab=vdd}
-N 480 -300 510 -300 {lab=vdd}
-N 510 -300 510 -390 {lab=vdd}
-N 320 -300 440 -300 {lab=nd}
-N 380 -300 380 -250 {lab=nd}
-N 380 -250 280 -250 {lab=nd}
-N 280 -270 280 -230 {lab=nd}
-N 480 -270 480 -230 {lab=vg}
+N 60 -470 760 -470 {lab=vdd}
+N 280 -440 280 -470 {lab=vdd}
+N 280 -410 250 -410 {lab=vdd}
+N 280 -340 250 -340 {lab=vdd}
+N 250 -340 250 -410 {lab=vdd}
+N 250 -410 250 -470 {lab=vdd}
+N 280 -380 280 -370 {lab=nd_mid}
+N 480 -440 480 -470 {lab=vdd}
+N 480 -410 510 -410 {lab=vdd}
+N 480 -340 510 -340 {lab=vdd}
+N 510 -340 510 -410 {lab=vdd}
+N 510 -410 510 -470 {lab=vdd}
+N 480 -380 480 -370 {lab=vg_mid}
+N 320 -410 440 -410 {lab=nd}
+N 320 -340 440 -340 {lab=nd}
+N 380 -410 380 -340 {lab=nd}
+N 380 -340 380 -260 {lab=nd}
+N 380 -260 280 -260 {lab=nd}
+N 280 -310 280 -230 {lab=nd}
+N 480 -310 480 -230 {lab=vg}
 N 60 -200 240 -200 {lab=vb}
 N 520 -200 640 -200 {lab=va}
 N 280 -200 310 -200 {lab=vss}
@@ -37,7 +46,7 @@ N 480 -200 450 -200 {lab=vss}
 N 280 -170 280 -150 {lab=tail}
 N 280 -150 480 -150 {lab=tail}
 N 480 -150 480 -170 {lab=tail}
-N 760 -340 760 -390 {lab=vdd}
+N 760 -340 760 -470 {lab=vdd}
 N 480 -250 860 -250 {lab=vg}
 N 760 -280 760 -250 {lab=vg}
 N 320 -110 320 -150 {lab=tail}
@@ -53,21 +62,25 @@ N 220 -80 220 -40 {lab=vnb}
 N 220 -40 380 -40 {lab=vnb}
 N 380 -40 380 -80 {lab=vnb}
 N 380 -80 420 -80 {lab=vnb}
-C {devices/iopin.sym} 60 -390 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 60 -470 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 60 -10 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 60 -200 0 0 {name=p3 lab=vb}
 C {devices/ipin.sym} 640 -200 0 1 {name=p4 lab=va}
 C {devices/opin.sym} 860 -250 0 0 {name=p5 lab=vg}
 C {devices/ipin.sym} 60 -80 0 0 {name=p6 lab=vnb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 1 {name=Mload W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -300 0 0 {name=Mout W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -200 0 0 {name=Minb W=80 L=6.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 1 {name=Mina W=80 L=6.5 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -410 0 1 {name=Mload1 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -340 0 1 {name=Mload2 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -410 0 0 {name=Mout1 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -340 0 0 {name=Mout2 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -200 0 0 {name=Minb W=200 L=6.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 1 {name=Mina W=200 L=6.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=Mtail1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -80 0 0 {name=Mtail2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -310 2 0 {name=Cc model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
-C {devices/lab_wire.sym} 340 -250 0 0 {name=l1 lab=nd}
+C {devices/lab_wire.sym} 340 -260 0 0 {name=l1 lab=nd}
 C {devices/lab_pin.sym} 310 -200 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 450 -200 0 0 {name=l3 lab=vss}
 C {devices/lab_wire.sym} 380 -150 0 0 {name=l4 lab=tail}
 C {devices/lab_pin.sym} 350 -80 0 1 {name=l5 lab=vss}
+C {devices/lab_wire.sym} 280 -375 0 0 {name=l6 lab=nd_mid}
+C {devices/lab_wire.sym} 480 -375 0 0 {name=l7 lab=vg_mid}
