@@ -17,6 +17,9 @@ MEMBERS = {
 MOS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
 PNP = "pnp_05v5_W3p40L3p40"
 WINDOW = (160e-6, 200e-6)
+# every run powers up from 0 V, because a first operating point of res_xhigh_po can converge far
+# off the working point and hold the output there
+TRAN = "tran 0.2u 200u 0 0.2u uic"
 
 
 def coefficients(global_text, bipolar_text):
@@ -180,13 +183,13 @@ def deck(bench, header, netlist, top, entries):
     resistors = [path for _, _, kind, path, _ in entries if kind == "body"]
     text = ["* mismatch budget, one-sigma offsets one at a time", f".include {header}", f".include {netlist}", *body,
             ".save v(vref) " + " ".join(f"v({path}.x0.t1) v({path}.x0.t2)" for path in resistors),
-            ".control", "set num_threads=1", "tran 0.2u 200u",
+            ".control", "set num_threads=1", TRAN,
             f"meas tran vref_nominal avg v(vref) from={WINDOW[0]:g} to={WINDOW[1]:g}", "let last = length(time) - 1"]
     for path in resistors:
         text += _keep(f"rbody_{_tag(path)}", f"(v({path}.x0.t1)[last] - v({path}.x0.t2)[last]) / @b.{path}.x0.brbody[i]")
     for number, (label, _, kind, path, sigma) in enumerate(entries):
         apply, undo = _alter(kind, path, sigma)
-        text += [*apply, "tran 0.2u 200u", f"meas tran vref_{number} avg v(vref) from={WINDOW[0]:g} to={WINDOW[1]:g}", *undo]
+        text += [*apply, TRAN, f"meas tran vref_{number} avg v(vref) from={WINDOW[0]:g} to={WINDOW[1]:g}", *undo]
     text += [".endc", ".end"]
     return "\n".join(text) + "\n"
 
