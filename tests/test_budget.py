@@ -27,16 +27,20 @@ BIPOLAR = """.subckt  sky130_fd_pr__pnp_05v5_W3p40L3p40 c b e mult=1
 """
 
 NETLIST = """.subckt bandgap_core vdd vss vg vc va vb vref vnb dis dis_b
-XMmira pa vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=40 nf=4 mult=1 m=1
+XMmira1 ma vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=40 nf=4 mult=1 m=1
+XMmira2 pa vg ma vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=40 nf=4 mult=1 m=1
 XMcasa va vc pa vdd sky130_fd_pr__pfet_01v8_lvt l=2 w=20 nf=2 mult=1 m=1
-XMcopy vnb vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=10 nf=1 mult=1 m=1
+XMcopy1 mn vg vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=10 nf=1 mult=1 m=1
+XMcopy2 vnb vg mn vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=10 nf=1 mult=1 m=1
 XQ1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 mult=1
 XRptat vb qb vss sky130_fd_pr__res_xhigh_po_2p85 l=100 mult=1 m=1
 XMdg1 vg dis_b dg vdd sky130_fd_pr__pfet_01v8 l=1 w=1 nf=1 mult=1 m=1
 .ends bandgap_core
 .subckt bandgap_amp vdd vss vb va vg vnb
-XMload nd nd vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=10 nf=1 mult=1 m=1
-XMina vg va tail vss sky130_fd_pr__nfet_01v8_lvt l=6.5 w=80 nf=8 mult=1 m=1
+XMload1 nd_mid nd vdd vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=10 nf=1 mult=1 m=1
+XMload2 nd nd nd_mid vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=10 nf=1 mult=1 m=1
+XMout2 vg nd vg_mid vdd sky130_fd_pr__pfet_01v8_lvt l=20 w=10 nf=1 mult=1 m=1
+XMina vg va tail vss sky130_fd_pr__nfet_01v8_lvt l=6.5 w=200 nf=20 mult=1 m=1
 XMtail1 tail vnb vss vss sky130_fd_pr__nfet_01v8 l=4 w=1 nf=1 mult=1 m=1
 .ends bandgap_amp
 """
@@ -54,7 +58,7 @@ def kit():
 
 def test_threshold_sigma_of_the_core_mirror_and_the_pair():
     assert budget.threshold_sigma("pfet_01v8_lvt", 40, 20, kit()) == pytest.approx(10.89e-3 / math.sqrt(800), rel=1e-6)
-    assert budget.threshold_sigma("nfet_01v8_lvt", 80, 6.5, kit()) == pytest.approx(0.2393e-3, rel=1e-3)
+    assert budget.threshold_sigma("nfet_01v8_lvt", 200, 6.5, kit()) == pytest.approx(0.1513e-3, rel=1e-3)
 
 
 def test_nfet_01v8_takes_the_kit_geometry_factor():
@@ -79,10 +83,11 @@ def test_a_missing_coefficient_fails():
 def test_devices_are_grouped_and_the_switches_left_out():
     found = budget.devices(NETLIST, TOP)
     groups = {device["name"]: device["group"] for device in found}
-    assert groups == {"XMmira": "core mirrors", "XMcasa": "cascodes", "XMcopy": "bias copy", "XQ1": "bipolars",
-                      "XRptat": "resistors", "XMload": "load", "XMina": "pair", "XMtail1": "bias copy"}
-    mirror = next(device for device in found if device["name"] == "XMmira")
-    assert (mirror["w"], mirror["l"], mirror["path"]) == (40, 20, "xdut.xcore.xmmira")
+    assert groups == {"XMmira1": "core mirrors", "XMmira2": "core mirrors", "XMcasa": "cascodes", "XMcopy1": "bias copy",
+                      "XMcopy2": "bias copy", "XQ1": "bipolars", "XRptat": "resistors", "XMload1": "load", "XMload2": "load",
+                      "XMout2": "load", "XMina": "pair", "XMtail1": "bias copy"}
+    mirror = next(device for device in found if device["name"] == "XMmira2")
+    assert (mirror["w"], mirror["l"], mirror["path"]) == (40, 20, "xdut.xcore.xmmira2")
     assert next(device for device in found if device["name"] == "XRptat")["w"] == 2.85
 
 
@@ -90,7 +95,7 @@ def test_a_multiplier_or_a_missing_length_fails():
     with pytest.raises(MeasureError):
         budget.devices(NETLIST.replace("l=20 w=40 nf=4 mult=1 m=1", "l=20 w=40 nf=4 mult=1 m=2"), TOP)
     with pytest.raises(MeasureError):
-        budget.devices(NETLIST.replace("l=6.5 w=80", "w=80"), TOP)
+        budget.devices(NETLIST.replace("l=6.5 w=200", "w=200"), TOP)
     with pytest.raises(MeasureError):
         budget.devices(NETLIST, TOP.replace("xamp", "* xamp"))
 
@@ -101,7 +106,9 @@ def test_the_deck_offsets_each_draw_and_takes_it_back():
     text = budget.deck(bench, "header.spice", "cells.spice", "/top.spice", entries)
     assert ".include /top.spice" in text and "tran 1u 1m" not in text
     assert text.count("\ntran 0.2u 200u") == len(entries) + 1
-    assert "alter @m.xdut.xcore.xmmira.msky130_fd_pr__pfet_01v8_lvt[delvto] = $nominal + 3.850196e-04" in text
+    assert "alter @m.xdut.xcore.xmmira1.msky130_fd_pr__pfet_01v8_lvt[delvto] = $nominal + 3.850196e-04" in text
+    assert "alter @m.xdut.xamp.xmload2.msky130_fd_pr__pfet_01v8_lvt[delvto] = $nominal + 7.700393e-04" in text
+    assert text.count(" 0 0.2u uic\n") == len(entries) + 1
     assert "altermod xdut.xcore.xq1:sky130_fd_pr__pnp_05v5_w0p68l0p68par5x_model ise = $nominal_ise * 0.97508350" in text
     assert text.count("alter @r.xdut.xcore.xrptat.x0.rend1[resistance] = $nominal") == 2
 
