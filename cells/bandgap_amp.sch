@@ -12,7 +12,7 @@ nd sits at vg} 60 -430 0 0 0.2 0.2 {}
 T {equal Mload1, Mload2} 540 -420 0 0 0.2 0.2 {}
 T {1300 um2 in weak inversion
 for 0.21 mV of pair sigma} 60 -180 0 0 0.2 0.2 {}
-T {equals Minb; lvt leaves 0.22 V
+T {equals Minb; lvt leaves 0.25 V
 on the tail at ff_hot} 540 -180 0 0 0.2 0.2 {}
 T {10.8 pF dominant pole on vg,
 to vdd for supply rejection} 680 -230 0 0 0.2 0.2 {}
