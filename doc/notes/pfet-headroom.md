@@ -10,8 +10,8 @@ diode starved the vnb copy, whose drain sat at 0.086 V in triode.
 Fix: the core mirror, its cascodes, the bias copy, the cascode bias diode, the amplifier load, the
 start-up replica and every PMOS in the buffer's bias and signal paths are pfet_01v8_lvt (threshold
 0.46 V at tt, 0.64 V at ss_cold). vg sat at 0.60 V at ss_cold with single mirror devices, and sits
-at 0.534 V with the mirrors and the amplifier load built as stacks of two L = 20 um devices. pfet_01v8 stays in the switches,
-where its lower leakage counts. The specification names pfet_01v8 for the mirrors, so this is a
-departure from its text. Note that pfet_01v8_lvt has a threshold mismatch coefficient of 10.89 mV um
-against 5.86 mV um for pfet_01v8, which the stacks pay for in length (design note "Mismatch
-stretch row").
+at 0.534 V with the mirrors and the amplifier load built as stacks of two L = 20 um devices.
+pfet_01v8 stays in the switches, where its lower leakage counts. The specification names pfet_01v8
+for the mirrors, so this is a departure from its text. Note that pfet_01v8_lvt has a threshold
+mismatch coefficient of 10.89 mV um against 5.86 mV um for pfet_01v8, which the stacks pay for in
+length (design note "Mismatch stretch row").
