@@ -4,14 +4,17 @@ K {}
 V {}
 S {}
 E {}
-T {bandgap_amp: error amplifier, holds va at vb through vg} 60 -600 0 0 0.4 0.4 {}
-T {two L 20 in series, since the
-models end at 20 um; same
-density as the core mirror, so
-nd sits at vg} 60 -430 0 0 0.2 0.2 {}
+T {bandgap_amp: error amplifier, holds va at vb through vg} 60 -620 0 0 0.4 0.4 {}
+T {two L 20 in series,
+as the models end
+at 20 um; density of
+the core mirror, so
+nd sits at vg} 60 -470 0 0 0.2 0.2 {}
 T {equal Mload1, Mload2} 540 -420 0 0 0.2 0.2 {}
 T {1300 um2 in weak inversion
-for 0.21 mV of pair sigma} 60 -180 0 0 0.2 0.2 {}
+for 0.21 mV of pair sigma; the
+slower stacked mirrors leave
+room for its gate load} 60 -180 0 0 0.2 0.2 {}
 T {equals Minb; lvt leaves 0.25 V
 on the tail at ff_hot} 540 -180 0 0 0.2 0.2 {}
 T {10.8 pF dominant pole on vg,
@@ -19,26 +22,26 @@ to vdd for supply rejection} 680 -230 0 0 0.2 0.2 {}
 T {0.42 uA, copy of the core's
 bias diode} 60 -60 0 0 0.2 0.2 {}
 T {second copy, 0.84 uA in all} 540 -70 0 0 0.2 0.2 {}
-N 60 -470 760 -470 {lab=vdd}
-N 280 -440 280 -470 {lab=vdd}
-N 280 -410 250 -410 {lab=vdd}
-N 280 -340 250 -340 {lab=vdd}
-N 250 -340 250 -410 {lab=vdd}
-N 250 -410 250 -470 {lab=vdd}
-N 280 -380 280 -370 {lab=nd_mid}
-N 480 -440 480 -470 {lab=vdd}
-N 480 -410 510 -410 {lab=vdd}
-N 480 -340 510 -340 {lab=vdd}
-N 510 -340 510 -410 {lab=vdd}
-N 510 -410 510 -470 {lab=vdd}
-N 480 -380 480 -370 {lab=vg_mid}
-N 320 -410 440 -410 {lab=nd}
-N 320 -340 440 -340 {lab=nd}
-N 380 -410 380 -340 {lab=nd}
-N 380 -340 380 -260 {lab=nd}
+N 60 -480 760 -480 {lab=vdd}
+N 280 -450 280 -480 {lab=vdd}
+N 280 -420 250 -420 {lab=vdd}
+N 280 -330 250 -330 {lab=vdd}
+N 250 -330 250 -420 {lab=vdd}
+N 250 -420 250 -480 {lab=vdd}
+N 280 -390 280 -360 {lab=nd_mid}
+N 480 -450 480 -480 {lab=vdd}
+N 480 -420 510 -420 {lab=vdd}
+N 480 -330 510 -330 {lab=vdd}
+N 510 -330 510 -420 {lab=vdd}
+N 510 -420 510 -480 {lab=vdd}
+N 480 -390 480 -360 {lab=vg_mid}
+N 320 -420 440 -420 {lab=nd}
+N 320 -330 440 -330 {lab=nd}
+N 380 -420 380 -330 {lab=nd}
+N 380 -330 380 -260 {lab=nd}
 N 380 -260 280 -260 {lab=nd}
-N 280 -310 280 -230 {lab=nd}
-N 480 -310 480 -230 {lab=vg}
+N 280 -300 280 -230 {lab=nd}
+N 480 -300 480 -230 {lab=vg}
 N 60 -200 240 -200 {lab=vb}
 N 520 -200 640 -200 {lab=va}
 N 280 -200 310 -200 {lab=vss}
@@ -46,7 +49,7 @@ N 480 -200 450 -200 {lab=vss}
 N 280 -170 280 -150 {lab=tail}
 N 280 -150 480 -150 {lab=tail}
 N 480 -150 480 -170 {lab=tail}
-N 760 -340 760 -470 {lab=vdd}
+N 760 -340 760 -480 {lab=vdd}
 N 480 -250 860 -250 {lab=vg}
 N 760 -280 760 -250 {lab=vg}
 N 320 -110 320 -150 {lab=tail}
@@ -62,16 +65,16 @@ N 220 -80 220 -40 {lab=vnb}
 N 220 -40 380 -40 {lab=vnb}
 N 380 -40 380 -80 {lab=vnb}
 N 380 -80 420 -80 {lab=vnb}
-C {devices/iopin.sym} 60 -470 0 1 {name=p1 lab=vdd}
+C {devices/iopin.sym} 60 -480 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} 60 -10 0 1 {name=p2 lab=vss}
 C {devices/ipin.sym} 60 -200 0 0 {name=p3 lab=vb}
 C {devices/ipin.sym} 640 -200 0 1 {name=p4 lab=va}
 C {devices/opin.sym} 860 -250 0 0 {name=p5 lab=vg}
 C {devices/ipin.sym} 60 -80 0 0 {name=p6 lab=vnb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -410 0 1 {name=Mload1 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -340 0 1 {name=Mload2 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -410 0 0 {name=Mout1 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -340 0 0 {name=Mout2 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -420 0 1 {name=Mload1 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -330 0 1 {name=Mload2 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -420 0 0 {name=Mout1 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -330 0 0 {name=Mout2 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -200 0 0 {name=Minb W=200 L=6.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 1 {name=Mina W=200 L=6.5 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=Mtail1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
