@@ -42,6 +42,7 @@ def device(line):
 def core_devices(lines):
     """The core's devices grouped by role, found by their nets (schematic or extraction alike)."""
     groups = {"unit": [], "array": [], "resistors": [], "output_mirror": [], "copy": [], "bias": []}
+    on_vg = []
     for line in lines:
         found = device(line)
         if not found:
@@ -57,12 +58,12 @@ def core_devices(lines):
             groups["resistors"].append(found)
         elif "fet" in model and len(nodes) == 4:
             drain, gate, source, _ = nodes
-            if gate == "vg" and source == "vdd" and drain == "po":
-                groups["output_mirror"].append(found)
-            elif gate == "vg" and source == "vdd" and drain == "vnb":
-                groups["copy"].append(found)
+            if gate == "vg":
+                on_vg.append(found)
             elif drain == "vnb" and gate == "vnb" and source == "vss":
                 groups["bias"].append(found)
+    groups["output_mirror"] = stack(on_vg, "po")
+    groups["copy"] = stack(on_vg, "vnb")
     if len(groups["unit"]) != 1:
         raise MeasureError(f"found {len(groups['unit'])} pnps on va where the core has one")
     if not groups["array"]:
@@ -71,6 +72,20 @@ def core_devices(lines):
         if not groups[name]:
             raise MeasureError(f"found no device of the group {name} in the core")
     return groups
+
+
+def stack(devices, end):
+    """Devices on vg in series from end up to vdd, each level with its parallel fingers, top first;
+    empty where no chain reaches vdd."""
+    chain, node = [], end
+    while node != "vdd":
+        level = [found for found in devices if found[1][0] == node and found not in chain]
+        sources = {found[1][2] for found in level}
+        if len(sources) != 1:
+            return []
+        chain = level + chain
+        node = sources.pop()
+    return chain
 
 
 def instance(found, prefix, nets):

@@ -97,7 +97,9 @@ def macro_lines(environment, title, supply):
               "vmode1 drive1 0 0", "vmode0 drive0 0 0", "rmode1 drive1 mode1 1k", "rmode0 drive0 mode0 1k",
               "cload vref 0 2p", "rpad vbe_pad 0 10meg", "cpad vbe_pad 0 50p",
               # false operating points of res_xhigh_po, as in the drift deck
-              ".nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.xstartup.sense)=0.68"]
+              ".nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.xstartup.sense)=0.68"
+              + "".join(f" v(xdut.{node})={{{str(supply).strip('{}')} - 0.06}}"
+                        for node in ("xcore.ma", "xcore.mb", "xcore.mo", "xcore.mn", "xcore.mc", "xamp.nd_mid", "xamp.vg_mid"))]
     return lines
 
 
