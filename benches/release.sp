@@ -20,11 +20,12 @@ cload_open vref_open 0 2p
 
 .control
 set num_threads=1
-save v(xstartup.sense) v(xstartup_open.sense) i(vforce) v(vref)
-* a transient, because on the extracted core every point of a DC sweep fell back to gmin stepping;
-* the share is read on the replica's sense resistor, which lags the ramp by well under 1 us
+save @m.xstartup.xmrep1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xstartup_open.xmrep1.msky130_fd_pr__pfet_01v8_lvt[id] i(vforce) v(vref)
+* a transient, because on the extracted core every point of a DC sweep fell back to gmin stepping
+* the share is read on the replica's drain current, since the pnp shunt and the resistor's voltage
+* coefficient make the sense voltage a poor measure of current
 tran 0.5u 720u 0 0.5u
-let share = 100 * v(xstartup_open.sense) / v(xstartup.sense)
+let share = 100 * @m.xstartup_open.xmrep1.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xstartup.xmrep1.msky130_fd_pr__pfet_01v8_lvt[id]
 let kick_ua = 1e6 * i(vforce)
 meas tran release_pct find share when kick_ua=1 cross=last
 meas tran kick_max_ua max kick_ua from=20u to=720u
