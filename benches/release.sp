@@ -16,7 +16,7 @@ vforce vdd vg_open pwl(0 0 20u 0.3 720u 1.0)
 cload_open vref_open 0 2p
 
 * res_xhigh_po can give a false operating point, so the closed loop starts near its working point
-.nodeset v(va)=0.65 v(vb)=0.65 v(vref)=0.6 v(xstartup.sense)=0.68
+.nodeset v(va)=0.65 v(vb)=0.65 v(vref)=0.6 v(xstartup.sense)=0.68 v(vg)={vdd-0.75} v(vc)={vdd-1.05}
 
 .control
 set num_threads=1

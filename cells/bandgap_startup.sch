@@ -19,14 +19,15 @@ in series like the mirrors} 760 60 0 0 0.2 0.2 {}
 T {cascode, so the replica
 sees real core current} 760 240 0 0 0.2 0.2 {}
 T {3.7 MOhm tracks r_vbe} 600 380 0 0 0.2 0.2 {}
-T {shunt conducts once VBE
-falls below the threshold,
+T {2.5 MOhm shunt, conducts once
+VBE falls below the threshold,
 so the hot release is later} 200 390 0 0 0.2 0.2 {}
-T {threshold, moderate inversion
-at the pull-up current for a
-small temperature spread} 780 690 0 0 0.2 0.2 {}
-T {kick of 2.1 to 11 uA,
-above the amplifier tail} 1100 370 0 0 0.2 0.2 {}
+T {threshold, moderate inversion at
+the pull-up current; short, so its
+gate adds little lag to sense} 780 690 0 0 0.2 0.2 {}
+T {kick of 2.1 to 5 uA, above
+the amplifier tail; Rkick halves
+its rise with vdd} 1100 370 0 0 0.2 0.2 {}
 T {stacked for leakage onto vg} 1100 450 0 0 0.2 0.2 {}
 T {open in IDDQ} 1080 570 0 0 0.2 0.2 {}
 T {pulls vc low so the
@@ -95,7 +96,10 @@ N 940 380 980 380 {lab=kick}
 N 940 460 960 460 {lab=kick}
 N 960 460 980 460 {lab=kick}
 N 900 490 900 800 {lab=vss}
-N 1020 570 1020 800 {lab=vss}
+N 1020 570 1020 600 {lab=kg3}
+N 1020 660 1020 800 {lab=vss}
+N 1000 630 980 630 {lab=vss}
+N 980 630 980 800 {lab=vss}
 N 900 380 870 380 {lab=vss}
 N 900 460 870 460 {lab=vss}
 N 1020 380 1050 380 {lab=vss}
@@ -114,9 +118,9 @@ C {devices/ipin.sym} -100 90 0 0 {name=p5 lab=dis}
 C {devices/ipin.sym} 1200 540 0 1 {name=p6 lab=dis_b}
 C {sky130_fd_pr/pfet_01v8.sym} 200 90 0 0 {name=Mpen W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=Mhold W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 380 0 0 {name=Mkg1 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=Mkg2 W=0.42 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 540 0 1 {name=Mkg3 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 380 0 0 {name=Mkg1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 460 0 0 {name=Mkg2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 540 0 1 {name=Mkg3 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 920 380 0 1 {name=Mkc1 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 920 460 0 1 {name=Mkc2 W=0.42 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_wire.sym} 900 420 0 0 {name=l15 lab=kc1}
@@ -133,9 +137,9 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 90 0 0 {name=Mrep1 W=4 L=20 nf=1 mult=1 a
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 170 0 0 {name=Mrep2 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 250 0 0 {name=Mrepc W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 400 2 0 {name=Rsense L=1170 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 400 2 0 {name=Rshunt L=1170 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 400 2 0 {name=Rshunt L=800 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/pnp_05v5.sym} 420 520 0 0 {name=Qshunt model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 700 0 0 {name=Msense W=2.5 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 700 0 0 {name=Msense W=1.2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 540 0 0 {name=Ckick model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 220 130 0 0 {name=l1 lab=pu0}
 C {devices/lab_wire.sym} 220 210 0 0 {name=l2 lab=um}
@@ -148,3 +152,5 @@ C {devices/lab_pin.sym} 600 250 0 0 {name=l9 lab=vc}
 C {devices/lab_wire.sym} 520 320 0 0 {name=l12 lab=sense}
 C {devices/lab_wire.sym} 440 460 0 0 {name=l13 lab=sh}
 C {devices/lab_wire.sym} 400 620 0 0 {name=l14 lab=kick}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1020 630 0 0 {name=Rkick L=45 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_wire.sym} 1020 590 0 0 {name=l23 lab=kg3}
