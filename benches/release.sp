@@ -1,7 +1,7 @@
 * release: start-up release point as a share of the nominal branch current
 * A closed-loop copy of the core gives the nominal current. A second copy has its mirror gates
 * ramped slowly down from vdd, and the start-up's kick current into them shows where it lets go.
-vsupply vdd 0 {vdd}
+vsupply vdd 0 pwl(0 0 10u {vdd})
 
 * closed loop, for the nominal current
 xcore vdd 0 vg vc va vb vref vnb 0 vdd bandgap_core
@@ -15,8 +15,8 @@ xstartup_open vdd 0 vg_open vc_open 0 vdd bandgap_startup
 vforce vdd vg_open pwl(0 0 20u 0.3 720u 1.0)
 cload_open vref_open 0 2p
 
-* res_xhigh_po can give a false operating point, so the closed loop starts near its working point
-.nodeset v(va)=0.65 v(vb)=0.65 v(vref)=0.6 v(xstartup.sense)=0.68 v(vg)={vdd-0.75} v(vc)={vdd-1.05}
+* the closed loop powers up from a 10 us ramp, because an operating point at full supply, even with
+* nodesets, fell into a false state with vg near 0 V in some mismatch samples
 
 .control
 set num_threads=1
@@ -25,7 +25,9 @@ save @m.xstartup.xmrep1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xstartup_open.xmrep1
 * the share is read on the replica's drain current, since the pnp shunt and the resistor's voltage
 * coefficient make the sense voltage a poor measure of current
 tran 0.5u 720u 0 0.5u
-let share = 100 * @m.xstartup_open.xmrep1.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xstartup.xmrep1.msky130_fd_pr__pfet_01v8_lvt[id]
+* written so that the zero current before power-up does not divide by zero
+let nominal = @m.xstartup.xmrep1.msky130_fd_pr__pfet_01v8_lvt[id]
+let share = 100 * @m.xstartup_open.xmrep1.msky130_fd_pr__pfet_01v8_lvt[id] * nominal / (nominal * nominal + 1e-30)
 let kick_ua = 1e6 * i(vforce)
 meas tran release_pct find share when kick_ua=1 cross=last
 meas tran kick_max_ua max kick_ua from=20u to=720u

@@ -10,18 +10,18 @@ start-up off in IDDQ} 300 70 0 0 0.2 0.2 {}
 T {Mup1, Mup2: pull-up as a copy
 of core current, half the replica,
 so the release does not follow vdd} 280 170 0 0 0.2 0.2 {}
-T {couples the rise of dis_b
-into kick, which arms it at
-power-up and after IDDQ} 340 520 0 0 0.2 0.2 {}
+T {Ckick: the rise of dis_b
+arms the kick at power-up
+and after IDDQ} -80 520 0 0 0.2 0.2 {}
 T {holds the kick off in IDDQ} 240 720 0 0 0.2 0.2 {}
 T {one tenth of a branch, two
 in series like the mirrors} 760 60 0 0 0.2 0.2 {}
 T {cascode, so the replica
 sees real core current} 760 240 0 0 0.2 0.2 {}
 T {3.7 MOhm tracks r_vbe} 600 380 0 0 0.2 0.2 {}
-T {2.5 MOhm shunt, conducts once
-VBE falls below the threshold,
-so the hot release is later} 200 390 0 0 0.2 0.2 {}
+T {3.2 MOhm and four pnps, conduct
+once VBE falls below the threshold,
+so the hot release is later} 330 640 0 0 0.2 0.2 {}
 T {threshold, moderate inversion at
 the pull-up current; short, so its
 gate adds little lag to sense} 780 690 0 0 0.2 0.2 {}
@@ -38,7 +38,7 @@ N -100 0 690 0 {lab=vdd}
 N -100 800 1020 800 {lab=vss}
 N 220 60 220 0 {lab=vdd}
 N 220 90 250 90 {lab=vdd}
-N 250 250 250 0 {lab=vdd}
+N 250 410 250 0 {lab=vdd}
 N 220 170 250 170 {lab=vdd}
 N 220 250 250 250 {lab=vdd}
 N 220 120 220 140 {lab=pu0}
@@ -49,14 +49,21 @@ N 140 170 140 250 {lab=vg}
 N -100 90 180 90 {lab=dis}
 N 120 90 120 700 {lab=dis}
 N 120 700 180 700 {lab=dis}
-N 220 280 220 620 {lab=kick}
+N 220 280 220 300 {lab=ud}
+N 220 360 220 380 {lab=lim1}
+N 220 440 220 620 {lab=kick}
+N 220 330 250 330 {lab=vdd}
+N 220 410 250 410 {lab=vdd}
+N 180 330 160 330 {lab=vss}
+N 180 410 160 410 {lab=vss}
+N 160 330 160 430 {lab=vss}
 N 220 670 220 620 {lab=kick}
 N 220 620 960 620 {lab=kick}
 N 220 730 220 800 {lab=vss}
 N 220 700 280 700 {lab=vss}
 N 280 700 280 800 {lab=vss}
-N 320 570 320 620 {lab=kick}
-N 320 510 320 490 {lab=dis_b}
+N 280 570 280 620 {lab=kick}
+N 280 510 280 490 {lab=dis_b}
 N 660 60 660 0 {lab=vdd}
 N 660 90 690 90 {lab=vdd}
 N 660 170 690 170 {lab=vdd}
@@ -77,13 +84,22 @@ N 560 430 560 800 {lab=vss}
 N 580 400 600 400 {lab=vss}
 N 600 400 600 460 {lab=vss}
 N 600 460 560 460 {lab=vss}
-N 440 430 440 490 {lab=sh}
 N 460 400 480 400 {lab=vss}
-N 480 400 480 800 {lab=vss}
-N 440 550 440 800 {lab=vss}
-N 400 520 380 520 {lab=vss}
+N 440 430 440 460 {lab=sh}
+N 360 460 540 460 {lab=sh}
+N 320 580 540 580 {lab=vss}
+N 360 460 360 490 {lab=sh}
+N 360 550 360 580 {lab=vss}
+N 320 520 320 580 {lab=vss}
+N 420 460 420 490 {lab=sh}
+N 420 550 420 580 {lab=vss}
 N 380 520 380 580 {lab=vss}
-N 380 580 440 580 {lab=vss}
+N 480 460 480 490 {lab=sh}
+N 480 550 480 580 {lab=vss}
+N 440 520 440 580 {lab=vss}
+N 540 460 540 490 {lab=sh}
+N 540 550 540 580 {lab=vss}
+N 500 520 500 580 {lab=vss}
 N 720 670 720 620 {lab=kick}
 N 720 730 720 800 {lab=vss}
 N 720 700 750 700 {lab=vss}
@@ -137,20 +153,33 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 90 0 0 {name=Mrep1 W=4 L=20 nf=1 mult=1 a
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 170 0 0 {name=Mrep2 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 250 0 0 {name=Mrepc W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 400 2 0 {name=Rsense L=1170 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 400 2 0 {name=Rshunt L=800 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/pnp_05v5.sym} 420 520 0 0 {name=Qshunt model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 700 0 0 {name=Msense W=1.2 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 540 0 0 {name=Ckick model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 400 2 0 {name=Rshunt L=1000 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/pnp_05v5.sym} 340 520 0 0 {name=Qshunt1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 400 520 0 0 {name=Qshunt2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 460 520 0 0 {name=Qshunt3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/pnp_05v5.sym} 520 520 0 0 {name=Qshunt4 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 700 0 0 {name=Msense W=1.35 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 540 0 0 {name=Ckick model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_wire.sym} 220 130 0 0 {name=l1 lab=pu0}
 C {devices/lab_wire.sym} 220 210 0 0 {name=l2 lab=um}
 C {devices/lab_pin.sym} 140 170 0 0 {name=l3 lab=vg}
-C {devices/lab_pin.sym} 320 490 0 0 {name=l4 lab=dis_b}
+C {devices/lab_pin.sym} 280 490 0 0 {name=l4 lab=dis_b}
 C {devices/lab_wire.sym} 660 130 0 0 {name=l5 lab=rm}
 C {devices/lab_wire.sym} 660 210 0 0 {name=l6 lab=rc}
 C {devices/lab_pin.sym} 600 90 0 0 {name=l8 lab=vg}
 C {devices/lab_pin.sym} 600 250 0 0 {name=l9 lab=vc}
 C {devices/lab_wire.sym} 520 320 0 0 {name=l12 lab=sense}
-C {devices/lab_wire.sym} 440 460 0 0 {name=l13 lab=sh}
+C {devices/lab_wire.sym} 500 460 0 0 {name=l13 lab=sh}
+C {devices/lab_pin.sym} 480 400 0 1 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 320 580 0 0 {name=l25 lab=vss}
+C {devices/lab_pin.sym} 160 430 0 0 {name=l26 lab=vss}
+C {devices/lab_wire.sym} 220 290 0 0 {name=l27 lab=ud}
+C {devices/lab_wire.sym} 220 370 0 0 {name=l28 lab=lim1}
 C {devices/lab_wire.sym} 400 620 0 0 {name=l14 lab=kick}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 1020 630 0 0 {name=Rkick L=45 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 1020 590 0 0 {name=l23 lab=kg3}
+C {sky130_fd_pr/pfet_01v8.sym} 200 330 0 0 {name=Mlim1 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 410 0 0 {name=Mlim2 W=1 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Mlim1, Mlim2: bound the pull-up
+below the threshold device, so an
+operating point cannot hold the kick on} 270 300 0 0 0.2 0.2 {}
