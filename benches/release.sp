@@ -24,7 +24,7 @@ save @m.xstartup.xmrep1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xstartup_open.xmrep1
 * a transient, because on the extracted core every point of a DC sweep fell back to gmin stepping
 * the share is read on the replica's drain current, since the pnp shunt and the resistor's voltage
 * coefficient make the sense voltage a poor measure of current
-tran 0.5u 720u 0 0.5u
+tran 0.5u 720u 0 0.5u uic
 * written so that the zero current before power-up does not divide by zero
 let nominal = @m.xstartup.xmrep1.msky130_fd_pr__pfet_01v8_lvt[id]
 let share = 100 * @m.xstartup_open.xmrep1.msky130_fd_pr__pfet_01v8_lvt[id] * nominal / (nominal * nominal + 1e-30)

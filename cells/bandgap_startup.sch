@@ -9,7 +9,7 @@ T {enable, holds the
 start-up off in IDDQ} 300 70 0 0 0.2 0.2 {}
 T {Mup1, Mup2: pull-up as a copy
 of core current, half the replica,
-so the release does not follow vdd} 280 170 0 0 0.2 0.2 {}
+so it does not follow vdd} 280 170 0 0 0.2 0.2 {}
 T {Ckick: the rise of dis_b
 arms the kick at power-up
 and after IDDQ} -80 520 0 0 0.2 0.2 {}
@@ -25,8 +25,8 @@ so the hot release is later} 330 640 0 0 0.2 0.2 {}
 T {threshold, moderate inversion at
 the pull-up current; short, so its
 gate adds little lag to sense} 780 690 0 0 0.2 0.2 {}
-T {kick of 2.1 to 5 uA, above
-the amplifier tail; Rkick halves
+T {kick of 2.0 to 5.0 uA, above
+the amplifier tail; Rkick slows
 its rise with vdd} 1100 370 0 0 0.2 0.2 {}
 T {stacked for leakage onto vg} 1100 450 0 0 0.2 0.2 {}
 T {open in IDDQ} 1080 570 0 0 0.2 0.2 {}
