@@ -101,6 +101,12 @@ On the schematic core the function bench reads 0.5929 to 0.5936 V at ff_hot, ff_
 ss_low_hot, below the vref_typical window of 0.594 to 0.606 V, which the specification sets at tt
 alone. The drift point at 25 C of sf_low_cold is not false on this netlist.
 
+A whole pass of `make crossings CROSSING_FLAGS="--schematic -j 2"` took 3 min 16 s. Besides
+vref_typical it missed one row: psrr at sf_low_cold reads 34.2 dB against at least 40 dB (73.6 dB on
+the former extracted core). The former start-up on the same stacked schematic core reads the same
+34.2 dB there, so the loss comes with the stacked core and not with the start-up. The other five
+crossings read 61.0 to 65.6 dB.
+
 Over 30 mismatch samples at ss_high_cold (`signoff sim crossings/bandgap.toml release --corner
 ss_high_cold --samples 30 --schematic -j 2`, and the same for startup), the worst release share is
 89.81% (86.80 to 89.81%, sigma 0.68%) and the worst settling time is 30.55 us (27.41 to 30.55 us).
