@@ -15,7 +15,10 @@ Fix: Mlim1 and Mlim2 in series with the copy bound the pull-up at 0.09 to 0.85 u
 sweep then reads 37.7, 36.5 and 38.4 ppm/C at tt, ss_cold and ff_hot, and 30.1 to 43.3 ppm/C at
 the six crossings, with no false point (vg leakage at most 0.005 nA). Three pfet_01v8 in the bound
 instead of two gave a false point at tt again, and a bound on the source side of the copy lowered
-the release by 1.5 to 8 points, so neither was taken.
+the release by 1.5 to 8 points, so neither was taken. Widening Mlim1 and Mlim2 to W 1.3 um brought
+a false point back at ff_hot, so this fix has little margin, and the drift sweep must be checked
+again after any change to the start-up or when the redrawn core's extraction replaces the
+schematic.
 
 The release bench's closed loop also settled at vref = 1.91 V with vg near 0 V in some of the 30
 mismatch samples at ss_high_cold, and in an earlier cut nodesets on vg and vc made one sample fail with "Timestep

@@ -79,6 +79,10 @@ Over 30 mismatch samples (`--samples 30`) the release reads 86.80 to 89.81% (sig
 ss_high_cold and 65.68 to 68.50% (sigma 0.64%) at ff_low_hot, so both ends of the window are held
 by about 0.2 and 0.7 points only.
 
+On the extracted core in build/layout, which still has single mirror devices, the release bench
+reads 109.5% with vref at 0.83 V at tt (`signoff sim signoff/bandgap.toml release --corner tt -j 2`,
+136 s), so the extracted figures wait for the redrawn core.
+
 The window is mainly spent by the supply. With nominal res and cap at ss, -20 C, the release reads
 81.4% at 1.4 V and 87.2% at 1.98 V (a configuration that adds these two corners to
 `signoff/bandgap.toml`). Res low against res high moves it by about 1.3 points.
