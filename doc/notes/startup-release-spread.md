@@ -27,7 +27,7 @@ temperature. A pnp shunt on the sense node delays the release at the hot corners
 | Msense | nfet_01v8_lvt, W 1.35, L 8 | threshold |
 | Ckick | cap_mim_m3_1, 10 by 10 um, from dis_b to kick | arms the kick |
 | Mhold | nfet_01v8, W 0.42, L 1, gate on dis | holds the kick off in IDDQ |
-| Mkg1, Mkg2, Mkg3, Rkick | nfet_01v8, W 1, L 4 twice and W 1, L 1 on dis_b, then res_xhigh_po_0p69, L 45 | kick on vg |
+| Mkg1, Mkg2, Mkg3, Rkick | nfet_01v8, W 1, L 4 twice and W 1, L 1 on dis_b, then res_xhigh_po_0p69, L 45 (about 140 kOhm) | kick on vg |
 | Mkc1, Mkc2 | nfet_01v8, W 0.42, L 8, in series | kick on vc |
 
 The pull-up copy has the replica's gate and half its width, so its current is a fixed fraction of
