@@ -69,14 +69,9 @@ datasheet-plots:
 unit:
 	python3 -m pytest -q tests
 
-# the drawn core's run, mostly single-threaded DRC, LVS and extraction, goes beside the macro's,
-# and its log is printed after it
 signoff: netlists layout
-	@signoff run signoff/bandgap_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
-	signoff run signoff/bandgap.toml; macro=$$?; \
-	wait $$core; drawn=$$?; \
-	echo; echo "$$ signoff run signoff/bandgap_core.toml"; cat build/signoff_core.log; \
-	test $$macro -eq 0 && test $$drawn -eq 0
+	signoff run signoff/bandgap_core.toml
+	signoff run signoff/bandgap.toml
 
 signoff-core: netlists layout
 	signoff run signoff/bandgap_core.toml

@@ -44,7 +44,7 @@ PSRR against r_out} 3270 190 0 0 0.2 0.2 {}
 T {r_out, 124 units,
 vref within 0.1%
 of 0.600 V at tt} 3215 455 0 0 0.2 0.2 {}
-T {10.8 pF with r_out, 4 us,
+T {18 pF with r_out, 6.5 us,
 holds vref under 0.66 V
 while the kick overshoots
 the branch current} 3420 470 0 0 0.2 0.2 {}
@@ -263,7 +263,7 @@ C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1680 400 2 0 {name=Rptat L=100 model=res_
 C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1180 400 2 0 {name=Rvbea L=1012 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1520 400 2 0 {name=Rvbeb L=1012 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_2p85.sym} 3160 400 2 0 {name=Rout L=496 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 400 0 0 {name=Cfilt model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 400 0 0 {name=Cfilt model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 100 90 0 1 {name=Mdg2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 100 170 0 1 {name=Mdg1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 240 90 0 0 {name=Mdc2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

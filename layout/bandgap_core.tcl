@@ -27,7 +27,7 @@ set resistor_ends {Rptat {qb vb} Rvbea {vss va} Rvbeb {vss vb} Rout {vss vref}}
 set array_rows 9
 
 # output filter: MIM units of w by l um, nx by ny of them
-set filter {w 30 l 30 nx 3 ny 2}
+set filter {w 30 l 30 nx 5 ny 2}
 
 # spacing
 set finger_gap 0.5

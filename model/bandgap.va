@@ -30,7 +30,7 @@ module bandgap(vdd, vss, vref);
     parameter real vos_tc = 0.0;
     parameter real line = 0.0;
     parameter real vdd_nom = 1.8 from (0:inf);
-    parameter real c_out = 10.8e-12 from [0:inf);
+    parameter real c_out = 18e-12 from [0:inf);
 
     real t, t0, dt, vt, scale, rp, rv, ro, log_is, offset;
     real i_unit, i_array, vbe1, dvbe, vref_dc;
