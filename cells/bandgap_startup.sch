@@ -18,7 +18,7 @@ T {one tenth of a branch, two
 in series like the mirrors} 760 60 0 0 0.2 0.2 {}
 T {cascode, so the replica
 sees real core current} 760 240 0 0 0.2 0.2 {}
-T {3.7 MOhm tracks r_vbe} 600 380 0 0 0.2 0.2 {}
+T {3.9 MOhm tracks r_vbe} 600 380 0 0 0.2 0.2 {}
 T {3.2 MOhm and four pnps, conduct
 once VBE falls below the threshold,
 so the hot release is later} 330 640 0 0 0.2 0.2 {}
@@ -34,14 +34,21 @@ T {pulls vc low so the
 cascodes conduct
 while the kick acts} 700 420 0 0 0.2 0.2 {}
 T {stacked} 760 500 0 0 0.2 0.2 {}
+T {Mtr1 to Mtr6: weak pull-up that
+arms the kick whenever the core
+is off, after a brownout too;
+L 16, since W 0.42 at L 20
+fails the ss model check} -90 500 0 0 0.2 0.2 {}
 N -100 0 690 0 {lab=vdd}
-N -100 800 1020 800 {lab=vss}
+N -100 800 -10 800 {lab=vss}
+N -10 800 1020 800 {lab=vss}
 N 220 60 220 0 {lab=vdd}
 N 220 90 250 90 {lab=vdd}
 N 250 410 250 0 {lab=vdd}
 N 220 170 250 170 {lab=vdd}
 N 220 250 250 250 {lab=vdd}
-N 220 120 220 140 {lab=pu0}
+N 220 120 220 130 {lab=pu0}
+N 220 130 220 140 {lab=pu0}
 N 220 200 220 220 {lab=um}
 N 180 170 140 170 {lab=vg}
 N 180 250 140 250 {lab=vg}
@@ -49,7 +56,8 @@ N 140 170 140 250 {lab=vg}
 N -100 90 180 90 {lab=dis}
 N 120 90 120 700 {lab=dis}
 N 120 700 180 700 {lab=dis}
-N 220 280 220 300 {lab=ud}
+N 220 280 220 290 {lab=ud}
+N 220 290 220 300 {lab=ud}
 N 220 360 220 380 {lab=lim1}
 N 220 440 220 620 {lab=kick}
 N 220 330 250 330 {lab=vdd}
@@ -126,6 +134,34 @@ N 900 250 1200 250 {lab=vc}
 N 1020 350 1020 330 {lab=vg}
 N 1020 330 1200 330 {lab=vg}
 N 1060 540 1200 540 {lab=dis_b}
+N 40 130 220 130 {lab=pu0}
+N 40 490 100 490 {lab=ud}
+N 100 490 100 290 {lab=ud}
+N 100 290 220 290 {lab=ud}
+N 40 160 70 160 {lab=vdd}
+N 0 160 -10 160 {lab=vss}
+N 40 220 70 220 {lab=vdd}
+N 0 220 -10 220 {lab=vss}
+N 40 280 70 280 {lab=vdd}
+N 0 280 -10 280 {lab=vss}
+N 40 340 70 340 {lab=vdd}
+N 0 340 -10 340 {lab=vss}
+N 40 400 70 400 {lab=vdd}
+N 0 400 -10 400 {lab=vss}
+N 40 460 70 460 {lab=vdd}
+N 0 460 -10 460 {lab=vss}
+N 70 220 70 160 {lab=vdd}
+N -10 160 -10 220 {lab=vss}
+N 70 280 70 220 {lab=vdd}
+N -10 220 -10 280 {lab=vss}
+N 70 340 70 280 {lab=vdd}
+N -10 280 -10 340 {lab=vss}
+N 70 400 70 340 {lab=vdd}
+N -10 340 -10 400 {lab=vss}
+N 70 460 70 400 {lab=vdd}
+N -10 400 -10 460 {lab=vss}
+N 70 160 70 0 {lab=vdd}
+N -10 460 -10 800 {lab=vss}
 C {devices/iopin.sym} -100 0 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 800 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} 1200 330 0 0 {name=p3 lab=vg}
@@ -152,7 +188,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 250 0 0 {name=Mup2 W=2 L=20 nf=1 mult=1 a
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 90 0 0 {name=Mrep1 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 170 0 0 {name=Mrep2 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 250 0 0 {name=Mrepc W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 400 2 0 {name=Rsense L=1170 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 400 2 0 {name=Rsense L=1240 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 400 2 0 {name=Rshunt L=1000 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/pnp_05v5.sym} 340 520 0 0 {name=Qshunt1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 400 520 0 0 {name=Qshunt2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
@@ -183,3 +219,14 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 410 0 0 {name=Mlim2 W=1 L=20 nf=1 mult=1 ad="
 T {Mlim1, Mlim2: bound the pull-up
 below the threshold device, so an
 operating point cannot hold the kick on} 270 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 20 160 0 0 {name=Mtr1 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 20 220 0 0 {name=Mtr2 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 20 280 0 0 {name=Mtr3 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 20 340 0 0 {name=Mtr4 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 20 400 0 0 {name=Mtr5 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 20 460 0 0 {name=Mtr6 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 40 190 0 1 {name=l40 lab=tr1}
+C {devices/lab_pin.sym} 40 250 0 1 {name=l41 lab=tr2}
+C {devices/lab_pin.sym} 40 310 0 1 {name=l42 lab=tr3}
+C {devices/lab_pin.sym} 40 370 0 1 {name=l43 lab=tr4}
+C {devices/lab_pin.sym} 40 430 0 1 {name=l44 lab=tr5}
