@@ -12,5 +12,18 @@ Nodesets on vg and vc as well, itl1 of up to 1000, gmin, abstol, vntol, pivrel a
 move it. Source stepping (gminsteps=0) removes it there but gives false points at six other corners,
 so it was not taken.
 
-Fix not yet made. The drift row at this corner is open, and the drift figure of any new corner must
-be read against its 25 C point.
+Fix: the sweep is a loop of operating points in the deck's control block, one for each of the 26
+temperatures (-20 to 100 C in steps of 5 C, and 27 C), and every point is checked before it is
+kept. A point with va, vb, vg, vc, vref or the leakage fixture's nodes outside the rails, or with va
+more than 5 mV from vb, is solved again by ngspice's transient operating point (`optran 0 0 0 0.2u
+150u 0`, power-up from zero with no other method), and the default optran is restored after it. A
+point still off the working point leaves no table, so the post fails and the row is not measured.
+The deck prints the number of points solved again (retried_points) and the sweep's output at 27 C
+(vref_27_v). On the former netlist at this corner the 25 C point was solved again, read 0.59829 V
+beside 0.59831 V and 0.59826 V at 20 and 30 C, and the row read 28.0 ppm/C. On the present netlist
+one point at ff_hot was solved again, and vref_27_v agrees with the function bench within 1 mV at
+every corner and crossing (design note "Crossings of the specification's ranges").
+
+Continuing the sweep from the previous point does not help: ngspice tries it first at every point
+of a DC sweep, and here it fails at every point, even with 0.05 C or 5 mV steps and itl2 = 1000,
+so every point falls back to a fresh operating point.

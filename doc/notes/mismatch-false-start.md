@@ -10,9 +10,10 @@ so Msense never conducted and the kick held vg and vc low for the whole run. No 
 corresponds to either.
 
 Fix: every deck that powers the macro up from 0 V (function, supply, line, testpad, iddq, mismatch,
-modes, startup, peak) starts its transient with uic, so that every node starts at 0 V with the
+modes, startup, peak, release) starts its transient with uic, so that every node starts at 0 V with the
 supply and no first operating point is solved. Sample 210 then settles at 0.5997 V, and the
 300-sample run has no outlier (0.5856 to 0.6131 V). ngspice records no point at 0 s in a run from
 uic, so the startup bench's ramp starts at 1 us and its settling time is counted from there. The
-decks that need an operating point (drift, psrr, loop, buffer_loop, release) set a nodeset on the
-sense node beside those on va, vb and vref.
+decks that need an operating point (drift, psrr, loop, buffer_loop) set a nodeset on the sense node
+beside those on va, vb and vref, and the drift deck checks every point of its sweep (design note
+"False operating point in the drift sweep at sf, 1.4 V, 25 C").

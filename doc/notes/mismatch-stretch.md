@@ -22,6 +22,13 @@ row is met:
 | 30 samples at tt | `signoff sim signoff/bandgap.toml mismatch --corner tt --schematic -j 2` | 0.394 | | 0.59339 to 0.60489 |
 | 300 samples at tt | the same with `--samples 300`, then `python3 -m measure spread build/signoff/bandgap.sim.mismatch/spec/values.csv` | 0.454 | 1.36 | 0.59237 to 0.60702 |
 
-The budget of the stacked design gives 0.460% (design note "Mismatch budget of the output"). The
-extracted core still has single mirror devices, so the row on the drawn core must be taken again
-once the stacks are drawn, because the extracted resistors shift the fixed draws.
+On the drawn core, with the stacks laid out and extracted, the row is met as well:
+
+| run | command | sigma over mean (%) | 3-sigma spread (%) | output range (V) |
+|---|---|---|---|---|
+| 30 samples at tt | `signoff sim signoff/bandgap.toml mismatch --corner tt` | 0.436 | | 0.59229 to 0.60311 |
+| 300 samples at tt | `make mismatch-long` | 0.471 | 1.41 | 0.59048 to 0.60736 |
+
+The budget of the stacked design gives 0.460% (design note "Mismatch budget of the output"), so
+the 300-sample figure on the drawn core sits within the 4% that 300 samples allow of it. The
+margin to the 3-sigma limit of 1.5% is small, and the core mirrors still carry 46% of the variance.
