@@ -188,16 +188,16 @@ Review of the corners and mismatch
      - The mismatch stretch row cannot be met by sizing: the core mirrors carry 56% of the output's
        variance, and the kit caps their length at 20 um.
      - serious
-     - Not made yet. Series mirror and load devices gave 0.46% in the budget and change the drawn
-       core.
-     - ``make mismatch-budget``; mismatch row at tt (stretch, missed and listed)
+     - The mirrors and the amplifier's load are stacks of two L = 20 um devices and the input pair
+       is W 200, L 6.5 (R18).
+     - ``make mismatch-budget`` (0.460%); mismatch row at tt on the extracted core
    * - C3
      - At the crossings of the ranges the start-up releases at 57.6% and 63.4% of nominal current
        at 1.4 V and 100 C and at 91.7% at ss, 1.98 V, -20 C, outside 65 to 90%.
      - serious
-     - Not made yet. The pull-up's current follows the supply, and the sense device's threshold
-       follows process and temperature. The part starts at every crossing.
-     - ``make crossings`` (design note on the crossings); listed in ``signoff/pending``
+     - The pull-up copies the core current and the threshold device works in moderate inversion
+       (R14).
+     - ``make crossings`` (design note on the crossings)
    * - C4
      - The extracted core, with 675 resistor units, made the macro's decks several times slower,
        and every point of a DC sweep on it fell back to gmin stepping.
@@ -240,3 +240,123 @@ Review of the model, the decoder and the schematics
        The planted fault, the same device at 12 um (6.9 mV), still agrees within 0.34 mV and is
        caught on the model's output (0.558 V at tt).
      - model_agreement row at every corner; planted fault on model_vref
+
+Review of the drawn core, the model and the views
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - At ss, 1.98 V, -20 C with res and cap low the start-up released at 94.4% of nominal current,
+       and the mismatch of its release device and replica (about 2% sigma) could take a part past
+       100%, where the kick stays on. No run sampled it.
+     - serious
+     - The pull-up copies the core current through the stacked replica's gate, with a weak
+       trickle of six W 0.42, L 16 devices beside it, and the threshold device is an
+       nfet_01v8_lvt in moderate inversion with a pnp shunt on the sense node for the hot corners.
+       The release point still follows the supply through the trickle.
+     - startup_release at every corner and crossing (68.1 to 88.3%, extracted core); release and
+       startup benches over 30 samples at ss_high_cold in ``make crossings`` (87.20 to 89.75%,
+       settling at most 29.7 us)
+   * - R15
+     - Leaving the VBE test mode with the pad loaded pulls vref up to 91 mV low, because the
+       buffer's turn-on and turn-off reach the core through node a.
+     - serious
+     - Not made yet. The buffer's enable sequence is to be mended before the buffer is drawn.
+     - listed in ``signoff/pending`` (vbe_mode_excursion)
+   * - R16
+     - The start-up's W 0.42, L 20 pfet_01v8 pull-up fails BSIM4's "Pclm is not positive" check at
+       ss, -20 C, which signoff's start-up file silences.
+     - minor
+     - The pull-up is gone. No W 0.42 device of the start-up is longer than 16 um, and a bare
+       W 0.42 device passes the check at L = 18 um and fails it at L = 20 um.
+     - the check without ng_nomodcheck (design note on the start-up's model check)
+   * - R17
+     - The drift sweep converged to a false operating point at 25 C at sf, 1.4 V, -20 C (10122
+       ppm/C), because every point of a temperature sweep is a fresh operating point.
+     - minor
+     - The sweep is a loop of checked operating points. A point with a net outside the rails or va
+       more than 5 mV from vb is solved again from a power-up transient (optran), and a point
+       still off leaves no table.
+     - drift bench at every corner and crossing (one point solved again at ff_hot, 27.3 to 31.3
+       ppm/C at the crossings); the sweep's point at each crossing's temperature equals the
+       function bench's within 5 uV
+   * - R18
+     - The plan's mirror budget took 0.2% of current sigma for a 200 um2 device and ignored the
+       kit's 20 um limit on L.
+     - minor (plan)
+     - The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
+       replica are stacks of two L = 20 um devices, and the input pair is W 200, L 6.5. The plan's
+       budget is corrected.
+     - mismatch row at tt on the extracted core (0.436% over 30 samples); ``make mismatch-long``
+       (300 samples); ``make mismatch-budget`` (0.460%)
+   * - R19
+     - The supply current is bound on the schematic and on the extraction, but only the extracted
+       figure was recorded.
+     - minor
+     - Both are recorded in the README.
+     - ``signoff sim signoff/bandgap.toml supply --corner tt --schematic`` (7.08 uA) beside the
+       CI run's extracted figure
+   * - R20
+     - The decks' decoder netlist was named for placement (``mode_decoder_placed.v``) while the
+       README called it routed.
+     - minor
+     - The netlist is written from the flow's final database (``6_final.odb``), with power pins,
+       tap and fill cells, as ``build/flow/mode_decoder_final.v``, and the README says so.
+     - unit tests of ``scripts/decoder_spice.py``; iddq row on that netlist
+   * - R21
+     - CI took 1786 to 2092 s on 8 cores against the specification's aim of 1800 s, mostly in the
+       30-sample start-up and peak rows on the extracted core.
+     - minor
+     - The start-up settling and the start-up peak over mismatch come from one deck and one set of
+       30 samples, and the power-up, mismatch and function decks run at a maximum step of 0.5 us.
+     - CI wall time in the README
+
+Findings of the stacked design
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - With the stacked core, the wider pair and the copied pull-up, vref peaked at 0.663 V at
+       ff_hot during power-up from a 1 us ramp on the extracted core.
+     - serious
+     - Cfilt is 18 pF, ten MIM units over the resistor array, so the core's area is unchanged. The
+       start-up settles later for it (62 us at ss_cold).
+     - startup_peak at every corner and crossing; startup_peak_mismatch over 30 samples at each
+       corner (design note on the output filter size)
+   * - D2
+     - With the kick armed only by the edge of dis_b, the core restarted about 110 us after a 20 us
+       collapse of the supply at sf, 1.4 V, -20 C, because dis_b stays near 0.5 V through the
+       collapse and the copied pull-up is off with the core.
+     - serious
+     - A weak trickle pull-up beside the copy arms the kick whenever the core is off (R14).
+     - peak bench at sf_low_cold (return with a 10 us ramp back to 0.5974 V by 70 us after it);
+       startup bench's return after a collapse
+   * - D3
+     - With stacked core mirrors and the former single-device amplifier load, the amplifier had
+       0.7 mV of systematic offset and psrr at sf, 1.4 V, -20 C read 34.2 dB against 40 dB.
+     - serious
+     - The amplifier's load is stacked like the mirrors, so its diode sits at vg's voltage.
+     - psrr at every crossing (50.3 dB at sf_low_cold, extracted core)
+   * - D4
+     - The model bench found no output mirror in the stacked core, since no single device joins
+       vdd to po, and one point of its temperature sweep fell to a false operating point at ff_hot.
+     - minor
+     - The bench follows each stack from its drain to vdd and sets start values on the stacks'
+       mid nodes.
+     - model rows at every corner; the amplifier load fault, caught on model_vref

@@ -27,8 +27,8 @@ On the drawn core, with the stacks laid out and extracted, the row is met as wel
 | run | command | sigma over mean (%) | 3-sigma spread (%) | output range (V) |
 |---|---|---|---|---|
 | 30 samples at tt | `signoff sim signoff/bandgap.toml mismatch --corner tt` | 0.436 | | 0.59229 to 0.60311 |
-| 300 samples at tt | `make mismatch-long` | 0.471 | 1.41 | 0.59048 to 0.60736 |
+| 300 samples at tt | `make mismatch-long` at commit f5d6019 | 0.442 | 1.32 | 0.59299 to 0.60702 |
 
-The budget of the stacked design gives 0.460% (design note "Mismatch budget of the output"), so
-the 300-sample figure on the drawn core sits within the 4% that 300 samples allow of it. The
-margin to the 3-sigma limit of 1.5% is small, and the core mirrors still carry 46% of the variance.
+The budget of the stacked design gives 0.460% (design note "Mismatch budget of the output"), and
+the 300-sample figure on the drawn core sits within the 4% that 300 samples allow of it. The core
+mirrors still carry 46% of the variance.

@@ -14,10 +14,16 @@ gates on vg), bounded by Mlim1 and Mlim2 (pfet_01v8, W 1, L 20, gates on vss). A
 carries half the replica current. A DC trickle beside it was tried to arm the kick from the zero
 state: twelve pfet_01v8 of W 1, L 20 in series, gates on the sense node, raised the release by about
 10 points at tt and to 98.9% at ss_high_cold, because they again follow the supply. The kick is
-armed by Ckick instead, which draws no static current.
+armed by Ckick instead, which draws no static current. Ckick alone then failed to restart the core
+promptly after a brownout at sf_low_cold (design note "Start-up after a brownout at sf, 1.4 V,
+-20 C"), so a smaller trickle stands beside the copy after all: six pfet_01v8 of W 0.42, L 16 in
+series with their gates on vss (Mtr1 to Mtr6), with Rsense lengthened to bring the release back
+into its window.
 
-Static current of the start-up after power-up (replica and pull-up, average over 200 to 250 us of
-the function deck at each corner, schematic core):
+Static current of the start-up after power-up, before the trickle was added (replica and pull-up,
+average over 200 to 250 us of the function deck at each corner, schematic core). With the trickle
+the macro's supply current at tt reads 6.97 uA on the extracted core against 6.90 uA without it
+(supply bench):
 
 | corner | replica (nA) | pull-up (nA) | total (uA) |
 |---|---|---|---|

@@ -19,10 +19,11 @@ temperature. A pnp shunt on the sense node delays the release at the hot corners
 |---|---|---|
 | Mrep1, Mrep2 | pfet_01v8_lvt, W 4, L 20, in series | replica, one tenth of a core branch |
 | Mrepc | pfet_01v8_lvt, W 4, L 2, gate on vc | cascode of the replica |
-| Rsense | res_xhigh_po_0p69, L 1170 (3.7 MOhm) | sense resistor, tracks r_vbe |
+| Rsense | res_xhigh_po_0p69, L 1240 (3.9 MOhm) | sense resistor, tracks r_vbe |
 | Rshunt, Qshunt1 to Qshunt4 | res_xhigh_po_0p69, L 1000 (3.2 MOhm), four pnp_05v5_W3p40L3p40 | shunt on the sense node |
 | Mpen | pfet_01v8, W 0.42, L 1, gate on dis | opens the pull-up in IDDQ |
 | Mup1, Mup2 | pfet_01v8_lvt, W 2, L 20, in series, gates on vg | pull-up, half the replica current |
+| Mtr1 to Mtr6 | pfet_01v8, W 0.42, L 16, in series, gates on vss | weak pull-up beside the copy, arms the kick after a brownout |
 | Mlim1, Mlim2 | pfet_01v8, W 1, L 20, in series, gates on vss | bound on the pull-up |
 | Msense | nfet_01v8_lvt, W 1.35, L 8 | threshold |
 | Ckick | cap_mim_m3_1, 10 by 10 um, from dis_b to kick | arms the kick |
@@ -86,3 +87,21 @@ reads 109.5% with vref at 0.83 V at tt (`signoff sim signoff/bandgap.toml releas
 The window is mainly spent by the supply. With nominal res and cap at ss, -20 C, the release reads
 81.4% at 1.4 V and 87.2% at 1.98 V (a configuration that adds these two corners to
 `signoff/bandgap.toml`). Res low against res high moves it by about 1.3 points.
+
+## With the weak pull-up
+
+The edge of dis_b alone did not restart the core promptly after a brownout at sf_low_cold (design
+note "Start-up after a brownout at sf, 1.4 V, -20 C"), so six pfet_01v8 of W 0.42, L 16 now pull
+the kick node up beside the copy whenever the start-up is enabled, and Rsense is L 1240. Their
+current follows the supply, which widens the release's spread with it: on the extracted core the
+release reads 77.5% at ss_cold (1.4 V) and 88.3% at ss_high_cold (1.98 V). Extracted core,
+`signoff sim signoff/bandgap.toml release --samples 0` at the sign-off corners and the crossings
+pass of the design note "Crossings of the specification's ranges":
+
+| corner | tt | ss_cold | ff_hot | ff_low_hot | ss_high_cold | ff_high_cold | ss_low_hot | sf_low_cold | fs_low_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| release (%) | 78.56 | 77.46 | 87.74 | 68.13 | 88.25 | 79.06 | 81.63 | 70.18 | 77.62 |
+
+Over 30 mismatch samples at ss_high_cold the release reads 87.20 to 89.75%, so the top of the
+window is held by 0.25 points only. The margin at both ends is the start-up's weakest figure.
+
