@@ -103,15 +103,61 @@ def macro_lines(environment, title, supply):
     return lines
 
 
+# a point off the working point is solved again from a power-up transient, as in the drift deck:
+# a net outside the rails marks a false solution of res_xhigh_po, and va apart from vb a loop out
+# of regulation; a point still off leaves no table
+OFF_WORKING_POINT = " + ".join([f"(abs(v({net}) - const.rail) gt const.rail)" for net in ("xdut.va", "xdut.vb", "xdut.vg", "xdut.vc", "vref", "xdut.xstartup.sense")]
+                               + ["(abs(v(xdut.va) - v(xdut.vb)) gt 5e-3)"])
+
+
+def checked_sweep(setting, values, table):
+    """Control lines that solve one checked operating point for each value, set by setting."""
+    lines = ["setplot const", f"let sweep = vector({len(values)})"]
+    lines += [f"let sweep[{index}] = {value:g}" for index, value in enumerate(values)]
+    lines += [f"let sweep_vref = vector({len(values)}) * 0", "let point = 0", "let failed = 0", "let rail = 0",
+              "let attempt = 0",
+              f"while point < {len(values)}",
+              "  let value = sweep[point]",
+              f"  {setting} $&value",
+              "  let attempt = 0",
+              "  repeat 2",
+              "    if const.attempt eq 1",
+              "      optran 0 0 0 0.2u 150u 0",
+              "    end",
+              "    op",
+              "    optran 1 1 1 100n 10u 0",
+              "    let const.rail = v(vdd) / 2",
+              f"    let outside = {OFF_WORKING_POINT}",
+              "    if outside eq 0",
+              "      break",
+              "    end",
+              "    let const.attempt = const.attempt + 1",
+              "  end",
+              "  if outside gt 0",
+              "    let const.failed = const.failed + 1",
+              "  else",
+              "    let const.sweep_vref[const.point] = v(vref)",
+              "  end",
+              "  setplot const",
+              "  let point = point + 1",
+              "end",
+              "setplot new", "let sweep = const.sweep", "let vref = const.sweep_vref", "setscale sweep",
+              "if const.failed eq 0", f"  wrdata {table} vref", "end"]
+    return lines
+
+
 def line_deck(environment):
     lines = macro_lines(environment, "model: output against supply at the corner's temperature", "{vdd}")
-    lines += [CONTROL_HEAD + "dc vsupply 1.98 1.4 -0.02", "wrdata line.txt v(vref)", ".endc", ".end"]
+    supplies = np.round(np.arange(1.98, 1.3999, -0.02), 3)
+    lines += [CONTROL_HEAD.rstrip("\n"), *checked_sweep("alter vsupply dc =", supplies, "line.txt"), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def transistor_deck(environment):
     lines = macro_lines(environment, "model: the macro on transistors against temperature at 1.8 V", VDD)
-    lines += [CONTROL_HEAD + f"dc temp {SWEEP}", "wrdata transistors.txt v(vref)", ".endc", ".end"]
+    start, stop, step = (float(word) for word in SWEEP.split())
+    temperatures = np.arange(start, stop + step / 2, step)
+    lines += [CONTROL_HEAD.rstrip("\n"), *checked_sweep("option temp =", temperatures, "transistors.txt"), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -149,7 +195,7 @@ def main(folder):
         transistors.wait()
         raise
     finish(folder, "transistors", transistors)
-    macro = read_table(folder / "transistors.txt", ["temp-sweep", "v(vref)"])
+    macro = read_table(folder / "transistors.txt", ["sweep", "vref"])
 
     # compile and run the model: fitted, and with the kit's resistor coefficients
     osdi = folder / "bandgap.osdi"
@@ -169,15 +215,15 @@ def main(folder):
     names = ["temp-sweep"] + [f"v(out_{name})" for name in cards]
     sweep = read_table(folder / "model.txt", names)
 
-    fitted = np.interp(macro["temp-sweep"], sweep["temp-sweep"], sweep["v(out_fitted)"])
-    error = np.abs(fitted - macro["v(vref)"])
+    fitted = np.interp(macro["sweep"], sweep["temp-sweep"], sweep["v(out_fitted)"])
+    error = np.abs(fitted - macro["vref"])
     show("model_error_mv", error.max() * 1e3)
-    show("model_error_at_c", float(macro["temp-sweep"][error.argmax()]))
+    show("model_error_at_c", float(macro["sweep"][error.argmax()]))
     show("model_vref_v", float(np.interp(TNOM, sweep["temp-sweep"], sweep["v(out_fitted)"])))
     show("model_drift_ppm", figures.box_drift_ppm(sweep["temp-sweep"], sweep["v(out_fitted)"]))
     for name in model.KIT_TC:
         show(f"model_drift_{name}_ppm", figures.box_drift_ppm(sweep["temp-sweep"], sweep[f"v(out_{name})"]))
-    show("transistor_drift_ppm", figures.box_drift_ppm(macro["temp-sweep"], macro["v(vref)"]))
+    show("transistor_drift_ppm", figures.box_drift_ppm(macro["sweep"], macro["vref"]))
 
 
 def fit(folder, environment, groups):
@@ -227,8 +273,8 @@ def fit(folder, environment, groups):
     vos, vos_tc = linear(table["temp-sweep"], table["offset"])
 
     run(folder, "line", line_deck(environment))
-    table = read_table(folder / "line.txt", ["v-sweep", "v(vref)"])
-    supply, vref = table["v-sweep"], table["v(vref)"]
+    table = read_table(folder / "line.txt", ["sweep", "vref"])
+    supply, vref = table["sweep"], table["vref"]
     if not (np.all(vref > 0.4) and np.all(vref < 0.8)):
         raise MeasureError(f"the supply sweep left the working point (vref {vref.min():g} to {vref.max():g} V)")
     line = np.polyfit(supply, vref, 1)[0]
