@@ -67,7 +67,7 @@ while point < 26
     op
     optran 1 1 1 100n 10u 0
     let const.rail = v(vdd) / 2
-    let outside = (abs(v(xdut.va) - const.rail) gt const.rail) + (abs(v(xdut.vb) - const.rail) gt const.rail) + (abs(v(xdut.vg) - const.rail) gt const.rail) + (abs(v(xdut.vc) - const.rail) gt const.rail) + (abs(v(vref) - const.rail) gt const.rail) + (abs(v(fixture_va) - const.rail) gt const.rail) + (abs(v(fixture_vb) - const.rail) gt const.rail) + (abs(v(fixture_vref) - const.rail) gt const.rail) + (abs(v(xdut.xstartup.sense) - const.rail) gt const.rail) + (abs(v(xstartup_copy.sense) - const.rail) gt const.rail) + (abs(v(xdut.va) - v(xdut.vb)) gt 5e-3)
+    let outside = (abs(v(xdut.va) - const.rail) gt const.rail) + (abs(v(xdut.vb) - const.rail) gt const.rail) + (abs(v(xdut.vg) - const.rail) gt const.rail) + (abs(v(xdut.vc) - const.rail) gt const.rail) + (abs(v(vref) - const.rail) gt const.rail) + (abs(v(fixture_va) - const.rail) gt const.rail) + (abs(v(fixture_vb) - const.rail) gt const.rail) + (abs(v(fixture_vref) - const.rail) gt const.rail) + (abs(v(xdut.xstartup.sense) - const.rail) gt const.rail) + (abs(v(xstartup_copy.sense) - const.rail) gt const.rail) + (abs(v(xdut.va) - v(xdut.vb)) gt 50e-3)
     if outside eq 0
       break
     end

@@ -6,7 +6,7 @@ The arbsubvolt macro is a 0.600 V bandgap reference for the supply-monitor and t
 converters of a SKY130 processor die. It is a Banba current-mode bandgap. A PTAT current
 (VT ln 8 / r_ptat, from a unit pnp beside an array of eight) and a VBE current (VBE / r_vbe) are
 summed by a cascoded PMOS mirror into an output resistor, so the output sits far below the 1.4 V
-minimum supply. The output is untrimmed. It is a high-impedance node filtered at 4 us, and every
+minimum supply. The output is untrimmed. It is a high-impedance node filtered at 6.5 us, and every
 converter buffers it. Two static pins select normal operation, the unit pnp's VBE on a test pad,
 or the core disabled for IDDQ.
 
@@ -28,7 +28,7 @@ Block diagram
                           vss
 
 The error amplifier holds va equal to vb, so the branch current is VBE1 / r_vbe + VT ln 8 / r_ptat.
-The output branch copies it into r_out (361 kOhm at tt) with a 10.8 pF MIM capacitor across it.
+The output branch copies it into r_out (361 kOhm at tt) with an 18 pF MIM capacitor across it.
 The start-up pulls vg low until a replica of the branch current passes 65 to 90% of its nominal
 value, and is re-armed on every return from IDDQ. In VBE mode a unity-gain buffer copies va to
 the pad through a transmission gate, with its feedback sensed on the pad side of the gate.
@@ -349,7 +349,10 @@ checks the PTAT core without trimming anything.
 5. Read vbe_pad. It equals the unit pnp's VBE in normal mode within 3 mV at every corner
    (0.185 mV at worst in the sign-off run). VBE falls by about 1.6 mV/K. The unit pnp's
    parameters in the model's table give VBE against temperature at each corner.
-6. Return to code 00. The buffer and the pad gate turn off, and the pad floats.
+6. Return to code 00. The buffer and the pad gate turn off, and the pad floats. Leaving code 01
+   disturbs vref (by tens of millivolts for some microseconds in a review run on the former
+   design, an open item that no row holds yet), so no converter should sample against vref while
+   the macro leaves code 01.
 
 In code 01 the buffer's tail current flows, and the macro draws 55 to 73 uA over the corners
 (table of supply current). The supply current limit applies to the normal mode only.
@@ -374,7 +377,7 @@ current, emission coefficient, temperature exponent and band gap, and the PTAT c
 eta VT ln 8 across r_ptat. The resistors are absolute values with one temperature coefficient, so
 the branch current and VBE follow the absolute resistance. The loop holds vb at va plus the
 amplifier's residual offset, and the output adds a straight line slope against supply. vref is
-driven through r_out with the 10.8 pF filter across it, so a converter's input sees the macro's
+driven through r_out with the 18 pF filter across it, so a converter's input sees the macro's
 own output impedance.
 
 The parameters are fitted at each corner by the ``model`` bench from simulations of blocks alone:
@@ -478,12 +481,14 @@ at tt (``signoff sim signoff/bandgap.toml model`` on patched copies).
 Layout
 ======
 
-The core (the mirror, the pnps, the resistors and the filter capacitor) is drawn, and every figure
-above is simulated on its extraction. It measures 461.85 by 134.86 um. The nine pnps form a 3 by 3
-common centroid with Q1 at the centre, the 675 resistor units stand in nine rows with end dummies
-and every resistor is dealt through every row, and the mirror and cascode fingers are
-interdigitated with dummies. The amplifier, start-up, VBE buffer, drivers and decoder are
-simulated from their schematics, the decoder from the routed netlist of its flow.
+The core (the mirrors, the pnps, the resistors and the filter capacitor) is drawn, and every figure
+above is simulated on its extraction. It measures 475.03 by 82.42 um (39162 um2). The nine pnps
+form a 3 by 3 common centroid with Q1 at the centre. The 655 resistor units stand in nine rows with
+end dummies, and r_vbe_a, r_vbe_b and r_out are dealt through every row. The stacked mirror devices
+stand in four interdigitated rows, centroidal for branches a, b and the output, and the cascodes in
+one, each row with a dummy at either end. The filter capacitor stands over the resistor array with
+its bottom plate on vss. The amplifier, start-up, VBE buffer, drivers and decoder are simulated
+from their schematics, the decoder from the netlist of its flow's final routed database.
 
 .. figure:: bandgap_core.png
 
@@ -496,12 +501,11 @@ The mirrors, the amplifier's load and every PMOS in a bias or signal path are pf
 pfet_01v8. A long pfet_01v8 needs about 1.2 V of source-gate voltage and leaves no headroom for a
 cascode at 1.4 V (design note "pfet_01v8 has no headroom at 1.4 V").
 
-The mismatch stretch row is missed. Its figure is 0.68% sigma over mean over 30 fixed-seed
-samples at tt in the sign-off run, against 0.5%. Over 300 samples on the schematic core
-(``make mismatch-long``) it is 0.82%, a 3-sigma spread of 2.45% against 1.5%. The core mirrors
-carry 56% of the output's variance (``make mismatch-budget``), and the kit's models cap their
-length at 20 um. Mirrors and load of two series devices gave 0.46% in the budget, a change of the
-drawn core that has not been made. The one-shot trim of r_out that removes this spread is later
+The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
+replica are stacks of two L = 20 um devices, because the kit's 1.8 V models end at L = 20 um. The
+output's spread before trim is then @@MM30@@ sigma over mean over 30 fixed-seed samples at tt in
+the sign-off run, and 0.442% over 300 samples (``make mismatch-long``), a 3-sigma spread of 1.32%
+against the specification's 1.5%. The one-shot trim of r_out that removes this spread is later
 work.
 
 The sign-off models of res_xhigh_po carry no body temperature coefficient, so the drift figures
@@ -511,8 +515,7 @@ drift reads 15.4 to 16.0 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K)
 and ff_hot. Both are held to 80 ppm/C at every corner.
 
 Outside the sign-off corners, at the crossings of process, supply and temperature (``make
-crossings``, figures in the design note "Crossings of the specification's ranges"), the start-up
-releases at 61.4% of nominal current at ff, 1.4 V and 100 C and at 94.4% at ss, 1.98 V and -20 C,
-outside the design window of 65 to 90%. The macro starts at every crossing. The drift sweep at sf,
-1.4 V and -20 C meets a false operating point of the simulator at 25 C, so no drift figure stands
-for that crossing.
+crossings``, figures in the design note "Crossings of the specification's ranges"), every row is
+met on the extracted core. The start-up releases at 68.1 to 88.3% of nominal current there, and at
+87.2 to 89.8% over 30 mismatch samples at ss, 1.98 V and -20 C, inside the design window of 65 to
+90% with little margin at its top.

@@ -283,7 +283,7 @@ Review of the drawn core, the model and the views
        ppm/C), because every point of a temperature sweep is a fresh operating point.
      - minor
      - The sweep is a loop of checked operating points. A point with a net outside the rails or va
-       more than 5 mV from vb is solved again from a power-up transient (optran), and a point
+       more than 50 mV from vb is solved again from a power-up transient (optran), and a point
        still off leaves no table.
      - drift bench at every corner and crossing (one point solved again at ff_hot, 27.3 to 31.3
        ppm/C at the crossings); the sweep's point at each crossing's temperature equals the

@@ -107,7 +107,7 @@ def macro_lines(environment, title, supply):
 # a net outside the rails marks a false solution of res_xhigh_po, and va apart from vb a loop out
 # of regulation; a point still off leaves no table
 OFF_WORKING_POINT = " + ".join([f"(abs(v({net}) - const.rail) gt const.rail)" for net in ("xdut.va", "xdut.vb", "xdut.vg", "xdut.vc", "vref", "xdut.xstartup.sense")]
-                               + ["(abs(v(xdut.va) - v(xdut.vb)) gt 5e-3)"])
+                               + ["(abs(v(xdut.va) - v(xdut.vb)) gt 50e-3)"])
 
 
 def checked_sweep(setting, values, table):

@@ -4,8 +4,8 @@ A 0.600 V bandgap reference hard macro for the supply-monitor and thermal-sensor
 SKY130 processor die, which buffer its output. It is a Banba current-mode bandgap: a PTAT current
 (VT ln 8 / r_ptat, from a unit pnp_05v5 beside an array of eight) and a VBE current (VBE1 / r_vbe)
 are summed by a cascoded PMOS mirror into an output resistor, so the output sits far below the
-1.4 V minimum supply. A 10.8 pF MIM capacitor across the output resistor filters the output at
-4 us, which keeps the start-up's current overshoot off vref. Every resistor is res_xhigh_po, and
+1.4 V minimum supply. An 18 pF MIM capacitor across the output resistor filters the output at
+6.5 us, which keeps the start-up's current overshoot off vref. Every resistor is res_xhigh_po, and
 every figure is untrimmed. Two static pins select normal operation, the unit device's VBE on a test
 pad, or the core disabled for IDDQ.
 
@@ -85,9 +85,13 @@ rows model_drift_kit_tc and model_drift_line_tc put the coefficient back into th
 fitted at each corner, and hold it to the drift limit.
 Every open item, met or not, stands in `signoff/pending`, which CI prints.
 
-Over 300 fixed-seed samples at tt on the schematic core, `make mismatch-long` reads 0.82% sigma over
-mean, a 3-sigma spread of 2.45% against 1.5% (missed, listed). `make mismatch-budget` puts 56% of
-the variance in the core mirrors (`doc/notes/mismatch-budget.md`).
+The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
+replica are stacks of two L = 20 um devices, because the kit's models end at L = 20 um and a
+mirror's current error falls as 1 / L. Over 300 fixed-seed samples at tt on the extracted core,
+`make mismatch-long` at f5d6019 reads 0.442% sigma over mean, a 3-sigma spread of 1.32% against the
+specification's 1.5%. On the schematic core the same run read 0.454% (1.36%). `make
+mismatch-budget` gives 0.460% in all and puts 46% of the variance in the core mirrors
+(`doc/notes/mismatch-budget.md`).
 
 ## Planted faults
 
@@ -104,24 +108,35 @@ item into a failing one. All four were caught in the CI run at a273f2f.
 ## The drawn core
 
 `layout/bandgap_core.tcl` draws the core in Magic from the kit's device generators. It measures
-461.85 by 134.86 um (62360 um2). The 675 res_xhigh_po units of w = 2.85 um and l = 4 um stand in
-nine rows of 73 with a dummy at each end, and r_vbe_a, r_vbe_b, r_ptat and r_out are dealt out
-evenly through every row and joined in series on metal. The nine pnps form a 3 by 3 common
-centroid with Q1 at the centre. The mirror fingers are interdigitated in one row with a dummy at
-each end, and so are the cascodes. The filter capacitor is six 30 by 30 um MIM units. Tap rings
-surround the resistor array, the pnp array, the NMOS devices and the PMOS well.
+475.03 by 82.42 um (39162 um2, signoff's area figure in the CI run at @@CI@@). The resistor array
+stands on the left: 655 res_xhigh_po units of w = 2.85 um and l = 4 um in nine rows of 73 places at
+the kit's spacing, with a dummy at each end and two places empty. r_vbe_a, r_vbe_b and r_out are
+dealt out evenly through every row, and r_ptat takes three or four units in each of the top eight
+rows, so that both of its ends come out on the right. Its centroid then sits half a row (4.3 um)
+above the array's. The units are joined in series on metal1 and metal2. The filter capacitor, ten
+30 by 30 um MIM units in five columns of two, stands over the array with its bottom plate on vss,
+and the metal4 buses run across the top of the core, so no bus crosses the resistors.
 
-The CI run of `signoff run signoff/bandgap_core.toml` at a273f2f ends SIGNOFF PASS: no error in the kit's
-KLayout deck or in Magic's full rules, an LVS match of every device and port, 4900 fF of extracted
-wiring capacitance, and the planted layout fault (a shorted r_ptat unit) caught by LVS. Its row
-holds the extracted core, with a testbench servo on vg, to the vref_corners window: 0.6002 V at tt,
-0.5992 V at ss_cold and 0.5986 V at ff_hot. Each drawn unit brings its own two heads, so every
-drawn resistor reads above the schematic's single instance at tt and 27 C: r_ptat 72.74 against
-71.63 kOhm (+1.54%), r_vbe 736.2 against 724.5 kOhm (+1.62%), r_out 360.8 against 355.1 kOhm
-(+1.62%). The drawn values are the model bench's fit in the CI run at 2baf1ed, and the single
-instances an operating point of each in ngspice under the same tt header at the same voltage.
-So r_out over r_vbe holds within 0.01%, and r_out over r_ptat rises by 0.07%, about 0.2 mV on the
-PTAT share of vref. Which wire loads left `cells/bandgap_top.spice` is said there.
+The mirror well is on the upper right. Every stack's upper devices (Mmira1, Mmirb1, Mmiro1 and
+Mcopy1) fill two rows and the lower devices two more, in the order dummy, a, b, output, copy,
+output, b, a, dummy. Each W = 40 um device gives two fingers to each of its rows, so branches a, b
+and the output are centroidal in every row. An n-tap strip crosses the well between the upper and
+lower rows. The cascodes stand in one row below, in the order dummy, a, b, output, output, b, a,
+dummy, in a well shared with the vc diode and the disable switches. The nine pnps form a 3 by 3
+common centroid at the kit's 6.44 um pitch with Q1 at the centre, beside the NMOS devices. p-tap
+rings surround the resistor array, the pnps and the NMOS devices, and n-tap rings both PMOS wells.
+
+The CI run of `signoff run signoff/bandgap_core.toml` at @@CI@@ ends SIGNOFF PASS: no error in the
+kit's KLayout deck or in Magic's full rules, an LVS match of every device and port, @@CAP@@ of
+extracted wiring capacitance, and the planted layout fault (a shorted r_ptat unit) caught by LVS.
+Its row holds the extracted core, with a testbench servo on vg, to the vref_corners window:
+@@COREVREF@@. Each drawn unit brings its own two heads, so every drawn resistor reads above the
+schematic's single instance at tt and 27 C: r_ptat 72.74 against 71.63 kOhm (+1.54%), r_vbe 736.2
+against 724.5 kOhm (+1.62%), r_out 360.8 against 355.1 kOhm (+1.62%). The drawn values are the
+model bench's fit in the CI run at @@CI@@, and the single instances an operating point of each in
+ngspice under the same tt header at the same voltage. So r_out over r_vbe holds within 0.01%, and
+r_out over r_ptat rises by 0.07%, about 0.2 mV on the PTAT share of vref. Which wire loads left
+`cells/bandgap_top.spice` is said there.
 
 The mirrors, the amplifier's load and every PMOS in a bias or signal path are pfet_01v8_lvt, not
 the pfet_01v8 that the specification names, because a long pfet_01v8 needs about 1.2 V of
@@ -136,8 +151,10 @@ left unbuffered and its fill has no decap cells. It is timed at the slow (ss, 1.
 fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate, against a 10 ns bound from pin to
 output, a tenth of the disable delay. The die is 42.32 by 43.52 um, and the flow took 42 s in the
 CI run at a273f2f.
-The whole-circuit decks simulate its routed netlist, tap and fill cells included, through the
-kit's cell netlists.
+The whole-circuit decks simulate `build/flow/mode_decoder_final.v`, which OpenROAD writes from the
+flow's final routed database (`6_final.odb`) with its power pins, because the flow's own
+`6_final.v` leaves out the tap and fill cells. `scripts/decoder_spice.py` turns it into a SPICE
+netlist of the kit's cells, so every placed cell counts in the supply and IDDQ figures.
 
 The logic bench runs two Icarus testbenches of `rtl/mode_decoder.sv`. The first compares both
 outputs with the mode table at every code and at every change between codes, mode1 first and mode0
@@ -149,7 +166,7 @@ the outputs still unknown once they are driven.
 `model/bandgap.va` is a Verilog-A model of the output against temperature and supply for the
 converters' decks. It computes the unit pnp's VBE at its own current, the PTAT term across r_ptat,
 the resistors with one temperature coefficient, the amplifier's residual offset and the line
-slope, and drives vref through r_out with the 10.8 pF filter across it. The `model` bench fits its
+slope, and drives vref through r_out with the 18 pF filter across it. The `model` bench fits its
 parameters at each corner from runs of the core's own pnps and resistors, of the error amplifier
 and of a supply sweep of the macro, never from the macro's output against temperature. It then
 compares the model with the macro on transistors from -20 to 100 C at 1.8 V.

@@ -14,15 +14,18 @@ so it was not taken.
 
 Fix: the sweep is a loop of operating points in the deck's control block, one for each of the 26
 temperatures (-20 to 100 C in steps of 5 C, and 27 C), and every point is checked before it is
-kept. A point with va, vb, vg, vc, vref or the leakage fixture's nodes outside the rails, or with va
-more than 5 mV from vb, is solved again by ngspice's transient operating point (`optran 0 0 0 0.2u
-150u 0`, power-up from zero with no other method), and the default optran is restored after it. A
-point still off the working point leaves no table, so the post fails and the row is not measured.
-The deck prints the number of points solved again (retried_points) and the sweep's output at 27 C
-(vref_27_v). On the former netlist at this corner the 25 C point was solved again, read 0.59829 V
-beside 0.59831 V and 0.59826 V at 20 and 30 C, and the row read 28.0 ppm/C. On the present netlist
-one point at ff_hot was solved again, and vref_27_v agrees with the function bench within 1 mV at
-every corner and crossing (design note "Crossings of the specification's ranges").
+kept. A point with va, vb, vg, vc, vref, the start-up's sense node or the leakage fixture's nodes
+outside the rails, or with va more than 50 mV from vb (far beyond the amplifier's offset, so the
+loop is out of regulation), is solved again by ngspice's transient operating point (`optran 0 0 0
+0.2u 150u 0`, power-up from zero with no other method), and the default optran is restored after
+it. A point still off the working point leaves no table, so the post fails and the row is not
+measured. The deck prints the number of points solved again (retried_points) and the sweep's output
+at 27 C (vref_27_v). On the former netlist at this corner the 25 C point was solved again, read
+0.59829 V beside 0.59831 V and 0.59826 V at 20 and 30 C, and the row read 28.0 ppm/C. On the
+present netlist the sweep's point at each crossing's own temperature equals the function bench's
+output there within 5 uV (design note "Crossings of the specification's ranges"). The model
+bench's supply and temperature sweeps of the macro are checked in the same way, after one point of
+its supply sweep at ff_hot landed with the sense node at 2.65 V and vref at 1 mV.
 
 Continuing the sweep from the previous point does not help: ngspice tries it first at every point
 of a DC sweep, and here it fails at every point, even with 0.05 C or 5 mV steps and itl2 = 1000,
