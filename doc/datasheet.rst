@@ -130,10 +130,10 @@ output by about 0.36 mV. Every figure below is simulated with 2 pF on vref and w
 Electrical characteristics
 ==========================
 
-Every figure below is from the CI run of ``signoff run signoff/bandgap.toml`` at commit 2baf1ed
+Every figure below is from the CI run of ``signoff run signoff/bandgap.toml`` at commit 93a54ae
 (``bash .ci/run`` on a clean clone, verdict SIGNOFF PASS). The core is simulated from its layout
-extraction and the other analog blocks from their schematics, the decoder from its routed netlist,
-with 2 pF on vref and 10 MOhm and 50 pF on vbe_pad. Rows marked "model" are figures of the
+extraction and the other analog blocks from their schematics, the decoder from the netlist of its
+flow's final routed database, with 2 pF on vref and 10 MOhm and 50 pF on vbe_pad. Rows marked "model" are figures of the
 Verilog-A model fitted at the corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C,
 resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low).
 
@@ -149,97 +149,97 @@ resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, resistors and capa
      - from
    * - output voltage (V)
      - 0.588 to 0.612
-     - 0.59932
-     - 0.59952
+     - 0.59928
+     - 0.59943
      - 0.59684
      - extracted core
    * - drift, box method, -20 to 100 C (ppm/C)
      - at most 80
-     - 30.6
-     - 32.0
-     - 29.4
+     - 29.7
+     - 30.9
+     - 28.7
      - extracted core
    * - drift with tc1 = -1.47e-3/K on the resistors (ppm/C)
      - at most 80
-     - 15.7
-     - 16.0
-     - 15.4
+     - 15.8
+     - 16.1
+     - 15.5
      - model
    * - drift with tc1 = -2.47e-3/K on the resistors (ppm/C)
      - at most 80
-     - 29.5
-     - 30.0
-     - 29.0
+     - 29.6
+     - 30.2
+     - 29.1
      - model
    * - output at 1.4 V against 1.8 V (%)
      - at most 0.5
      -
-     - 0.0033
+     - 0.0061
      -
      - extracted core
    * - PSRR at 1 kHz (dB)
      - at least 40
-     - 81.6
-     - 84.4
-     - 79.8
+     - 84.2
+     - 70.7
+     - 80.7
      - extracted core
    * - supply current, normal mode (uA)
      - at most 10 at tt
-     - 6.93
-     - 5.96
-     - 8.16
+     - 6.97
+     - 5.97
+     - 8.22
      - extracted core
    * - start-up, settling to 1% after a 10 us supply ramp (us)
      - at most 100
-     - 31.9
-     - 45.0
-     - 25.4
+     - 40.7
+     - 62.4
+     - 26.7
      - extracted core
    * - start-up, worst of 30 mismatch samples (us)
      - at most 100
-     - 32.4
-     - 45.5
-     - 25.7
+     - 41.7
+     - 63.1
+     - 28.2
      - extracted core
-   * - largest output during power-up, 1 us ramp and return after a collapse (V)
+   * - largest output during power-up, 1 us ramp and 10 us return after a collapse (V)
      - at most 0.66
      - 0.5993
-     - 0.5995
-     - 0.5968
+     - 0.5990
+     - 0.6277
      - extracted core
-   * - the same, worst of 30 mismatch samples (V)
+   * - largest output, 10 us ramp and 1 us return, worst of 30 mismatch samples (V)
      - at most 0.66
-     - 0.6074
-     - 0.6096
-     - 0.6031
+     - 0.6038
+     - 0.6041
+     - 0.6293
      - extracted core
    * - phase margin of the core loop (deg)
      - at least 45
-     - 57.5
-     - 50.8
-     - 65.2
+     - 58.0
+     - 51.0
+     - 65.1
      - extracted core
    * - phase margin of the VBE buffer (deg)
      - at least 45
-     - 72.5
-     - 72.3
-     - 73.5
+     - 75.5
+     - 75.7
+     - 75.8
      - extracted core
    * - test pad against VBE in normal mode (mV)
      - at most 3
-     - 0.159
-     - 0.185
-     - 0.130
+     - 0.161
+     - 0.187
+     - 0.132
      - extracted core
    * - test pad settling to 0.1% after code 01 (us)
      -
-     - 3.6
-     - 7.9
-     - 0.84
+     - 1.2
+     - 6.0
+     - 5.0
      - extracted core
    * - output sigma over mean, 30 mismatch samples (%)
      - at most 0.5 (stretch)
-     - 0.68
+     - 0.4997
      -
      -
      - extracted core
@@ -247,31 +247,31 @@ resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, resistors and capa
      - at most 50 (stretch)
      -
      -
-     - 6.38
+     - 4.63
      - extracted core
    * - recovery from IDDQ to 1% of final (us)
      - at most 100
-     - 22.8
-     - 35.2
-     - 17.5
+     - 33.9
+     - 54.7
+     - 20.9
      - extracted core
    * - delay from code 10 to the disable (ns)
      - at least 100
      - 255
      - 443
-     - 249
+     - 251
      - extracted core
    * - start-up release, share of nominal current (%)
      - 65 to 90
-     - 81.2
-     - 83.9
-     - 72.2
+     - 78.6
+     - 77.5
+     - 87.7
      - extracted core
    * - model against transistors, -20 to 100 C at 1.8 V (mV)
      - at most 1
-     - 0.123
-     - 0.099
-     - 0.192
+     - 0.148
+     - 0.074
+     - 0.217
      - model
 
 Supply current in each mode
@@ -290,21 +290,21 @@ driven. The settled IDDQ row above is read 150 to 200 us after a power-up in cod
      - ss_cold
      - ff_hot
    * - 00, normal (uA)
-     - 6.93
-     - 5.96
-     - 8.16
+     - 6.97
+     - 5.97
+     - 8.22
    * - 01, VBE test (uA)
-     - 63.2
-     - 55.5
-     - 72.7
+     - 62.6
+     - 54.9
+     - 72.1
    * - 10, IDDQ (nA)
-     - 0.58
-     - 0.46
-     - 7.01
+     - 1.48
+     - 1.14
+     - 5.72
    * - 11, normal (uA)
-     - 6.93
-     - 5.96
-     - 8.16
+     - 6.97
+     - 5.97
+     - 8.22
 
 Typical curves
 ==============
@@ -345,16 +345,16 @@ checks the PTAT core without trimming anything.
 1. Apply vdd and leave the pins at code 00 for at least 100 us, so that the core has settled.
 2. Drive code 01 (mode1 low, mode0 high). The core stays on and vref holds its value.
 3. Load vbe_pad with at least 10 MOhm and at most 50 pF.
-4. Wait at least 50 us before reading the pad. The pad settles to 0.1% within 7.9 us at ss_cold.
+4. Wait at least 50 us before reading the pad. The pad settles to 0.1% within 6.0 us at ss_cold.
 5. Read vbe_pad. It equals the unit pnp's VBE in normal mode within 3 mV at every corner
-   (0.185 mV at worst in the sign-off run). VBE falls by about 1.6 mV/K. The unit pnp's
+   (0.187 mV at worst in the sign-off run). VBE falls by about 1.6 mV/K. The unit pnp's
    parameters in the model's table give VBE against temperature at each corner.
 6. Return to code 00. The buffer and the pad gate turn off, and the pad floats. Leaving code 01
    disturbs vref (by tens of millivolts for some microseconds in a review run on the former
    design, an open item that no row holds yet), so no converter should sample against vref while
    the macro leaves code 01.
 
-In code 01 the buffer's tail current flows, and the macro draws 55 to 73 uA over the corners
+In code 01 the buffer's tail current flows, and the macro draws 55 to 72 uA over the corners
 (table of supply current). The supply current limit applies to the normal mode only.
 
 IDDQ measurement
@@ -363,10 +363,10 @@ IDDQ measurement
 1. Drive code 10 (mode1 high, mode0 low). The core is disabled 100 to 500 ns later, vg and vc
    are pulled to vdd, and the amplifier and buffer tails to ground.
 2. Wait at least 100 us, so that the filter capacitor and the core's nodes have discharged.
-3. Measure the supply current. The limit is 50 nA at 1.98 V and 100 C (6.38 nA in the sign-off
+3. Measure the supply current. The limit is 50 nA at 1.98 V and 100 C (4.63 nA in the sign-off
    run, settled).
 4. Return to code 00 or 11. The start-up re-arms and the output is within 1% of its value
-   35.2 us later at worst.
+   54.7 us later at worst.
 
 Model
 =====
@@ -503,9 +503,9 @@ cascode at 1.4 V (design note "pfet_01v8 has no headroom at 1.4 V").
 
 The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
 replica are stacks of two L = 20 um devices, because the kit's 1.8 V models end at L = 20 um. The
-output's spread before trim is then @@MM30@@ sigma over mean over 30 fixed-seed samples at tt in
-the sign-off run, and 0.442% over 300 samples (``make mismatch-long``), a 3-sigma spread of 1.32%
-against the specification's 1.5%. The one-shot trim of r_out that removes this spread is later
+output's spread before trim is then 0.4997% sigma over mean over 30 fixed-seed samples at tt in
+the sign-off run, just under the 0.5% of the stretch row, and 0.434% over 300 samples (``make
+mismatch-long``), a 3-sigma spread of 1.30% against the specification's 1.5%. The one-shot trim of r_out that removes this spread is later
 work.
 
 The sign-off models of res_xhigh_po carry no body temperature coefficient, so the drift figures

@@ -189,8 +189,8 @@ Review of the corners and mismatch
        variance, and the kit caps their length at 20 um.
      - serious
      - The mirrors and the amplifier's load are stacks of two L = 20 um devices and the input pair
-       is W 200, L 6.5 (R18).
-     - ``make mismatch-budget`` (0.460%); mismatch row at tt on the extracted core
+       is W 240, L 6.5 (R18).
+     - ``make mismatch-budget`` (0.452%); mismatch row at tt on the extracted core
    * - C3
      - At the crossings of the ranges the start-up releases at 57.6% and 63.4% of nominal current
        at 1.4 V and 100 C and at 91.7% at ss, 1.98 V, -20 C, outside 65 to 90%.
@@ -293,10 +293,11 @@ Review of the drawn core, the model and the views
        kit's 20 um limit on L.
      - minor (plan)
      - The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
-       replica are stacks of two L = 20 um devices, and the input pair is W 200, L 6.5. The plan's
+       replica are stacks of two L = 20 um devices, and the input pair is W 240, L 6.5. The plan's
        budget is corrected.
-     - mismatch row at tt on the extracted core (0.436% over 30 samples); ``make mismatch-long``
-       (300 samples); ``make mismatch-budget`` (0.460%)
+     - mismatch row at tt on the extracted core (0.4997% over 30 samples in the README's run);
+       ``make mismatch-long`` (0.434% over 300 samples, a 3-sigma spread of 1.30%); ``make
+       mismatch-budget`` (0.452%)
    * - R19
      - The supply current is bound on the schematic and on the extraction, but only the extracted
        figure was recorded.
@@ -336,9 +337,9 @@ Findings of the stacked design
        ff_hot during power-up from a 1 us ramp on the extracted core.
      - serious
      - Cfilt is 18 pF, ten MIM units over the resistor array, so the core's area is unchanged. The
-       start-up settles later for it (62 us at ss_cold).
-     - startup_peak at every corner and crossing; startup_peak_mismatch over 30 samples at each
-       corner (design note on the output filter size)
+       start-up settles later for it (62.4 us at ss_cold).
+     - startup_peak at every corner and crossing (at most 0.6277 V, at ff_hot, with the weak
+       pull-up of D2); startup_peak_mismatch over 30 samples at each corner (at most 0.6293 V)
    * - D2
      - With the kick armed only by the edge of dis_b, the core restarted about 110 us after a 20 us
        collapse of the supply at sf, 1.4 V, -20 C, because dis_b stays near 0.5 V through the

@@ -92,7 +92,7 @@ def startup(run, out):
     fig, axes = figure()
     for corner, label in CORNERS.items():
         _, values = table(run / "startup" / corner / "startup.txt")
-        shown = values[:, 0] <= 100e-6
+        shown = values[:, 0] <= 120e-6
         label = f"{label}, {TEMPERATURES[corner]}"
         axes.plot(values[shown, 0] * 1e6, values[shown, 1] * 1e3, color=COLOURS[corner], label=label)
     axes.set_xlabel("time (us), supply ramp from 1 us to 11 us")

@@ -34,81 +34,88 @@ change between the two normal codes never disturbs the core.
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/bandgap.toml` at commit 2baf1ed (`bash .ci/run` on
+Figures from the CI run of `signoff run signoff/bandgap.toml` at commit 93a54ae (`bash .ci/run` on
 a clean clone, verdict SIGNOFF PASS). Every deck simulates the core from its layout extraction
 (capacitance only), the amplifier, start-up, VBE buffer and drivers from their schematics and the
-decoder from its routed netlist, so signoff labels each row "on the schematic". Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C), ff_hot
-(ff, 1.98 V, 100 C).
+decoder from the netlist of its flow's final routed database, so signoff labels each row "on the
+schematic". Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C), ff_hot (ff, 1.98 V, 100 C).
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
-| vref_typical, output (V) | 0.594 to 0.606 | 0.59932 | | | core extracted |
-| vref_corners, output (V) | 0.588 to 0.612 | 0.59932 | 0.59952 | 0.59684 | core extracted |
-| drift, box method -20 to 100 C (ppm/C) | at most 80 | 30.6 | 32.0 | 29.4 | core extracted |
-| line, 1.4 V against 1.8 V (%) | at most 0.5 | | 0.0033 | | core extracted |
-| psrr at 1 kHz (dB) | at least 40 | 81.6 | 84.4 | 79.8 | core extracted |
-| supply_current (uA) | at most 10 | 6.93 | | | core extracted |
-| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 31.9 | 45.0 | 25.4 | core extracted |
-| phase_margin of the core loop (deg) | at least 45 | 57.5 | 50.8 | 65.2 | core extracted |
-| test_pad error in VBE mode (mV) | at most 3 | 0.159 | 0.185 | 0.130 | core extracted |
-| buffer_phase_margin (deg) | at least 45 | 72.5 | 72.3 | 73.5 | core extracted |
-| mismatch, sigma over mean of 30 samples (stretch) | at most 0.5% | 0.68% (missed) | | | core extracted |
-| iddq (nA, stretch) | at most 50 | | | 6.38 | core extracted |
-| modes: output in codes 00, 01 and 11 (V) | 0.588 to 0.612 | 0.59932 | 0.59952 | 0.59683 | core extracted |
-| modes: recovery from IDDQ to 1% (us) | at most 100 | 22.8 | 35.2 | 17.5 | core extracted |
-| modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.010 | 0.053 | 0.009 | core extracted |
-| modes: disable delay after code 10 appears (ns) | at least 100 | 255 | 443 | 249 | core extracted |
-| start-up, worst of 30 mismatch samples (us) | at most 100 | 32.4 | 45.5 | 25.7 | core extracted |
-| start-up release, share of nominal current on the replica (%) | 65 to 90 | 81.2 | 83.9 | 72.2 | core extracted |
-| start-up peak, 1 us ramp and return after a collapse (V) | at most 0.66 | 0.5993 | 0.5995 | 0.5968 | core extracted |
-| start-up peak, worst of 30 mismatch samples (V) | at most 0.66 | 0.6074 | 0.6096 | 0.6031 | core extracted |
-| net leakage onto vg at 100 C (nA) | at most 1 | | | 0.0022 | core extracted |
-| model_agreement, model against transistors, -20 to 100 C at 1.8 V (mV) | at most 1 | 0.123 | 0.099 | 0.192 | model, core extracted |
-| model_vref, the model's output at 27 C (V) | 0.588 to 0.612 | 0.59937 | 0.59974 | 0.59896 | model |
-| model_drift, the model's drift (ppm/C) | at most 80 | 33.0 | 32.5 | 33.5 | model |
-| model_drift_kit_tc, drift with tc1 = -1.47e-3/K (ppm/C) | at most 80 | 15.7 | 16.0 | 15.4 | model |
-| model_drift_line_tc, drift with tc1 = -2.47e-3/K (ppm/C) | at most 80 | 29.5 | 30.0 | 29.0 | model |
+| vref_typical, output (V) | 0.594 to 0.606 | 0.59928 | | | core extracted |
+| vref_corners, output (V) | 0.588 to 0.612 | 0.59928 | 0.59943 | 0.59684 | core extracted |
+| drift, box method -20 to 100 C (ppm/C) | at most 80 | 29.7 | 30.9 | 28.7 | core extracted |
+| line, 1.4 V against 1.8 V (%) | at most 0.5 | | 0.0061 | | core extracted |
+| psrr at 1 kHz (dB) | at least 40 | 84.2 | 70.7 | 80.7 | core extracted |
+| supply_current (uA) | at most 10 | 6.97 | | | core extracted |
+| supply_current on the schematic core (uA) | at most 10 | 7.08 | | | schematic |
+| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 40.7 | 62.4 | 26.7 | core extracted |
+| phase_margin of the core loop (deg) | at least 45 | 58.0 | 51.0 | 65.1 | core extracted |
+| test_pad error in VBE mode (mV) | at most 3 | 0.161 | 0.187 | 0.132 | core extracted |
+| buffer_phase_margin (deg) | at least 45 | 75.5 | 75.7 | 75.8 | core extracted |
+| mismatch, sigma over mean of 30 samples (stretch) | at most 0.5% | 0.4997% | | | core extracted |
+| iddq (nA, stretch) | at most 50 | | | 4.63 | core extracted |
+| modes: output in codes 00, 01 and 11 (V) | 0.588 to 0.612 | 0.59928 | 0.59940 | 0.59684 | core extracted |
+| modes: recovery from IDDQ to 1% (us) | at most 100 | 33.9 | 54.7 | 20.9 | core extracted |
+| modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.003 | 0.016 | 0.002 | core extracted |
+| modes: disable delay after code 10 appears (ns) | at least 100 | 255 | 443 | 251 | core extracted |
+| start-up, worst of 30 mismatch samples (us) | at most 100 | 41.7 | 63.1 | 28.2 | core extracted |
+| start-up release, share of nominal current on the replica (%) | 65 to 90 | 78.6 | 77.5 | 87.7 | core extracted |
+| start-up peak, 1 us ramp and 10 us return after a collapse (V) | at most 0.66 | 0.5993 | 0.5990 | 0.6277 | core extracted |
+| start-up peak, 10 us ramp and 1 us return, worst of 30 mismatch samples (V) | at most 0.66 | 0.6038 | 0.6041 | 0.6293 | core extracted |
+| net leakage onto vg at 100 C (nA) | at most 1 | | | 0.0082 | core extracted |
+| model_agreement, model against transistors, -20 to 100 C at 1.8 V (mV) | at most 1 | 0.148 | 0.074 | 0.217 | model, core extracted |
+| model_vref, the model's output at 27 C (V) | 0.588 to 0.612 | 0.59935 | 0.59973 | 0.59893 | model |
+| model_drift, the model's drift (ppm/C) | at most 80 | 32.9 | 32.4 | 33.4 | model |
+| model_drift_kit_tc, drift with tc1 = -1.47e-3/K (ppm/C) | at most 80 | 15.8 | 16.1 | 15.5 | model |
+| model_drift_line_tc, drift with tc1 = -2.47e-3/K (ppm/C) | at most 80 | 29.6 | 30.2 | 29.1 | model |
 | logic_bench, failed checks of the decoder testbench | at most 0 | 0 | | | RTL |
 | logic_reset, decoder outputs unknown after reset | at most 0 | 0 | | | RTL |
 | flow_slack_slow, worst setup or hold slack, 5% derate (ns) | at least 0 | 0.858 | | | routed decoder |
 | flow_slack_fast, the same at the fast Liberty (ns) | at least 0 | 0.085 | | | routed decoder |
 | flow_violations, detailed-routing violations | at most 0 | 0 | | | routed decoder |
 
+The schematic supply current comes from `signoff sim signoff/bandgap.toml supply --corner tt
+--schematic` at the same commit, outside CI; the specification binds it on both netlists.
+
 The rows down from modes are the project's own. The start-up peak rows read the output's largest
-value, which is its final value at every corner and sample, so the peak of the worst sample is
-that sample's own output. The signed-off model set drops the body temperature coefficient of
-res_xhigh_po, so `make drift-tc` runs the drift deck on the kit's `libs.tech/ngspice` set
-(tc1 = -1.47e-3/K) with the schematic core. It read 13.8 ppm/C at tt, 26.6 ppm/C at ss_cold and
-17.1 ppm/C at ff_hot before the output filter capacitor was added, which does not change a DC
-sweep. The signed-off slope is centred near -26 ppm/C so that both stay well under the limit. The
-rows model_drift_kit_tc and model_drift_line_tc put the coefficient back into the Verilog-A model
-fitted at each corner, and hold it to the drift limit.
+value. At tt and ss_cold it is the output's final value within a few millivolts, and at ff_hot the
+kick overshoots the branch current and vref peaks about 31 mV above its final value, 31 mV under
+the limit. The signed-off model set drops the body temperature coefficient of res_xhigh_po, so
+`make drift-tc` runs the drift deck on the kit's `libs.tech/ngspice` set (tc1 = -1.47e-3/K) with
+the schematic core. At commit 93a54ae it read 14.4 ppm/C at tt, 27.8 ppm/C at ss_cold (one point of
+the sweep solved again from a transient) and 16.9 ppm/C at ff_hot. The signed-off slope is centred
+near -26 ppm/C so that both stay well under the limit. The rows model_drift_kit_tc and
+model_drift_line_tc put the coefficient back into the Verilog-A model fitted at each corner, and
+hold it to the drift limit.
 Every open item, met or not, stands in `signoff/pending`, which CI prints.
 
 The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
 replica are stacks of two L = 20 um devices, because the kit's models end at L = 20 um and a
-mirror's current error falls as 1 / L. Over 300 fixed-seed samples at tt on the extracted core,
-`make mismatch-long` at f5d6019 reads 0.442% sigma over mean, a 3-sigma spread of 1.32% against the
-specification's 1.5%. On the schematic core the same run read 0.454% (1.36%). `make
-mismatch-budget` gives 0.460% in all and puts 46% of the variance in the core mirrors
-(`doc/notes/mismatch-budget.md`).
+mirror's current error falls as 1 / L, and the input pair is W = 240 um, L = 6.5 um. Over 300
+fixed-seed samples at tt on the extracted core, `make mismatch-long` at a0cd9ce reads 0.434% sigma
+over mean, a 3-sigma spread of 1.30% against the specification's 1.5%. The 30-sample row meets its
+0.5% with almost no margin (0.4997% in the CI run), and thirty samples estimate sigma only to
+about 13%, so the 300-sample figure is the one that judges the design. `make mismatch-budget` gives
+0.452% in all and puts 48% of the variance in the core mirrors (`doc/notes/mismatch-budget.md`,
+`doc/notes/mismatch-stretch.md`).
 
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and each must turn a passing
-item into a failing one. All four were caught in the CI run at a273f2f.
+item into a failing one. All four were caught in the CI run at 93a54ae.
 
 | fault | patch | caught by |
 |---|---|---|
 | the error amplifier joined with its inputs swapped | `tests/faults/amp_inputs_swapped.patch` | vref_typical |
-| the amplifier's load mirror output drawn at 12 um against 10 um, about 7 mV of offset | `tests/faults/amp_load_width.patch` | model_vref, the model's output (0.558 V from `signoff sim signoff/bandgap.toml model --corner tt` on a patched copy) |
+| both output-side devices of the amplifier's stacked load mirror (Mout1, Mout2) drawn at 12 um against 10 um, about 6.5 mV of offset | `tests/faults/amp_load_width.patch` | model_vref, the model's output (0.5607 V at tt and 0.5602 V at ff_hot from `signoff sim signoff/bandgap.toml model --corner tt,ff_hot` on a patched copy of 93a54ae) |
 | a shorted r_ptat unit in the core's layout | `tests/faults/ptat_unit_shorted.patch` | LVS of the core |
 | code 11 decoded as IDDQ | `tests/faults/code11_disables.patch` | logic_bench (19 failed checks from `signoff sim signoff/bandgap.toml logic` on a patched copy) |
 
 ## The drawn core
 
 `layout/bandgap_core.tcl` draws the core in Magic from the kit's device generators. It measures
-475.03 by 82.42 um (39162 um2, signoff's area figure in the CI run at @@CI@@). The resistor array
+475.03 by 82.42 um (39162 um2, signoff's area figure in the CI run at 93a54ae). The resistor array
 stands on the left: 655 res_xhigh_po units of w = 2.85 um and l = 4 um in nine rows of 73 places at
 the kit's spacing, with a dummy at each end and two places empty. r_vbe_a, r_vbe_b and r_out are
 dealt out evenly through every row, and r_ptat takes three or four units in each of the top eight
@@ -126,14 +133,14 @@ dummy, in a well shared with the vc diode and the disable switches. The nine pnp
 common centroid at the kit's 6.44 um pitch with Q1 at the centre, beside the NMOS devices. p-tap
 rings surround the resistor array, the pnps and the NMOS devices, and n-tap rings both PMOS wells.
 
-The CI run of `signoff run signoff/bandgap_core.toml` at @@CI@@ ends SIGNOFF PASS: no error in the
-kit's KLayout deck or in Magic's full rules, an LVS match of every device and port, @@CAP@@ of
+The CI run of `signoff run signoff/bandgap_core.toml` at 93a54ae ends SIGNOFF PASS: no error in the
+kit's KLayout deck or in Magic's full rules, an LVS match of every device and port, 6263 fF of
 extracted wiring capacitance, and the planted layout fault (a shorted r_ptat unit) caught by LVS.
 Its row holds the extracted core, with a testbench servo on vg, to the vref_corners window:
-@@COREVREF@@. Each drawn unit brings its own two heads, so every drawn resistor reads above the
+0.5999 V at tt, 0.5989 V at ss_cold and 0.5982 V at ff_hot. Each drawn unit brings its own two heads, so every drawn resistor reads above the
 schematic's single instance at tt and 27 C: r_ptat 72.74 against 71.63 kOhm (+1.54%), r_vbe 736.2
 against 724.5 kOhm (+1.62%), r_out 360.8 against 355.1 kOhm (+1.62%). The drawn values are the
-model bench's fit in the CI run at @@CI@@, and the single instances an operating point of each in
+model bench's fit in the CI run at 93a54ae, and the single instances an operating point of each in
 ngspice under the same tt header at the same voltage. So r_out over r_vbe holds within 0.01%, and
 r_out over r_ptat rises by 0.07%, about 0.2 mV on the PTAT share of vref. Which wire loads left
 `cells/bandgap_top.spice` is said there.
@@ -149,8 +156,8 @@ The decoder is placed and routed by the stock OpenROAD flow on sky130hd (`make f
 own synthesis picks nor2b_2 and nand2b_1, which leak more with both outputs high. Its ports are
 left unbuffered and its fill has no decap cells. It is timed at the slow (ss, 1.40 V, -40 C) and
 fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate, against a 10 ns bound from pin to
-output, a tenth of the disable delay. The die is 42.32 by 43.52 um, and the flow took 42 s in the
-CI run at a273f2f.
+output, a tenth of the disable delay. The die is 42.32 by 43.52 um, and the flow took 36 s in the
+CI run at 93a54ae.
 The whole-circuit decks simulate `build/flow/mode_decoder_final.v`, which OpenROAD writes from the
 flow's final routed database (`6_final.odb`) with its power pins, because the flow's own
 `6_final.v` leaves out the tap and fill cells. `scripts/decoder_spice.py` turns it into a SPICE
@@ -203,11 +210,12 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make mismatch-long` | the mismatch deck with 300 fixed-seed samples at tt, and its 3-sigma spread (outside CI) |
 | `make crossings` | the short benches at the six crossings of the ranges, logged in `build/crossings/` (outside CI) |
 
-A whole CI run (`bash .ci/run` on a clean clone at 1700c1c) took 1922 s of wall time on 8 cores
-(1786 s at a273f2f). The spec check of `signoff/bandgap.toml` took 1601 s, most of it in the
-30-sample start-up and peak rows on the extracted core, and its three planted faults 240 s. A run
-at 5decef8 took 2030 s (spec check 1687 s). Those two are over the specification's aim of 30
-minutes (1800 s), which stays open in `signoff/pending`.
+A whole CI run (`bash .ci/run` on a clean clone at 93a54ae) took 1028 s of wall time on 8 cores,
+of which the spec check of `signoff/bandgap.toml` took 728 s and its three planted faults 229 s.
+Most of the spec check goes to the 30-sample start-up rows on the extracted core, whose settling
+and peak now come from one deck and one set of samples. On a 2-core machine the same work would take
+roughly four times as long (an estimate from the CPU time, not a run), within CI's limit of 120
+minutes.
 
 ## Layout of the project
 

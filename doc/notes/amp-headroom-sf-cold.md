@@ -20,5 +20,10 @@ no part in it.
 A pair of the same area at W = 100 um, L = 13 um, nf = 10 was tried for a higher gate-source
 voltage and so a lower source node. It lost the loop instead: 38.0 degrees of phase margin at tt,
 29.3 degrees at ss_high_cold, no margin found at ss_cold and sf_low_cold, and 0.5 mV of offset at
-tt. The pair stays at W = 200 um, L = 6.5 um, nf = 20, which meets every row at sf_low_cold with
+tt. The pair stayed at W = 200 um, L = 6.5 um, nf = 20, which meets every row at sf_low_cold with
 9.8 dB of psrr to spare.
+
+The pair was later widened to W = 240 um, L = 6.5 um, nf = 24 for its share of the output's
+mismatch (design note "Mismatch budget of the output"). On the schematic core it then reads 48.6 dB
+of psrr and 51.2 degrees of phase margin at sf_low_cold.
+

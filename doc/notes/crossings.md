@@ -81,6 +81,12 @@ temperature equals the function bench's output there within 5 uV. The sweep's po
 false point at sf_low_cold is described in the design note "False operating point in the drift
 sweep at sf, 1.4 V, 25 C".
 
+The input pair was widened from W = 200 to 240 um after this pass (commit a0cd9ce). On the
+schematic core the loop then reads 51.2, 53.1 and 54.6 degrees of phase margin and psrr reads
+48.6, 77.7 and 76.3 dB at sf_low_cold, ss_high_cold and ff_high_cold (`signoff sim
+crossings/bandgap.toml loop psrr --corner sf_low_cold,ss_high_cold,ff_high_cold --schematic
+--samples 0`).
+
 The disable delay is shortest at ff_high_cold, 160 ns against its 100 ns floor. psrr is lowest at
 sf_low_cold (50.3 dB), where the amplifier's input pair has the least drain voltage (design note
 "Amplifier headroom at sf, 1.4 V, -20 C"). The start-up's release spans 68.1% (ff_low_hot) to

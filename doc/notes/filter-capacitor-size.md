@@ -23,3 +23,9 @@ Fix: ten 30 by 30 um MIM units (18 pF), five columns of two over the resistor ar
 already had room for, so the area is unchanged. With r_out the filter is 6.5 us. The start-up is
 slower for it, 62 us at ss_cold against the startup limit of 100 us on the extracted core, and the
 Verilog-A model's c_out follows.
+
+The weak pull-up that was added afterwards for the start-up after a brownout strengthens the kick
+at the highest supply, so the output overshoots again at ff_hot, within the limit: in the CI run
+at 93a54ae the peak bench reads 0.6277 V there and the worst of 30 mismatch samples 0.6293 V, and
+the startup bench settles in 62.4 us at ss_cold.
+

@@ -52,3 +52,25 @@ Mmira1 by +0.04%. Branch b still weighs most, because its current error reaches 
 through both pnps. Of the others, Mina and Minb move the output by 0.15% each, Mout2 and Mload2 by
 0.10%, Rptat by -0.13% and Rout by +0.12%. The pair and the load reach the output through
 r_out / r_ptat, about 5.
+
+## Wider input pair
+
+With the input pair at W = 240 um, L = 6.5 um, nf = 24 and the core drawn with its stacks, `make
+mismatch-budget` at commit a0cd9ce (budget on the schematic, sampled row on the extracted core)
+gives:
+
+| group | sigma (% of vref) | share of variance (%) |
+|---|---|---|
+| pair | 0.194 | 18.4 |
+| load | 0.159 | 12.4 |
+| core mirrors | 0.313 | 47.9 |
+| cascodes | 0.006 | 0.0 |
+| bias copy | 0.029 | 0.4 |
+| bipolars | 0.068 | 2.3 |
+| resistors | 0.195 | 18.6 |
+| root sum of squares | 0.452 | |
+| mismatch row, 30 samples, extracted core | 0.500 | |
+
+The wider pair costs about 1 degree of the loop's phase margin (52.4 degrees at ss_cold and 51.2
+degrees at sf_low_cold on the schematic core) and 1.7 dB of psrr at sf_low_cold (48.6 dB).
+

@@ -22,13 +22,19 @@ row is met:
 | 30 samples at tt | `signoff sim signoff/bandgap.toml mismatch --corner tt --schematic -j 2` | 0.394 | | 0.59339 to 0.60489 |
 | 300 samples at tt | the same with `--samples 300`, then `python3 -m measure spread build/signoff/bandgap.sim.mismatch/spec/values.csv` | 0.454 | 1.36 | 0.59237 to 0.60702 |
 
-On the drawn core, with the stacks laid out and extracted, the row is met as well:
+On the drawn core, with the stacks laid out and extracted, the 30-sample figure moved with every
+later change of the design, because a new device shifts every later draw of the fixed seeds:
 
-| run | command | sigma over mean (%) | 3-sigma spread (%) | output range (V) |
+| design | command | sigma over mean (%) | 3-sigma spread (%) | output range (V) |
 |---|---|---|---|---|
-| 30 samples at tt | `signoff sim signoff/bandgap.toml mismatch --corner tt` | 0.436 | | 0.59229 to 0.60311 |
-| 300 samples at tt | `make mismatch-long` at commit f5d6019 | 0.442 | 1.32 | 0.59299 to 0.60702 |
+| stacks drawn, former start-up, 10.8 pF (commit 6394f59) | `signoff sim signoff/bandgap.toml mismatch --corner tt` | 0.436 | | 0.59229 to 0.60311 |
+| start-up with the copied and trickle pull-ups, 18 pF (CI run at 311a9bb) | `bash .ci/run` | 0.511 (missed) | | |
+| the same, 300 samples (commit f5d6019) | `make mismatch-long` | 0.442 | 1.32 | 0.59299 to 0.60702 |
+| input pair at W = 240 um (commit a0cd9ce) | `signoff sim signoff/bandgap.toml mismatch --corner tt` | 0.4997 | | 0.59325 to 0.60381 |
+| the same, 300 samples (commit a0cd9ce) | `make mismatch-long` | 0.434 | 1.30 | 0.59321 to 0.60698 |
 
-The budget of the stacked design gives 0.460% (design note "Mismatch budget of the output"), and
-the 300-sample figure on the drawn core sits within the 4% that 300 samples allow of it. The core
-mirrors still carry 46% of the variance.
+The 300-sample figure judges the design, because thirty samples estimate sigma only to about 13%:
+it sits at 0.434%, a 3-sigma spread of 1.30% against the specification's 1.5%, close to the
+budget's 0.452% (design note "Mismatch budget of the output"). The 30-sample row is met with the
+wider pair, but only just (0.4997% against 0.5%), so any later change that shifts the draws can
+move it either way. The core mirrors still carry 48% of the variance.
