@@ -24,77 +24,77 @@ First review
      - serious
      - The signed-off slope is centred negative. ``make drift-tc`` runs the drift deck on the kit's
        ``libs.tech/ngspice`` set. The item is open as a ``tool:`` row in ``signoff/pending``.
-     - resistor bench (cold-to-hot ratio 1.0032 under sign-off), drift bench (29.4 to 32.0 ppm/C),
-       ``make drift-tc`` on the schematic core (13.8, 26.6 and 17.1 ppm/C at tt, ss_cold and ff_hot);
+     - resistor bench (cold-to-hot ratio 1.0032 under sign-off), drift bench (28.7 to 30.9 ppm/C),
+       ``make drift-tc`` on the schematic core (14.4, 27.8 and 16.9 ppm/C at tt, ss_cold and ff_hot);
        project rows model_drift_kit_tc and model_drift_line_tc, the model with the coefficient
-       put back, held to 80 ppm/C at every corner (15.4 to 16.0 and 29.0 to 30.0 ppm/C)
+       put back, held to 80 ppm/C at every corner (15.5 to 16.1 and 29.1 to 30.2 ppm/C)
    * - R2
      - The start-up releases inside the dead zone, where va and vb differ by less than the
        amplifier's offset, and a mismatched part rests at a low-current state.
      - serious
      - The kick is released only when a replica of the branch current, behind a cascode, passes a
        threshold above the dead zone at every corner. It is held off in IDDQ and re-armed on exit.
-     - startup bench at every corner (25.4 to 45.0 us); project row startup_mismatch, 30 samples at
-       each corner (worst 45.5 us at ss_cold)
+     - startup bench at every corner (26.7 to 62.4 us); project row startup_mismatch, 30 samples at
+       each corner (worst 63.1 us at ss_cold)
    * - R3
      - Resistor ratios cannot be set finely enough with few, long units.
      - serious
      - One unit segment of w = 2.85 um for every ratioed resistor, r_ptat of at least 12 units.
        Unit counts stand beside each resistor in the core schematic.
-     - drift and function benches at tt (30.6 ppm/C, 0.59932 V); unit counts 25, 253, 253 and 124
+     - drift and function benches at tt (29.7 ppm/C, 0.59928 V); unit counts 25, 253, 253 and 124
    * - R4
      - The mismatch budget does not close with a 100 um2 input pair.
      - serious
      - Input devices of at least 520 um2 in weak inversion, mirror outputs of at least 200 um2 in
        strong inversion.
-     - mismatch row at tt (stretch, 0.68% against 0.5%, missed and listed); ``make mismatch-budget``
-       (core mirrors 0.56%, pair 0.34%, load 0.31%, resistors 0.20%); loop bench for the pole that
-       the larger pair adds (50.8 degrees at ss_cold)
+     - mismatch row at tt (stretch, 0.4997% against 0.5%, with the stacks of R18); ``make
+       mismatch-budget`` (core mirrors 0.31%, pair 0.19%, load 0.16%, resistors 0.20%); loop bench
+       for the pole that the larger pair adds (51.0 degrees at ss_cold)
    * - R5
      - The VBE buffer's load error exceeds the pad budget at ss_cold with a 1 uA follower.
      - serious
      - The buffer is biased only in VBE mode, with the loop gain and output conductance set for
        the 10 MOhm pad load, and the pad gate inside its loop. Node b gets a dummy gate.
-     - testpad (at most 0.19 mV) and buffer_loop (at least 72.3 degrees) benches at every corner
+     - testpad (at most 0.187 mV) and buffer_loop (at least 75.5 degrees) benches at every corner
    * - R6
      - The stock flow's port buffers and decap cells alone can exceed the IDDQ target.
      - serious
      - The flow runs with DONT_BUFFER_PORTS = 1 and no decap fill. Every whole-circuit bench
        simulates the flow's routed netlist, tap and fill cells included, from the kit's cell
        netlists.
-     - iddq row at ff_hot (stretch, 6.4 nA on the routed netlist); flow rows (slack 0.858 ns slow
+     - iddq row at ff_hot (stretch, 4.63 nA on the routed netlist); flow rows (slack 0.858 ns slow
        and 0.085 ns fast, no routing violation)
    * - R7
      - Headroom figures of the plan were off.
      - minor
      - Corrected figures are used for sizing.
-     - line row at ss_cold (0.0033%), function rows at every corner (0.59684 to 0.59952 V)
+     - line row at ss_cold (0.0061%), function rows at every corner (0.59684 to 0.59943 V)
    * - R8
      - A cascode bias fed through a cascode has a zero-current state after IDDQ that the kick
        cannot leave.
      - serious
      - The cascode bias and the amplifier tail are fed from an uncascoded copy on vg, and the
        start-up senses a branch copy behind a cascode.
-     - project row modes_recovery at every corner (at most 35.2 us)
+     - project row modes_recovery at every corner (at most 54.7 us)
    * - R9
      - A change between the two normal codes passes through IDDQ and cuts the cascodes.
      - serious
      - The disable is asserted only after at least 100 ns and released at once, and the pull-ups
        are long devices.
-     - project rows modes_skew at every corner (at most 0.053%) and
-       modes_disable_delay (at least 249 ns)
+     - project rows modes_skew at every corner (at most 0.016%) and
+       modes_disable_delay (at least 251 ns)
    * - R10
      - Leakage onto vg at ff, 100 C is multiplied into vref.
      - serious
      - Every switch and kick device on vg and vc has L of at least 1 um and is stacked where it can
        be.
-     - project row vg_leakage at ff_hot (drift bench, 0.0022 nA)
+     - project row vg_leakage at ff_hot (drift bench, 0.0082 nA)
    * - R11
      - The decoder's IDDQ leakage was taken from state averages.
      - minor
      - Both decoder outputs are high in IDDQ, and the cells were chosen from the state-specific
        leakage of the kit's Liberty.
-     - iddq row at ff_hot (stretch, 6.4 nA for the whole macro)
+     - iddq row at ff_hot (stretch, 4.63 nA for the whole macro)
 
 Second review
 -------------
@@ -114,8 +114,8 @@ Second review
      - serious
      - The release threshold is a replica current into a res_xhigh_po sense resistor, so it tracks
        r_vbe, and is set above 61% of nominal current at -20 C.
-     - project rows startup_mismatch (worst 45.5 us at ss_cold) and startup_release (release at
-       81.2%, 83.9% and 72.2% of nominal current at tt, ss_cold and ff_hot, read on the replica)
+     - project rows startup_mismatch (worst 63.1 us at ss_cold) and startup_release (release at
+       78.6%, 77.5% and 87.7% of nominal current at tt, ss_cold and ff_hot, read on the replica)
    * - S2
      - The only configuration is of kind models, so the extracted rows can pass on the schematic.
      - serious
@@ -130,7 +130,7 @@ Second review
      - Project rows hold the output in codes 00, 01 and 11 to the vref_corners window, the
        recovery from IDDQ to 100 us, and the skew excursion to 1%.
      - project rows modes_vref_normal, modes_vref_test, modes_vref_other_normal, modes_recovery,
-       modes_skew at every corner (0.59683 to 0.59952 V in every code)
+       modes_skew at every corner (0.59684 to 0.59943 V in every code)
 
 Review of the first landing
 ---------------------------
@@ -149,11 +149,13 @@ Review of the first landing
        the 10 us ramp at tt, at 1.15 V from a 1 us ramp at ff, 1.98 V, -20 C, and near 0.9 V on
        the return after a 20 us collapse of the supply.
      - serious
-     - Cfilt, 10.8 pF of MIM from vref to vss in the core, filters the output with r_out at 4 us.
-       A weaker kick, a larger compensation capacitor and less gate load on nodes a and b were
-       tried first and left vref between 0.71 and 0.81 V (design note on the start-up overshoot).
-     - project rows startup_peak at every corner and startup_peak_mismatch over 30 samples at each
-       corner (peak bench: 1 us ramp from cold, 10 us ramp after a collapse)
+     - Cfilt, 10.8 pF of MIM from vref to vss in the core, filtered the output with r_out at 4 us,
+       and is now 18 pF (D1). A weaker kick, a larger compensation capacitor and less gate load on
+       nodes a and b were tried first and left vref between 0.71 and 0.81 V (design note on the
+       start-up overshoot).
+     - project rows startup_peak at every corner (peak bench: 1 us ramp from cold, 10 us ramp after
+       a collapse) and startup_peak_mismatch over 30 samples at each corner (startup bench: 10 us
+       ramp from cold, 1 us ramp after a collapse)
    * - R13
      - The leaf schematics are grids of kit symbols joined by net labels, typed out from device
        tables, so the topology cannot be read from them at a review.
