@@ -201,7 +201,7 @@ Review of the corners and mismatch
        (R14).
      - ``make crossings`` (design note on the crossings)
    * - C4
-     - The extracted core, with 675 resistor units, made the macro's decks several times slower,
+     - The extracted core, with 655 resistor units, made the macro's decks several times slower,
        and every point of a DC sweep on it fell back to gmin stepping.
      - minor
      - KLU for every deck, a nodeset on the drift fixture's core, and the release bench as a slow

@@ -1,7 +1,7 @@
 # Decks slowed by the extracted core
 
 With the drawn core in the macro, `signoff sim signoff/bandgap.toml drift --corner tt` stopped
-after 30 minutes without a value. Each of the 675 resistor units is its own kit subcircuit, and
+after 30 minutes without a value. Each of the 655 resistor units is its own kit subcircuit, and
 the leakage fixture's copy of the core had no nodeset, so every point of the temperature sweep
 fell back to a long gmin stepping from a poor starting point. A nodeset on the fixture core's va,
 vb and vref brought the run to about 5 minutes. The release bench's DC sweep of an open copy of the

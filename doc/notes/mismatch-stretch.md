@@ -4,7 +4,7 @@ Over 30 fixed-seed samples at tt the output's sigma over mean read 0.68% on the 
 (the README's CI run) against the stretch limit of 0.5%. On the schematic core it read 0.70% before
 the output filter capacitor was added and 0.88% after, and over 300 samples it read 0.82%, a
 3-sigma spread of 2.45% against 1.5% (`make mismatch-long`, schematic core with the capacitor). A
-new device, or the 675 units of the extracted resistors, shifts every later draw of the fixed
+new device, or the 655 units of the extracted resistors, shifts every later draw of the fixed
 seeds, and thirty samples estimate sigma only to about 13%. The mirror devices are pfet_01v8_lvt,
 whose threshold mismatch coefficient (10.89 mV um) is almost twice that of pfet_01v8, and at
 L = 20 um each one's current error is about 0.35%.
