@@ -474,9 +474,10 @@ into the bench's run folder as ``bandgap_CORNER.mod``. The model follows ``.temp
 The sign-off models of res_xhigh_po carry no body temperature coefficient, so the fitted tc1 holds
 only the resistor heads' share. Setting tc1 = -2.47e-3 and tc2 = 2.7e-6 gives the pessimistic
 silicon case (drift below). The offset term is linear, so the model holds near the amplifier's
-real offset of some tens of microvolts. With the amplifier's load mirror output drawn at 12 um
-(6.9 mV of offset) it agreed within 0.34 mV at every corner, and at 20 um (26 mV) it was 65 mV off
-at tt (``signoff sim signoff/bandgap.toml model`` on patched copies).
+real offset of some tens of microvolts. With both output-side devices of the stacked load drawn at
+12 um (about 6.5 mV of offset) it agreed within 0.28 mV at tt and ff_hot (``signoff sim
+signoff/bandgap.toml model --corner tt,ff_hot`` on a patched copy of 93a54ae). On the former design,
+with a single load device at 20 um (26 mV of offset), it was 65 mV off at tt.
 
 Layout
 ======

@@ -34,6 +34,33 @@ def test_core_devices_are_grouped_by_their_nets():
     assert [found[0] for found in groups["bias"]] == ["X7"]
 
 
+STACKED = """.subckt bandgap_core vdd vss vg vc va vb vref vnb dis dis_b
+X1 vss vss va sky130_fd_pr__pnp_05v5_W3p40L3p40
+X2 vss vss qb sky130_fd_pr__pnp_05v5_W3p40L3p40
+X4 net_1 qb vss sky130_fd_pr__res_xhigh_po_2p85 l=4
+X5 po vg mo vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20
+X6 mo vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20
+X7 po vg mo vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20
+X8 vnb vg mn vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20
+X9 mn vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20
+X10 vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+X11 ma vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20
+.ends bandgap_core
+"""
+
+
+def test_stacked_mirrors_are_followed_from_drain_to_vdd():
+    groups = model.core_devices(model.subckt_lines(STACKED, "bandgap_core"))
+    assert [found[0] for found in groups["output_mirror"]] == ["X6", "X5", "X7"]
+    assert [found[0] for found in groups["copy"]] == ["X9", "X8"]
+
+
+def test_a_stack_that_never_reaches_vdd_is_an_error():
+    broken = STACKED.replace("X9 mn vg vdd vdd", "X9 mn vg other vdd")
+    with pytest.raises(MeasureError, match="copy"):
+        model.core_devices(model.subckt_lines(broken, "bandgap_core"))
+
+
 def test_missing_subckt_is_an_error():
     with pytest.raises(MeasureError):
         model.subckt_lines(CORE, "bandgap_amp")
