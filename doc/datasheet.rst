@@ -28,7 +28,8 @@ Block diagram
                           vss
 
 The error amplifier holds va equal to vb, so the branch current is VBE1 / r_vbe + VT ln 8 / r_ptat.
-The output branch copies it into r_out (361 kOhm at tt) with an 18 pF MIM capacitor across it.
+The output branch copies it into r_out (361 kOhm at tt, the model bench's fit in the CI run named
+below) with an 18 pF MIM capacitor across it.
 The start-up pulls vg low until a replica of the branch current passes 65 to 90% of its nominal
 value, and is re-armed on every return from IDDQ. In VBE mode a unity-gain buffer copies va to
 the pad through a transmission gate, with its feedback sensed on the pad side of the gate.
