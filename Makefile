@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAF_CELLS := bandgap_core bandgap_amp bandgap_startup vbe_buffer mode_drivers
 NETLISTS := $(LEAF_CELLS:%=build/cells/%.spice) build/cells/mode_decoder.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := build/layout/bandgap_core.gds
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 PYTHON_EXE ?= python3
 BENCH ?= function
 CORNER ?= tt
@@ -45,12 +45,14 @@ build/cells/mode_decoder.spice: $(FLOW_NETLIST) scripts/decoder_spice.py
 # magic exits 0 when a script fails, so the GDS's presence is checked
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
-	@mkdir -p build/layout
-	rm -f $@ build/layout/*.mag
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+# each block is drawn in a folder of its own, so that its generated cells stay apart from others'
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout/$*
+	rm -f $@ build/layout/$*/*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../$< > ../$*.log 2>&1 < /dev/null
 	@grep '^$* layout:' build/layout/$*.log || true
-	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $<"; exit 1; }
+	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $<"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 # the model bench compiles its own copy; this one is for decks outside signoff
 model: build/model/bandgap.osdi
