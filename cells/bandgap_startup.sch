@@ -18,8 +18,8 @@ T {one tenth of a branch, two
 in series like the mirrors} 760 60 0 0 0.2 0.2 {}
 T {cascode, so the replica
 sees real core current} 760 240 0 0 0.2 0.2 {}
-T {3.9 MOhm tracks r_vbe} 600 380 0 0 0.2 0.2 {}
-T {3.2 MOhm and four pnps, conduct
+T {3.6 MOhm tracks r_vbe} 600 380 0 0 0.2 0.2 {}
+T {1.9 MOhm and four pnps, conduct
 once VBE falls below the threshold,
 so the hot release is later} 330 640 0 0 0.2 0.2 {}
 T {threshold, moderate inversion at
@@ -40,7 +40,15 @@ is off, after a brownout too;
 L 16, since W 0.42 at L 20
 fails the ss model check} -90 500 0 0 0.2 0.2 {}
 N -100 0 690 0 {lab=vdd}
+N -400 0 -250 0 {lab=vdd}
+N -250 0 -150 0 {lab=vdd}
+N -150 0 -100 0 {lab=vdd}
 N -100 800 -10 800 {lab=vss}
+N -400 800 -340 800 {lab=vss}
+N -340 800 -260 800 {lab=vss}
+N -260 800 -180 800 {lab=vss}
+N -180 800 -140 800 {lab=vss}
+N -140 800 -100 800 {lab=vss}
 N -10 800 1020 800 {lab=vss}
 N 220 60 220 0 {lab=vdd}
 N 220 90 250 90 {lab=vdd}
@@ -135,8 +143,10 @@ N 1020 350 1020 330 {lab=vg}
 N 1020 330 1200 330 {lab=vg}
 N 1060 540 1200 540 {lab=dis_b}
 N 40 130 220 130 {lab=pu0}
-N 40 490 100 490 {lab=ud}
-N 100 490 100 290 {lab=ud}
+N 40 550 100 550 {lab=ud}
+N 100 550 100 290 {lab=ud}
+N 40 520 70 520 {lab=vdd}
+N 70 520 70 460 {lab=vdd}
 N 100 290 220 290 {lab=ud}
 N 40 160 70 160 {lab=vdd}
 N 0 160 -10 160 {lab=vss}
@@ -162,6 +172,48 @@ N 70 460 70 400 {lab=vdd}
 N -10 400 -10 460 {lab=vss}
 N 70 160 70 0 {lab=vdd}
 N -10 460 -10 800 {lab=vss}
+N -280 130 -280 110 {lab=pu0}
+N -280 160 -250 160 {lab=vdd}
+N -320 160 -340 160 {lab=vss}
+N -280 220 -250 220 {lab=vdd}
+N -320 220 -340 220 {lab=vss}
+N -280 280 -250 280 {lab=vdd}
+N -320 280 -340 280 {lab=vss}
+N -280 340 -250 340 {lab=vdd}
+N -320 340 -340 340 {lab=vss}
+N -280 400 -250 400 {lab=vdd}
+N -320 400 -340 400 {lab=vss}
+N -280 460 -250 460 {lab=vdd}
+N -320 460 -340 460 {lab=vss}
+N -250 220 -250 160 {lab=vdd}
+N -340 160 -340 220 {lab=vss}
+N -250 280 -250 220 {lab=vdd}
+N -340 220 -340 280 {lab=vss}
+N -250 340 -250 280 {lab=vdd}
+N -340 280 -340 340 {lab=vss}
+N -250 400 -250 340 {lab=vdd}
+N -340 340 -340 400 {lab=vss}
+N -250 460 -250 400 {lab=vdd}
+N -340 400 -340 460 {lab=vss}
+N -250 160 -250 0 {lab=vdd}
+N -340 460 -340 800 {lab=vss}
+N -280 490 -280 580 {lab=det}
+N -280 580 -280 670 {lab=det}
+N -280 580 -220 580 {lab=det}
+N -280 730 -280 800 {lab=vss}
+N -280 700 -260 700 {lab=vss}
+N -260 700 -260 800 {lab=vss}
+N -220 560 -220 580 {lab=det}
+N -220 580 -220 660 {lab=det}
+N -180 590 -180 610 {lab=sw}
+N -180 610 -180 630 {lab=sw}
+N -180 610 -120 610 {lab=sw}
+N -180 530 -180 510 {lab=pu0}
+N -180 560 -150 560 {lab=vdd}
+N -150 560 -150 0 {lab=vdd}
+N -180 660 -140 660 {lab=vss}
+N -140 660 -140 800 {lab=vss}
+N -180 690 -180 800 {lab=vss}
 C {devices/iopin.sym} -100 0 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 800 0 1 {name=p2 lab=vss}
 C {devices/iopin.sym} 1200 330 0 0 {name=p3 lab=vg}
@@ -188,8 +240,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 250 0 0 {name=Mup2 W=2 L=20 nf=1 mult=1 a
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 90 0 0 {name=Mrep1 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 170 0 0 {name=Mrep2 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 250 0 0 {name=Mrepc W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 400 2 0 {name=Rsense L=1240 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 400 2 0 {name=Rshunt L=1000 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 400 2 0 {name=Rsense L=1160 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 400 2 0 {name=Rshunt L=600 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/pnp_05v5.sym} 340 520 0 0 {name=Qshunt1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 400 520 0 0 {name=Qshunt2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 460 520 0 0 {name=Qshunt3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
@@ -230,3 +282,36 @@ C {devices/lab_pin.sym} 40 250 0 1 {name=l41 lab=tr2}
 C {devices/lab_pin.sym} 40 310 0 1 {name=l42 lab=tr3}
 C {devices/lab_pin.sym} 40 370 0 1 {name=l43 lab=tr4}
 C {devices/lab_pin.sym} 40 430 0 1 {name=l44 lab=tr5}
+C {sky130_fd_pr/pfet_01v8.sym} -300 160 0 0 {name=Mdp1 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 220 0 0 {name=Mdp2 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 280 0 0 {name=Mdp3 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 340 0 0 {name=Mdp4 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 400 0 0 {name=Mdp5 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -300 460 0 0 {name=Mdp6 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -280 190 0 1 {name=l60 lab=dp1}
+C {devices/lab_pin.sym} -280 250 0 1 {name=l61 lab=dp2}
+C {devices/lab_pin.sym} -280 310 0 1 {name=l62 lab=dp3}
+C {devices/lab_pin.sym} -280 370 0 1 {name=l63 lab=dp4}
+C {devices/lab_pin.sym} -280 430 0 1 {name=l64 lab=dp5}
+C {sky130_fd_pr/pfet_01v8.sym} 20 520 0 0 {name=Mts W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 40 490 0 1 {name=l45 lab=tr}
+C {devices/lab_pin.sym} 0 520 0 0 {name=l46 lab=sw}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 700 0 0 {name=Mdet W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -200 560 0 0 {name=Msw1 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 660 0 0 {name=Msw2 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_wire.sym} -250 580 0 0 {name=l47 lab=det}
+C {devices/lab_pin.sym} -120 610 0 1 {name=l48 lab=sw}
+C {devices/lab_pin.sym} -280 110 0 0 {name=l49 lab=pu0}
+C {devices/lab_pin.sym} -180 510 0 0 {name=l50 lab=pu0}
+C {devices/lab_pin.sym} -320 700 0 0 {name=l51 lab=sense}
+T {Mdp1 to Mdp6 against Mdet: det falls
+once the replica carries well under
+its release current; a pull-up of its
+own, so Mdet never pulls on the kick} -560 40 0 0 0.2 0.2 {}
+T {Mdet: W/L twelve times
+Msense's, and small, so
+it adds little lag to sense} -480 620 0 0 0.2 0.2 {}
+T {Msw1, Msw2: sw rises with the
+core's current, and Mts then stops
+the trickle, so the release point
+does not follow vdd} -200 420 0 0 0.2 0.2 {}
