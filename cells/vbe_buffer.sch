@@ -37,8 +37,9 @@ sigma; gm 340 to 465 uS} 2060 460 0 0 0.2 0.2 {}
 T {feedback side,
 sensed on the pad} 2560 445 0 0 0.2 0.2 {}
 T {34 uA tail; Vds 0.15 V at ff_hot
-against 80 mV Vdsat} 2400 600 0 0 0.2 0.2 {}
-T {clamp off} 2720 650 0 0 0.2 0.2 {}
+against 80 mV Vdsat} 2400 560 0 0 0.2 0.2 {}
+T {off: the tail to
+tail_ref} 2720 620 0 0 0.2 0.2 {}
 T {M21, M22: 24 uA sources; long for
 offset share and output resistance} 3110 195 0 0 0.2 0.2 {}
 T {M23: about 7 uA; L 4 for intrinsic gain
@@ -65,6 +66,8 @@ N 120 100 120 140 {lab=rail}
 N 120 140 3000 140 {lab=rail}
 N -100 70 80 70 {lab=en_b}
 N -100 700 3860 700 {lab=vss}
+N 3860 700 4020 700 {lab=vss}
+N 4020 700 4050 700 {lab=vss}
 N 200 190 200 140 {lab=rail}
 N 200 220 230 220 {lab=vdd}
 N 160 220 140 220 {lab=vbp}
@@ -153,10 +156,14 @@ N 2280 490 2680 490 {lab=tail}
 N 2520 460 2520 490 {lab=tail}
 N 2360 530 2360 490 {lab=tail}
 N 2680 530 2680 490 {lab=tail}
-N 2360 590 2360 700 {lab=vss}
-N 2680 590 2680 700 {lab=vss}
+N 2360 590 2360 610 {lab=sink}
+N 2360 670 2360 700 {lab=vss}
+N 2360 640 2390 640 {lab=vss}
+N 2320 640 2300 640 {lab=soft}
+N 2680 590 2680 620 {lab=tail_ref}
 N 2360 560 2390 560 {lab=vss}
-N 2390 560 2390 700 {lab=vss}
+N 2390 560 2390 640 {lab=vss}
+N 2390 640 2390 700 {lab=vss}
 N 2680 560 2710 560 {lab=vss}
 N 2710 560 2710 700 {lab=vss}
 N 2320 560 2300 560 {lab=vbn}
@@ -308,3 +315,58 @@ C {devices/lab_pin.sym} 3420 500 0 0 {name=l45 lab=en}
 C {devices/lab_pin.sym} 3780 500 0 1 {name=l46 lab=en_b}
 C {devices/lab_pin.sym} 3510 500 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 3690 500 0 0 {name=l48 lab=vdd}
+N 4020 450 4020 430 {lab=vdd}
+N 4020 510 4020 540 {lab=tail_ref}
+N 4020 540 4020 570 {lab=tail_ref}
+N 4020 630 4020 700 {lab=vss}
+N 4020 480 4050 480 {lab=vss}
+N 4050 480 4050 600 {lab=vss}
+N 4020 600 4050 600 {lab=vss}
+N 4050 600 4050 700 {lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 480 0 0 {name=M33 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 600 0 0 {name=M34 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 620 0 0 {name=l91 lab=tail_ref}
+C {devices/lab_wire.sym} 4020 540 0 0 {name=l92 lab=tail_ref}
+C {devices/lab_pin.sym} 4020 430 0 0 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 3980 480 0 0 {name=l94 lab=vin}
+C {devices/lab_pin.sym} 3980 600 0 0 {name=l95 lab=vnb}
+T {M33, M34: tail_ref follows va at
+the pair's working current density,
+so the input device's channel charge
+stays put when the buffer turns on
+or off; 35 nA, from vnb} 4080 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 640 0 0 {name=M35 W=40 L=0.5 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2300 640 0 0 {name=l96 lab=soft}
+C {devices/lab_wire.sym} 2360 600 0 0 {name=l97 lab=sink}
+T {M35: the sink ramps in as soft
+rises, so the tail cannot collapse
+while the bias settles at turn-on} 2400 620 0 0 0.2 0.2 {}
+N 2120 530 2120 510 {lab=rail}
+N 2120 590 2120 605 {lab=soft}
+N 2120 605 2120 620 {lab=soft}
+N 2120 605 2200 605 {lab=soft}
+N 2080 560 2060 560 {lab=vbp}
+N 2120 560 2150 560 {lab=vdd}
+N 2120 680 2120 700 {lab=vss}
+N 2080 650 2060 650 {lab=en_b}
+N 2120 650 2150 650 {lab=vss}
+N 2150 650 2150 700 {lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 560 0 0 {name=M36 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 650 0 0 {name=M37 W=0.42 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 510 0 0 {name=l98 lab=rail}
+C {devices/lab_pin.sym} 2200 605 0 1 {name=l99 lab=soft}
+C {devices/lab_pin.sym} 2060 560 0 0 {name=l100 lab=vbp}
+C {devices/lab_pin.sym} 2150 560 0 1 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 2060 650 0 0 {name=l102 lab=en_b}
+T {M36 to M38: a copy of the source
+bias, 30 nA, charges soft and the
+gate of M38 over about 20 us;
+soft held low in every other mode} 1860 500 0 0 0.2 0.2 {}
+N 2200 605 2220 605 {lab=soft}
+N 2220 605 2220 650 {lab=soft}
+N 2220 650 2240 650 {lab=soft}
+N 2280 620 2280 630 {lab=vss}
+N 2280 630 2280 650 {lab=vss}
+N 2280 650 2280 680 {lab=vss}
+N 2280 680 2280 700 {lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 650 0 0 {name=M38 W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

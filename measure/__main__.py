@@ -50,11 +50,17 @@ def modes(args):
     show("recovery_us", figures.settle_time(time[stays], volts[stays], args.recovery[0], args.band) * 1e6)
     if not args.skew:
         raise MeasureError("no skewed change was named")
+    show("skew_excursion_pct", _worst_excursion(time, volts, args.skew, args.window, args.settled) * 100)
+    if args.test_change:
+        show("test_excursion_pct", _worst_excursion(time, volts, args.test_change, args.test_window, args.settled) * 100)
+
+
+def _worst_excursion(time, volts, changes, window, settled):
     worst = 0.0
-    for start in args.skew:
-        before = figures.level(time, volts, start - args.settled, start)
-        worst = max(worst, figures.largest_excursion(time, volts, start, start + args.window, before))
-    show("skew_excursion_pct", worst * 100)
+    for start in changes:
+        before = figures.level(time, volts, start - settled, start)
+        worst = max(worst, figures.largest_excursion(time, volts, start, start + window, before))
+    return worst
 
 
 def _kit_file(header, name):
@@ -142,6 +148,8 @@ def main(argv=None):
     one.add_argument("--level", action="append", default=[], metavar="NAME:START:STOP")
     one.add_argument("--recovery", type=float, nargs=2, required=True, metavar=("RELEASE", "END"))
     one.add_argument("--skew", type=float, action="append", default=[], metavar="TIME")
+    one.add_argument("--test-change", type=float, action="append", default=[], metavar="TIME")
+    one.add_argument("--test-window", type=float, default=60e-6)
     one.add_argument("--window", type=float, default=20e-6)
     one.add_argument("--settled", type=float, default=5e-6)
     one.add_argument("--band", type=float, default=0.01)

@@ -98,5 +98,29 @@ def test_modes_levels_recovery_and_skew(tmp_path):
     assert found["vref_00_v"] == pytest.approx(0.6)
     assert found["recovery_us"] == pytest.approx(4 * np.log(100), rel=1e-2)
     assert found["skew_excursion_pct"] == pytest.approx(1.0, rel=1e-3)
+    assert "test_excursion_pct" not in found
     code, out, _ = run("modes", tmp_path / "modes.txt", "--recovery", 200e-6, 300e-6)
     assert code != 0 and "skew_excursion_pct" not in out
+
+
+def test_modes_test_changes_take_the_worst_in_their_own_window(tmp_path):
+    time = np.linspace(0, 400e-6, 40001)
+    volts = np.full_like(time, 0.6)
+    volts[(time >= 150e-6) & (time < 151e-6)] = 0.597
+    volts[(time >= 250e-6) & (time < 251e-6)] = 0.609
+    volts[(time >= 370e-6) & (time < 371e-6)] = 0.5
+    write(tmp_path / "modes.txt", ["time", "v(vref)"], [time, volts])
+    code, out, err = run("modes", tmp_path / "modes.txt", "--recovery", 10e-6, 100e-6, "--skew", 320e-6,
+                         "--test-change", 140e-6, "--test-change", 240e-6)
+    assert code == 0, err
+    found = figures_of(out)
+    assert found["test_excursion_pct"] == pytest.approx(1.5, rel=1e-3)
+    assert found["skew_excursion_pct"] == pytest.approx(0.0, abs=1e-9)
+    code, out, _ = run("modes", tmp_path / "modes.txt", "--recovery", 10e-6, 100e-6, "--skew", 320e-6,
+                       "--test-change", 240e-6, "--test-change", 140e-6)
+    assert code == 0 and figures_of(out)["test_excursion_pct"] == pytest.approx(1.5, rel=1e-3)
+    code, out, _ = run("modes", tmp_path / "modes.txt", "--recovery", 10e-6, 100e-6, "--skew", 320e-6,
+                       "--test-change", 240e-6, "--test-window", 5e-6)
+    assert code == 0 and figures_of(out)["test_excursion_pct"] == pytest.approx(0.0, abs=1e-9)
+    code, out, _ = run("modes", tmp_path / "modes.txt", "--recovery", 10e-6, 100e-6, "--skew", 320e-6, "--test-change", 390e-6)
+    assert code != 0 and "test_excursion_pct" not in out
