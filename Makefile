@@ -5,7 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAF_CELLS := bandgap_core bandgap_amp bandgap_startup vbe_buffer mode_drivers
 NETLISTS := $(LEAF_CELLS:%=build/cells/%.spice) build/cells/mode_decoder.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl))) build/layout/mode_decoder.gds
+FLOW_GDS := build/flow/results/sky130hd/mode_decoder/base/6_final.gds
+BLOCK_CONFIGS := $(filter-out signoff/bandgap.toml signoff/bandgap.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_EXE ?= python3
 BENCH ?= function
 CORNER ?= tt
@@ -37,6 +39,11 @@ flow: $(FLOW_NETLIST)
 
 $(FLOW_NETLIST): rtl/mode_decoder.sv rtl/mode_decoder.ys flow/run.sh flow/mode_decoder/config.mk flow/mode_decoder/constraint.sdc
 	flow/run.sh
+
+# the routed decoder's layout, its pins drawn on their metal
+build/layout/mode_decoder.gds: $(FLOW_NETLIST) scripts/decoder_gds.py
+	@mkdir -p build/layout
+	$(PYTHON_EXE) scripts/decoder_gds.py $(FLOW_GDS) $@
 
 build/cells/mode_decoder.spice: $(FLOW_NETLIST) scripts/decoder_spice.py
 	@mkdir -p build/cells
@@ -71,9 +78,12 @@ datasheet-plots:
 unit:
 	python3 -m pytest -q tests
 
+# every drawn block alone, then the macro; a failed run stops the target
 signoff: netlists layout
-	signoff run signoff/bandgap_core.toml
-	signoff run signoff/bandgap.toml
+	@for config in $(BLOCK_CONFIGS) signoff/bandgap.toml; do \
+	  echo "$$ signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 signoff-core: netlists layout
 	signoff run signoff/bandgap_core.toml

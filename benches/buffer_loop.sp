@@ -9,15 +9,11 @@ xstartup vdd 0 vg vc dis dis_b bandgap_startup
 xbuffer vdd 0 va vb feedback vbe_pad vnb en en_b vbe_buffer
 
 * wire loads as in bandgap_top
-cwire_vg vg 0 12f
-cwire_vc vc 0 10f
-cwire_va va 0 8f
-cwire_vb vb 0 8f
-cwire_vnb vnb 0 10f
-cwire_vref vref 0 15f
 cwire_pad vbe_pad 0 15f
 cwire_en en 0 6f
 cwire_en_b en_b 0 6f
+cwire_request disable_request 0 3f
+cwire_test test_n 0 3f
 
 * injection at the cut
 vinject feedback vbe_pad dc 0 ac 1
@@ -47,8 +43,12 @@ set wr_vecnames
 op
 let pad_dc_v = v(vbe_pad)
 let vbe_dc_v = v(va)
+let vref_dc_v = v(vref)
+let pad_offset_mv = 1e3 * abs(v(vbe_pad) - v(va))
 echo "pad_dc_v = $&pad_dc_v"
 echo "vbe_dc_v = $&vbe_dc_v"
+echo "vref_dc_v = $&vref_dc_v"
+echo "pad_offset_mv = $&pad_offset_mv"
 ac dec 20 1 100meg
 wrdata loop_voltage.txt v(feedback) i(vinject)
 alter vinject acmag = 0

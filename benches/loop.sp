@@ -8,14 +8,12 @@ xamp vdd 0 vb va vg_amp vnb bandgap_amp
 xstartup vdd 0 vg vc dis dis_b bandgap_startup
 xbuffer vdd 0 va vb vbe_pad vbe_pad vnb en en_b vbe_buffer
 
-* wire loads as in bandgap_top, split at the cut
-cwire_vg vg 0 6f
-cwire_vg_amp vg_amp 0 6f
-cwire_vc vc 0 10f
-cwire_va va 0 8f
-cwire_vb vb 0 8f
-cwire_vnb vnb 0 10f
-cwire_vref vref 0 15f
+* wire loads as in bandgap_top
+cwire_pad vbe_pad 0 15f
+cwire_en en 0 6f
+cwire_en_b en_b 0 6f
+cwire_request disable_request 0 3f
+cwire_test test_n 0 3f
 
 * injection at the cut
 vinject vg vg_amp dc 0 ac 1

@@ -21,12 +21,14 @@ set wr_singlescale
 set wr_vecnames
 save v(vref)
 * from 0 V with no operating point (design note on samples started from a false operating point);
-* the settling time is read before the collapse, the peak over the whole run. A maximum step of
-* 0.5 us reads the settling about 1 us late against one of 0.05 us (32.7 against 31.5 us at tt)
+* the settling times are read before the collapse and after the return, the peak over the whole
+* run. A maximum step of 0.5 us reads the settling about 1 us late against one of 0.05 us (32.7
+* against 31.5 us at tt)
 tran 0.5u 222u 0 0.5u uic
 wrdata startup.txt v(vref)
 meas tran vref_power_up_v max v(vref) from=0 to=120u
 meas tran vref_return_1us_v max v(vref) from=120u to=222u
+meas tran vref_up_v avg v(vref) from=110u to=120u
 meas tran vref_final_v avg v(vref) from=212u to=222u
 let vref_peak_v = vref_power_up_v
 if vref_return_1us_v > vref_peak_v

@@ -12,8 +12,9 @@ xstartup vdd vss vg vc dis dis_b bandgap_startup
 * test pad, feedback sensed on the pad side of the output gate
 xbuffer vdd vss va vb vbe_pad vbe_pad vnb en en_b vbe_buffer
 
-* estimated wire loads between blocks, about 0.1 fF/um of routed length; the nets of the drawn
-* core (vg vc va vb vnb vref dis dis_b) carry its extracted wiring instead
+* every block is drawn and simulated from its extraction, which holds its wiring up to its ports;
+* the routes between blocks are drawn with the macro's top level, so these estimates of about
+* 0.1 fF/um of routed length stand for them until then
 cwire_pad vbe_pad vss 15f
 cwire_en en vss 6f
 cwire_en_b en_b vss 6f
