@@ -68,8 +68,12 @@ build/model/bandgap.osdi: model/bandgap.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 
-layout-png: build/layout/bandgap_core.gds
-	$(PYTHON_EXE) scripts/layout_png.py $< doc/bandgap_core.png
+# one picture of each drawn block
+DRAWN := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+layout-png: $(DRAWN:%=build/layout/%.gds)
+	@for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$$cell.png --width 800 || exit 1; \
+	done
 
 # the curves come from the run folders that the last signoff run left
 datasheet-plots:

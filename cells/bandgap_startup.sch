@@ -240,8 +240,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 250 0 0 {name=Mup2 W=2 L=20 nf=1 mult=1 a
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 90 0 0 {name=Mrep1 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 170 0 0 {name=Mrep2 W=4 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 250 0 0 {name=Mrepc W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 400 2 0 {name=Rsense L=1160 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 400 2 0 {name=Rshunt L=600 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 560 400 2 0 {name=Rsense L=1183.2 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_0p69.sym} 440 400 2 0 {name=Rshunt L=612 model=res_xhigh_po_0p69 spiceprefix=X mult=1}
 C {sky130_fd_pr/pnp_05v5.sym} 340 520 0 0 {name=Qshunt1 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 400 520 0 0 {name=Qshunt2 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 460 520 0 0 {name=Qshunt3 model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}

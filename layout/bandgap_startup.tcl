@@ -15,7 +15,7 @@ set size {
 
 # resistors: res_xhigh_po_0p69 units in series, with a dummy at each end of every row
 set unit_w 0.69
-set unit_l 20
+set unit_l 20.4
 set kick_l 7.5
 set unit_gap 0.48
 set row_gap 0.52
