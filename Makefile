@@ -14,13 +14,14 @@ CORNER ?= tt
 FLOW_NETLIST := build/flow/mode_decoder_final.v
 BUDGET_RUN := build/signoff/mismatch_budget.sim.mismatch_budget/spec/mismatch_budget/tt
 MISMATCH_VALUES := build/signoff/bandgap.sim.mismatch/spec/values.csv
-CROSSING_CORNERS := ff_low_hot ss_high_cold ff_high_cold ss_low_hot sf_low_cold fs_low_cold
+CROSSING_CORNERS := ff_low_hot,ss_high_cold,ff_high_cold,ss_low_hot,sf_low_cold,fs_low_cold,sf_high_cold
 CROSSING_BENCHES := function loop psrr drift line startup peak release testpad buffer_loop modes iddq
 CROSSING_LOG := build/crossings/crossings.log
-# make crossings CROSSING_FLAGS=--schematic simulates the schematic core instead of its extraction
+# make crossings CROSSING_FLAGS=--schematic simulates every block from its schematic instead
 CROSSING_FLAGS ?=
-CROSSING_MISMATCH_CORNER := ss_high_cold
-CROSSING_MISMATCH_BENCHES := release startup
+# mismatch is drawn where the release sits nearest its upper limit and the power-up peak is
+# highest, and where the amplifier's input device is nearest triode
+CROSSING_MISMATCH := ss_high_cold:release,peak,psrr sf_low_cold:peak,psrr
 
 .PHONY: all netlists flow model layout layout-png datasheet-plots test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long clean
 
@@ -97,22 +98,18 @@ test: unit signoff
 sim: netlists layout
 	signoff sim signoff/bandgap.toml $(BENCH) --corner $(CORNER)
 
-# every run is made even after a failed one, and the target fails if any did; mismatch is drawn only
-# at the crossing where the start-up release sits nearest its upper limit
+# every run is made even after a failed one, and the target fails if any did
 crossings: netlists layout
 	@mkdir -p build/crossings
 	@: > $(CROSSING_LOG)
 	@failed=0; \
-	for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    echo "$$ signoff sim crossings/bandgap.toml $$bench --corner $$corner --samples 0 $(CROSSING_FLAGS)" | tee -a $(CROSSING_LOG); \
-	    signoff sim crossings/bandgap.toml $$bench --corner $$corner --samples 0 $(CROSSING_FLAGS) 2>&1 | tee -a $(CROSSING_LOG); \
-	    test $${PIPESTATUS[0]} -eq 0 || failed=1; \
-	  done; \
-	done; \
-	for bench in $(CROSSING_MISMATCH_BENCHES); do \
-	  echo "$$ signoff sim crossings/bandgap.toml $$bench --corner $(CROSSING_MISMATCH_CORNER) --samples 30 $(CROSSING_FLAGS)" | tee -a $(CROSSING_LOG); \
-	  signoff sim crossings/bandgap.toml $$bench --corner $(CROSSING_MISMATCH_CORNER) --samples 30 $(CROSSING_FLAGS) 2>&1 | tee -a $(CROSSING_LOG); \
+	echo "$$ signoff sim crossings/bandgap.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 $(CROSSING_FLAGS)" | tee -a $(CROSSING_LOG); \
+	signoff sim crossings/bandgap.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 $(CROSSING_FLAGS) 2>&1 | tee -a $(CROSSING_LOG); \
+	test $${PIPESTATUS[0]} -eq 0 || failed=1; \
+	for run in $(CROSSING_MISMATCH); do \
+	  corner=$${run%%:*}; benches=$$(echo $${run#*:} | tr , ' '); \
+	  echo "$$ signoff sim crossings/bandgap.toml $$benches --corner $$corner --samples 30 $(CROSSING_FLAGS)" | tee -a $(CROSSING_LOG); \
+	  signoff sim crossings/bandgap.toml $$benches --corner $$corner --samples 30 $(CROSSING_FLAGS) 2>&1 | tee -a $(CROSSING_LOG); \
 	  test $${PIPESTATUS[0]} -eq 0 || failed=1; \
 	done; \
 	echo "log in $(CROSSING_LOG)"; \

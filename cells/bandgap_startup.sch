@@ -18,8 +18,8 @@ T {one tenth of a branch, two
 in series like the mirrors} 760 60 0 0 0.2 0.2 {}
 T {cascode, so the replica
 sees real core current} 760 240 0 0 0.2 0.2 {}
-T {3.6 MOhm tracks r_vbe} 600 380 0 0 0.2 0.2 {}
-T {1.9 MOhm and four pnps, conduct
+T {3.7 MOhm tracks r_vbe} 600 380 0 0 0.2 0.2 {}
+T {2.0 MOhm and four pnps, conduct
 once VBE falls below the threshold,
 so the hot release is later} 330 640 0 0 0.2 0.2 {}
 T {threshold, moderate inversion at

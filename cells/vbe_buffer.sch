@@ -57,7 +57,9 @@ is inside the loop} 3490 590 0 0 0.2 0.2 {}
 T {conducts at ss_cold
 where the NMOS is weak} 3760 440 0 0 0.2 0.2 {}
 T {equals the input device's
-gate on node a} 3960 600 0 0 0.2 0.2 {}
+gate on node a, its channel
+on tail_ref, so a and b see
+the same load at power-up} 3960 600 0 0 0.2 0.2 {}
 N -100 0 150 0 {lab=vdd}
 N 120 40 120 0 {lab=vdd}
 N 120 70 150 70 {lab=vdd}
@@ -220,11 +222,12 @@ N 3440 500 3420 500 {lab=en}
 N 3760 500 3780 500 {lab=en_b}
 N 3480 500 3510 500 {lab=vss}
 N 3720 500 3690 500 {lab=vdd}
-N 3840 610 3860 610 {lab=vss}
-N 3860 610 3860 640 {lab=vss}
 N 3860 640 3860 700 {lab=vss}
 N 3840 640 3860 640 {lab=vss}
-N 3840 670 3840 700 {lab=vss}
+N 3840 610 3900 610 {lab=tail_ref}
+N 3840 670 3900 670 {lab=tail_ref}
+N 3900 610 3900 640 {lab=tail_ref}
+N 3900 640 3900 670 {lab=tail_ref}
 N 3720 640 3800 640 {lab=vmatch}
 C {devices/iopin.sym} -100 0 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 700 0 1 {name=p2 lab=vss}
@@ -323,7 +326,7 @@ N 4020 480 4050 480 {lab=vss}
 N 4050 480 4050 600 {lab=vss}
 N 4020 600 4050 600 {lab=vss}
 N 4050 600 4050 700 {lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 480 0 0 {name=M33 W=0.42 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 480 0 0 {name=M33 W=1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 600 0 0 {name=M34 W=0.42 L=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2680 620 0 0 {name=l91 lab=tail_ref}
 C {devices/lab_wire.sym} 4020 540 0 0 {name=l92 lab=tail_ref}
@@ -370,3 +373,4 @@ N 2280 630 2280 650 {lab=vss}
 N 2280 650 2280 680 {lab=vss}
 N 2280 680 2280 700 {lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2260 650 0 0 {name=M38 W=10 L=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3900 640 0 1 {name=l90 lab=tail_ref}

@@ -269,10 +269,15 @@ Review of the drawn core, the model and the views
        settling at most 29.7 us)
    * - R15
      - Leaving the VBE test mode with the pad loaded pulls vref up to 91 mV low, because the
-       buffer's turn-on and turn-off reach the core through node a.
+       buffer's turn-on and turn-off reach the core through node a. A run on the stacked design
+       confirmed it (26.5 mV at tt on leaving code 01): the input device's channel charge, about
+       1 pC, is drawn from node a when the tail is pulled to vss.
      - serious
-     - Not made yet. The buffer's enable sequence is to be mended before the buffer is drawn.
-     - listed in ``signoff/pending`` (vbe_mode_excursion)
+     - While off, the buffer's tail is held at tail_ref, a follower of va at the pair's working
+       current density, and the tail sink ramps in over about 20 us after the folds, so the input
+       device stays in saturation (design note on entering and leaving the VBE test mode).
+     - project row modes_test_excursion, entering and leaving code 01 from 00 and from 11, at most
+       1% at every corner; ``make crossings``
    * - R16
      - The start-up's W 0.42, L 20 pfet_01v8 pull-up fails BSIM4's "Pclm is not positive" check at
        ss, -20 C, which signoff's start-up file silences.
@@ -300,27 +305,83 @@ Review of the drawn core, the model and the views
      - mismatch row at tt on the extracted core (0.4997% over 30 samples in the README's run);
        ``make mismatch-long`` (0.434% over 300 samples, a 3-sigma spread of 1.30%); ``make
        mismatch-budget`` (0.452%)
-   * - R19
+   * - V1
      - The supply current is bound on the schematic and on the extraction, but only the extracted
        figure was recorded.
      - minor
      - Both are recorded in the README.
      - ``signoff sim signoff/bandgap.toml supply --corner tt --schematic`` (7.08 uA) beside the
        CI run's extracted figure
-   * - R20
+   * - V2
      - The decks' decoder netlist was named for placement (``mode_decoder_placed.v``) while the
        README called it routed.
      - minor
      - The netlist is written from the flow's final database (``6_final.odb``), with power pins,
        tap and fill cells, as ``build/flow/mode_decoder_final.v``, and the README says so.
      - unit tests of ``scripts/decoder_spice.py``; iddq row on that netlist
-   * - R21
+   * - V3
      - CI took 1786 to 2092 s on 8 cores against the specification's aim of 1800 s, mostly in the
        30-sample start-up and peak rows on the extracted core.
      - minor
      - The start-up settling and the start-up peak over mismatch come from one deck and one set of
        30 samples, and the power-up, mismatch and function decks run at a maximum step of 0.5 us.
      - CI wall time in the README
+
+Review of the stacked design
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The start-up rows cannot fail on a part that lands in the core's second stable state (va
+       equal to vb with the pnps off, vref near 0.23 V), because the settling measure takes the end
+       of the record as final, and no row holds the level after the supply's collapse and return.
+     - serious
+     - Project rows hold the output's level before the collapse and after the return inside the
+       vref_corners window, and the return's settling, over 30 samples at every corner. The start-up
+       deck's measures and its return settling read the record up to its last 10 us, so a transient
+       that stops short fails.
+     - project rows startup_level, startup_return_level and startup_return
+   * - R20
+     - The start-up's trickle follows the supply (10 nA at ss_cold, 103 nA at ss, 1.98 V, -20 C) and
+       moves the release from 77.5% to 88.3%; 30 samples at ss_high_cold reached 89.75%. At 1.98 V
+       and cold the kick was not fully off in normal operation (0.079 nA onto vg).
+     - minor
+     - A detector on the sense node switches the trickle off once the core carries current, well
+       before the release, and Rsense and Rshunt are re-centred (design note on the start-up release
+       and the supply). vg_leakage runs at every corner. An sf, 1.98 V, -20 C crossing with res and
+       cap low is added.
+     - startup_release at every corner and crossing; vg_leakage at every corner; ``make
+       crossings`` with the release over 30 samples at ss_high_cold
+   * - R21
+     - buffer_loop printed its operating point but no row held it, so its phase margin could be
+       read on a false operating point.
+     - minor
+     - Rows hold the output at that operating point in the vref_corners window and the pad within
+       3 mV of va.
+     - project rows buffer_loop_operating_point and buffer_loop_pad
+   * - R22
+     - The release share divided a forced copy's replica current by a second copy's, each with its
+       own mismatch draw.
+     - minor
+     - One copy serves both runs of a sample: the loop is closed for the nominal output, then opened
+       with its gates forced, and the output is read with the gates held where the kick let go
+       (design note on the release share).
+     - startup_release
+   * - R23
+     - The crossings record predated the input pair's widening to W 240 um. Power-up from a 1 us
+       ramp at ss, 1.98 V, -20 C with res and cap low peaked at 0.655 V.
+     - minor
+     - ``make crossings`` runs again with every block extracted, with the power-up peak and psrr
+       over 30 samples at ss_high_cold and sf_low_cold.
+     - design note "Crossings of the specification's ranges"
 
 Findings of the stacked design
 ------------------------------

@@ -16,12 +16,12 @@ set size {
 # resistors: res_xhigh_po_0p69 units in series, with a dummy at each end of every row
 set unit_w 0.69
 set unit_l 20.4
-set kick_l 7.5
+set kick_l 22.5
 set unit_gap 0.48
 set row_gap 0.52
 set sense_units 29
 set shunt_units 15
-set kick_units 6
+set kick_units 2
 
 # kick capacitor
 set mim {w 10 l 10 nx 1 ny 1 dummy 0 square 0 bconnect 1 tconnect 1}

@@ -8,7 +8,7 @@ set size {
     M21 {240 12 20}   M22 {240 12 20}  M23 {40 4 8}     M24 {40 4 8}
     M25 {5 1 1}       M26 {5 1 1}      M27 {32 8 8}     M28 {32 8 8}
     M29 {1 1 1}       M30 {4 0.5 1}    M31 {8 0.5 1}    M32 {260 2 26}
-    M33 {0.42 2 1}    M34 {0.42 16 1}  M35 {40 0.5 4}   M36 {0.42 16 1}
+    M33 {1 2 1}       M34 {0.42 16 1}  M35 {40 0.5 4}   M36 {0.42 16 1}
     M37 {0.42 1 1}    M38 {10 10 1}
 }
 
@@ -16,7 +16,7 @@ set size {
 # the lower row and the lower row mirrored above it, so that all three share one centroid
 set pair_order [concat [lrepeat 6 M17 M18 M32 M32 M18 M17] M17 M18 M32]
 set pair_gate {M17 vin M18 fb M32 vmatch}
-set pair_nets {M17 {tail drain_a} M18 {tail drain_b} M32 {vss vss}}
+set pair_nets {M17 {tail drain_a} M18 {tail drain_b} M32 {tail_ref tail_ref}}
 
 # spacing
 set finger_gap 0.5
@@ -229,7 +229,7 @@ proc pair_row {x y order bars} {
     set row_x2 [dict get [lindex $pins end 1] d]
     set track_y [dict create]
     set i 0
-    foreach net {vss tail drain_a drain_b} {
+    foreach net {vss tail drain_a drain_b tail_ref} {
         dict set track_y $net [expr {[dict get $first y2] - 0.4 - 1.5 * $i}]
         hwire metal2 [dict get $track_y $net] $row_x1 $row_x2
         incr i
@@ -292,6 +292,9 @@ set lower [pair_row $pair_x0 $y $pair_order {vin fb vmatch}]
 set y [expr {[dict get $lower y2] + $row_gap}]
 set upper [pair_row $pair_x0 $y [lreverse $pair_order] {vmatch fb vin}]
 set strip_y [expr {[dict get $upper y2] + 0.5}]
+foreach row [list $lower $upper] {
+    drop tail_ref [expr {[dict get $row track_x2] - 0.6}] [track $row tail_ref]
+}
 
 # tail source: four rows left of the input rows, drains on a riser between them
 set tail_w [expr {8 * [finger_width nfet_01v8 M15] + 7 * $finger_gap}]

@@ -99,7 +99,10 @@ def macro_lines(environment, title, supply):
               # false operating points of res_xhigh_po, as in the drift deck
               ".nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.xstartup.sense)=0.68"
               + "".join(f" v(xdut.{node})={{{str(supply).strip('{}')} - 0.06}}"
-                        for node in ("xcore.ma", "xcore.mb", "xcore.mo", "xcore.mn", "xcore.mc", "xamp.nd_mid", "xamp.vg_mid"))]
+                        for node in ("xcore.ma", "xcore.mb", "xcore.mo", "xcore.mn", "xcore.mc", "xamp.nd_mid", "xamp.vg_mid"))
+              # the start-up released and the mirror gates near their working point
+              + f" v(xdut.xstartup.kick)=0 v(xdut.xstartup.det)=0 v(xdut.xstartup.sw)={{{str(supply).strip('{}')}}}"
+              + f" v(xdut.vg)={{{str(supply).strip('{}')} - 0.7}} v(xdut.vc)=0.3 v(xdut.vnb)=0.5"]
     return lines
 
 

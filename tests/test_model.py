@@ -123,3 +123,24 @@ def test_kit_coefficients_keep_the_curve_and_move_its_reference():
 
 def test_model_card_lists_every_parameter():
     assert model.model_card("fitted", {"is": 5e-18, "eta": 1.0122}) == ".model fitted bandgap is=5e-18 eta=1.0122"
+
+
+def test_a_stray_newton_step_passes_but_other_errors_fail(tmp_path):
+    from measure import ngspice
+    from measure.waveform import MeasureError
+
+    class Done:
+        returncode = 0
+
+        def wait(self):
+            return 0
+
+    log = tmp_path / "deck.log"
+    log.write_text("Note: Starting dynamic gmin stepping\nError: 4.46781e+232, 2 out of range for ^\nvref = 0.6\n")
+    assert "vref = 0.6" in ngspice.finish(tmp_path, "deck", Done())
+    log.write_text("Error: 4.46781e+232, 2 out of range for ^\nError: no such vector vref\n")
+    with pytest.raises(MeasureError, match="no such vector"):
+        ngspice.finish(tmp_path, "deck", Done())
+    log.write_text("Error: 4.46781e+232 is out of range for ^ somewhere\n")
+    with pytest.raises(MeasureError):
+        ngspice.finish(tmp_path, "deck", Done())

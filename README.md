@@ -149,6 +149,30 @@ The mirrors, the amplifier's load and every PMOS in a bias or signal path are pf
 the pfet_01v8 that the specification names, because a long pfet_01v8 needs about 1.2 V of
 source-gate voltage and leaves no headroom for a cascode at 1.4 V (`doc/notes/pfet-headroom.md`).
 
+## The other drawn blocks
+
+Every block is drawn in Magic from a script of its own in `layout/`, which sources the shared
+drawing procedures of `layout/draw.tcl` (rectangles, wires, vias, device placement, taps, rings,
+interdigitation and finger rows). Each block has n-tap rings on vdd around its PMOS wells, p-tap
+rings on vss around its NMOS, and every port labelled on metal4 in its top cell. Each has its own
+configuration in `signoff/`, of kind analog with the three sign-off corners, which `make test` runs
+whole: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match of every device
+and port, pex, and one row on the block alone, simulated on its extraction. The decoder's routed
+GDS from the flow is its layout (`scripts/decoder_gds.py` draws each pin shape on its metal, design
+note on the decoder's ports), so the macro's decks simulate every block and the decoder from their
+extractions. Sizes are signoff's area figures, and the rows' figures come from
+`signoff run signoff/BLOCK.toml` at commit COMMIT_BLOCKS.
+
+| block | size (um) | area (um2) | matching | own row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| bandgap_amp | 115.12 x 99.75 | 11483 | input pair in four rows ABBA, BAAB, BAAB, ABBA with end dummies; va and vb gate bars and risers mirrored; stacked load in two crossed rows with dummies; tail devices together; compensation MIM (2 x 3 units of 30 um) over the pair and load | input offset in a unity-gain servo, at most 0.1 mV | AMP_TT | AMP_SS | AMP_FF |
+| bandgap_startup | STARTUP_SIZE | STARTUP_AREA | replica stack beside its cascode, the copy beside it; Msense at the row's end beside the sense units; kick and hold stacks side by side; Rsense and Rshunt as 20.4 um units in two rows with end dummies, Rkick as two units with dummies; Ckick over the shunt units | gate-source voltage of the forced mirror gates where the kick falls below 1 uA, 0.50 to 0.95 V | SU_TT | SU_SS | SU_FF |
+| vbe_buffer | 177.82 x 117.04 | 20834 | M17, M18 and the vb dummy gate M32 interleaved in two mirrored rows of 39 fingers with one centroid and end dummies; vin and vmatch routed as mirror images; PMOS sources interdigitated in four rows with dummies; M23/M24, M19/M20 and M27/M28 interdigitated; the pad's transmission gate beside the pad port | offset in VBE mode on pnp inputs, at most 0.5 mV | BUF_TT | BUF_SS | BUF_FF |
+| mode_drivers | 16.86 x 22.86 | 385 | none needed: the delay stage, its gate capacitor and the four inverters, compact | disable delay at -20, 27 and 100 C, at least 100 ns | DRV_TT | DRV_SS | DRV_FF |
+| mode_decoder | 42.32 x 43.52 | | placed and routed by the flow | (logic bench, reset test and flow rows in the macro) | | | |
+
+Pictures of the drawn blocks are in `doc/` (`make layout-png`).
+
 ## The decoder
 
 The decoder is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`, which
