@@ -346,14 +346,16 @@ checks the PTAT core without trimming anything.
 1. Apply vdd and leave the pins at code 00 for at least 100 us, so that the core has settled.
 2. Drive code 01 (mode1 low, mode0 high). The core stays on and vref holds its value.
 3. Load vbe_pad with at least 10 MOhm and at most 50 pF.
-4. Wait at least 50 us before reading the pad. The pad settles to 0.1% within 6.0 us at ss_cold.
+4. Wait at least 50 us before reading the pad. The buffer's tail current ramps in over about 20 us,
+   and the pad settles to 0.1% within 5.9 to 13.2 us (testpad bench, whole macro with the buffer
+   extracted, at tt, ss_cold and ff_hot).
 5. Read vbe_pad. It equals the unit pnp's VBE in normal mode within 3 mV at every corner
    (0.187 mV at worst in the sign-off run). VBE falls by about 1.6 mV/K. The unit pnp's
    parameters in the model's table give VBE against temperature at each corner.
-6. Return to code 00. The buffer and the pad gate turn off, and the pad floats. Leaving code 01
-   disturbs vref (by tens of millivolts for some microseconds in a review run on the former
-   design, an open item that no row holds yet), so no converter should sample against vref while
-   the macro leaves code 01.
+6. Return to code 00. The buffer and the pad gate turn off, and the pad floats. Entering and
+   leaving code 01, from 00 or from 11, moves vref by at most 1% (project row
+   modes_test_excursion, 0.46 to 0.59% in a run of the modes bench at tt, ss_cold and ff_hot at
+   commit 8ea79ee), for some microseconds.
 
 In code 01 the buffer's tail current flows, and the macro draws 55 to 72 uA over the corners
 (table of supply current). The supply current limit applies to the normal mode only.
@@ -483,18 +485,38 @@ with a single load device at 20 um (26 mV of offset), it was 65 mV off at tt.
 Layout
 ======
 
-The core (the mirrors, the pnps, the resistors and the filter capacitor) is drawn, and every figure
-above is simulated on its extraction. It measures 475.03 by 82.42 um (39162 um2). The nine pnps
+Every block is drawn. The core (the mirrors, the pnps, the resistors and the filter capacitor) is
+simulated on its extraction in every figure above. It measures 475.03 by 82.42 um (39162 um2). The nine pnps
 form a 3 by 3 common centroid with Q1 at the centre. The 655 resistor units stand in nine rows with
 end dummies, and r_vbe_a, r_vbe_b and r_out are dealt through every row. The stacked mirror devices
 stand in four interdigitated rows, centroidal for branches a, b and the output, and the cascodes in
 one, each row with a dummy at either end. The filter capacitor stands over the resistor array with
-its bottom plate on vss. The amplifier, start-up, VBE buffer, drivers and decoder are simulated
-from their schematics, the decoder from the netlist of its flow's final routed database.
+its bottom plate on vss. The start-up, the VBE buffer, the drivers and the routed decoder are
+simulated on their extractions too. The amplifier is drawn and signed off on its own, and the
+macro's figures simulate its schematic, because with its extraction every operating point of the
+macro fell to gmin stepping (an open item). The README gives each block's size, matching and own
+row.
 
 .. figure:: bandgap_core.png
 
    The drawn core.
+
+.. figure:: bandgap_amp.png
+
+   The error amplifier: the input pair in four common-centroid rows under the compensation
+   capacitor, the stacked load above.
+
+.. figure:: bandgap_startup.png
+
+   The start-up: transistors on the left, the sense and shunt resistor units on the right.
+
+.. figure:: vbe_buffer.png
+
+   The VBE buffer: the PMOS sources above, the input pair with the vb dummy gate below.
+
+.. figure:: mode_drivers.png
+
+   The mode drivers.
 
 Departures from the specification
 =================================

@@ -261,12 +261,13 @@ Review of the drawn core, the model and the views
        100%, where the kick stays on. No run sampled it.
      - serious
      - The pull-up copies the core current through the stacked replica's gate, with a weak
-       trickle of six W 0.42, L 16 devices beside it, and the threshold device is an
-       nfet_01v8_lvt in moderate inversion with a pnp shunt on the sense node for the hot corners.
-       The release point still follows the supply through the trickle.
-     - startup_release at every corner and crossing (68.1 to 88.3%, extracted core); release and
-       startup benches over 30 samples at ss_high_cold in ``make crossings`` (87.20 to 89.75%,
-       settling at most 29.7 us)
+       trickle beside it that a detector on the sense node switches off before the release (R20),
+       and the threshold device is an nfet_01v8_lvt in moderate inversion with a pnp shunt on the
+       sense node for the hot corners.
+     - startup_release at every corner and crossing (67.7 to 87.3% on the extracted macro with
+       the start-up's first layout, design note on the start-up release and the supply); the
+       30-sample record at ss_high_cold is still to be made (``crossings_rerun`` in
+       ``signoff/pending``)
    * - R15
      - Leaving the VBE test mode with the pad loaded pulls vref up to 91 mV low, because the
        buffer's turn-on and turn-off reach the core through node a. A run on the stacked design
@@ -379,9 +380,11 @@ Review of the stacked design
      - The crossings record predated the input pair's widening to W 240 um. Power-up from a 1 us
        ramp at ss, 1.98 V, -20 C with res and cap low peaked at 0.655 V.
      - minor
-     - ``make crossings`` runs again with every block extracted, with the power-up peak and psrr
-       over 30 samples at ss_high_cold and sf_low_cold.
-     - design note "Crossings of the specification's ranges"
+     - ``make crossings`` runs every bench at the seven crossings, then the release, the power-up
+       peak and psrr over 30 samples at ss_high_cold and the peak and psrr over 30 samples at
+       sf_low_cold. The run on the drawn design is still to be made; its power-up peak at
+       ss_high_cold read 0.618 V on the extracted core (design note on the vb dummy gate).
+     - ``crossings_rerun`` in ``signoff/pending``
 
 Findings of the stacked design
 ------------------------------

@@ -107,17 +107,6 @@ proc pair_row {x y order tracks inner} {
     return [dict create right [dict get $last right] top [expr {[dict get $first top] + 1.21}]]
 }
 
-# one finger, drawn once, to learn its width
-proc finger_width {model sized} {
-    global size
-    lassign [dict get $size $sized] w l nf
-    set b [device ${sized}_probe sky130_fd_pr__$model \
-        [list w [expr {double($w) / $nf}] l $l nf 1 guard 0 topc 1 botc 0 full_metal 1] 0 0]
-    select cell ${sized}_probe
-    delete
-    return [expr {[lindex $b 2] - [lindex $b 0]}]
-}
-
 # the row's width fixes the ring and the right-hand lanes before any row is drawn
 set row_w [expr {14 * [finger_width nfet_01v8_lvt Mina] + 13 * $finger_gap}]
 set fx0 [expr {$pair_x0 + $ring_width + $ring_margin}]

@@ -129,6 +129,17 @@ proc mos {name model x y {sized ""}} {
     return [mos_pins $kind $b]
 }
 
+# one finger, drawn once, to learn its width
+proc finger_width {model sized} {
+    global size
+    lassign [dict get $size $sized] w l nf
+    set b [device ${sized}_probe sky130_fd_pr__$model \
+        [list w [expr {double($w) / $nf}] l $l nf 1 guard 0 topc 1 botc 0 full_metal 1] 0 0]
+    select cell ${sized}_probe
+    delete
+    return [expr {[lindex $b 2] - [lindex $b 0]}]
+}
+
 # tap strip of diffusion, local interconnect and metal1
 proc tap {type x1 y1 x2 y2} {
     if {$type eq "n"} { lassign {nsd nsc} diffusion contact } else { lassign {psd psc} diffusion contact }

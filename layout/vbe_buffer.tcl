@@ -263,17 +263,6 @@ proc pair_row {x y order bars} {
         y2 [expr {[dict get $first top] + 0.45 + 0.6 * ([llength $bars] - 1) + 0.16}]]
 }
 
-# one finger, drawn once, to learn its width
-proc finger_width {model sized} {
-    global size
-    lassign [dict get $size $sized] w l nf
-    set b [device ${sized}_probe sky130_fd_pr__$model \
-        [list w [expr {double($w) / $nf}] l $l nf 1 guard 0 topc 1 botc 0 full_metal 1] 0 0]
-    select cell ${sized}_probe
-    delete
-    return [expr {[lindex $b 2] - [lindex $b 0]}]
-}
-
 # the PMOS source rows set the block's width: 13 fingers, dummies included
 set inner_w [expr {13 * [finger_width pfet_01v8_lvt M21] + 12 * $finger_gap}]
 set x0 [expr {$ring_width + $ring_margin}]

@@ -34,11 +34,12 @@ change between the two normal codes never disturbs the core.
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/bandgap.toml` at commit 93a54ae (`bash .ci/run` on
-a clean clone, verdict SIGNOFF PASS). Every deck simulates the core from its layout extraction
-(capacitance only), the amplifier, start-up, VBE buffer and drivers from their schematics and the
-decoder from the netlist of its flow's final routed database, so signoff labels each row "on the
-schematic". Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C), ff_hot (ff, 1.98 V, 100 C).
+Figures from the CI run of `signoff run signoff/bandgap.toml` at commit CI_COMMIT (`bash .ci/run` on
+a clean clone, verdict CI_VERDICT). Every deck simulates the core, the start-up, the VBE buffer, the
+drivers and the routed decoder from their layout extractions (capacitance only), and the amplifier
+from its schematic (`amp_extracted_in_macro` in `signoff/pending`), so signoff labels each row "on
+the schematic". The netlist column says "macro" for that set. Corners: tt (1.8 V, 27 C), ss_cold
+(ss, 1.4 V, -20 C), ff_hot (ff, 1.98 V, 100 C).
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
@@ -161,14 +162,14 @@ and port, pex, and one row on the block alone, simulated on its extraction. The 
 GDS from the flow is its layout (`scripts/decoder_gds.py` draws each pin shape on its metal, design
 note on the decoder's ports), so the macro's decks simulate every block and the decoder from their
 extractions. Sizes are signoff's area figures, and the rows' figures come from
-`signoff run signoff/BLOCK.toml` at commit COMMIT_BLOCKS.
+`signoff run signoff/BLOCK.toml` at commit 8ea79ee, in the clean-clone CI run.
 
 | block | size (um) | area (um2) | matching | own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| bandgap_amp | 115.12 x 99.75 | 11483 | input pair in four rows ABBA, BAAB, BAAB, ABBA with end dummies; va and vb gate bars and risers mirrored; stacked load in two crossed rows with dummies; tail devices together; compensation MIM (2 x 3 units of 30 um) over the pair and load | input offset in a unity-gain servo, at most 0.1 mV | AMP_TT | AMP_SS | AMP_FF |
-| bandgap_startup | STARTUP_SIZE | STARTUP_AREA | replica stack beside its cascode, the copy beside it; Msense at the row's end beside the sense units; kick and hold stacks side by side; Rsense and Rshunt as 20.4 um units in two rows with end dummies, Rkick as two units with dummies; Ckick over the shunt units | gate-source voltage of the forced mirror gates where the kick falls below 1 uA, 0.50 to 0.95 V | SU_TT | SU_SS | SU_FF |
-| vbe_buffer | 177.82 x 117.04 | 20834 | M17, M18 and the vb dummy gate M32 interleaved in two mirrored rows of 39 fingers with one centroid and end dummies; vin and vmatch routed as mirror images; PMOS sources interdigitated in four rows with dummies; M23/M24, M19/M20 and M27/M28 interdigitated; the pad's transmission gate beside the pad port | offset in VBE mode on pnp inputs, at most 0.5 mV | BUF_TT | BUF_SS | BUF_FF |
-| mode_drivers | 16.86 x 22.86 | 385 | none needed: the delay stage, its gate capacitor and the four inverters, compact | disable delay at -20, 27 and 100 C, at least 100 ns | DRV_TT | DRV_SS | DRV_FF |
+| bandgap_amp | 115.12 x 99.75 | 11483 | input pair in four rows ABBA, BAAB, BAAB, ABBA with end dummies; va and vb gate bars and risers mirrored; stacked load in two crossed rows with dummies; tail devices together; compensation MIM (2 x 3 units of 30 um) over the pair and load | input offset in a unity-gain servo, at most 0.1 mV | 0.0180 mV | 0.0227 mV | 0.0222 mV |
+| bandgap_startup | 118.90 x 64.04 | 7652 | replica stack beside its cascode, the copy beside it; Msense at the row's end beside the sense units; kick and hold stacks side by side; Rsense and Rshunt as 20.4 um units in two rows with end dummies, Rkick as two 22.5 um units with dummies; Ckick over the shunt units | gate-source voltage of the forced mirror gates where the kick falls below 1 uA, 0.50 to 0.95 V | 0.712 V | 0.840 V | 0.573 V |
+| vbe_buffer | 177.82 x 117.04 | 20834 | M17, M18 and the vb dummy gate M32 interleaved in two mirrored rows of 39 fingers with one centroid and end dummies; vin and vmatch routed as mirror images; PMOS sources interdigitated in four rows with dummies; M23/M24, M19/M20 and M27/M28 interdigitated; the pad's transmission gate beside the pad port | offset in VBE mode on pnp inputs, at most 0.5 mV | 0.170 mV | 0.188 mV | 0.151 mV |
+| mode_drivers | 16.86 x 22.73 | 385 | none needed: the delay stage, its gate capacitor and the four inverters, compact | disable delay at -20, 27 and 100 C, at least 100 ns | 220.6 ns (-20 C) | 460.2 ns (-20 C) | 164.9 ns (-20 C) |
 | mode_decoder | 42.32 x 43.52 | | placed and routed by the flow | (logic bench, reset test and flow rows in the macro) | | | |
 
 Pictures of the drawn blocks are in `doc/` (`make layout-png`).
@@ -221,18 +222,18 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | command | what it does |
 |---|---|
 | `bash .ci/run` | installs the packages, builds everything from source and runs the tests (CI) |
-| `make test` | the test command: unit tests, then `signoff run` on `signoff/bandgap_core.toml` and on `signoff/bandgap.toml` |
+| `make test` | the test command: unit tests, then `signoff run` on each drawn block's configuration and on `signoff/bandgap.toml` |
 | `make sim BENCH=function CORNER=tt` | one bench at one corner while designing |
 | `make drift-tc CORNER=tt` | the drift deck on the kit's `libs.tech/ngspice` set |
-| `make layout` | draws the core in Magic into `build/layout/` |
+| `make layout` | draws every block in Magic into `build/layout/`, and copies the routed decoder's GDS there |
 | `make flow` | the decoder through the OpenROAD flow into `build/flow/` |
 | `make model` | compiles the Verilog-A model into `build/model/bandgap.osdi` |
 | `make datasheet-plots` | draws the datasheet's curves from the run folders of the last `signoff run` |
 | `make signoff-core` | `signoff run signoff/bandgap_core.toml`: the drawn core alone, with DRC, LVS, pex, its own row and the planted layout fault |
-| `make layout-png` | writes `doc/bandgap_core.png` from the built GDS |
+| `make layout-png` | writes a picture of each drawn block into `doc/` from the built GDS |
 | `make mismatch-budget` | each device group's share of the output's sigma beside the 30-sample figure (outside CI) |
 | `make mismatch-long` | the mismatch deck with 300 fixed-seed samples at tt, and its 3-sigma spread (outside CI) |
-| `make crossings` | the short benches at the six crossings of the ranges, logged in `build/crossings/` (outside CI) |
+| `make crossings` | the short benches at the seven crossings of the ranges, and mismatch where the start-up and the amplifier are nearest their limits, logged in `build/crossings/` (outside CI) |
 
 A whole CI run (`bash .ci/run` on a clean clone at 93a54ae) took 1028 s of wall time on 8 cores,
 of which the spec check of `signoff/bandgap.toml` took 728 s and its three planted faults 229 s.
@@ -247,15 +248,16 @@ minutes.
 |---|---|
 | `cells/*.sch`, `cells/*.sym` | xschem schematics and symbols of the leaf cells, with the reason for each size beside its device |
 | `cells/bandgap_top.spice` | the hard macro, hand-written SPICE joining the blocks |
-| `layout/bandgap_core.tcl` | the core's layout, drawn in Magic from the kit's device generators |
-| `doc/bandgap_core.png` | picture of the drawn core, written by `scripts/layout_png.py` |
+| `layout/*.tcl` | one layout script for each block, drawn in Magic from the kit's device generators, and `layout/draw.tcl`, the drawing procedures that they share |
+| `doc/*.png` | a picture of each drawn block, written by `scripts/layout_png.py` |
 | `rtl/mode_decoder.sv` | the mode decoder, mapped by `rtl/mode_decoder.ys` to sky130_fd_sc_hd cells |
 | `flow/` | the decoder's OpenROAD flow script, configuration and constraints, and the Tcl that times the routed decoder |
 | `scripts/decoder_spice.py` | writes the routed decoder as a SPICE netlist of the kit's cells |
+| `scripts/decoder_gds.py` | copies the routed decoder's GDS for sign-off, with its pin shapes drawn on their metal |
 | `model/bandgap.va` | the Verilog-A model of the output |
 | `benches/` | one ngspice deck for each group of figures, and the decoder's Icarus testbenches |
 | `measure/` | measurement code called from the decks' post scripts (drift, settling, loop gain, modes, mismatch budget) and the model's fit |
-| `signoff/` | the configurations of the macro and of the drawn core, the locked limits and the list of open items |
+| `signoff/` | the configurations of the macro and of each drawn block, the locked limits and the list of open items |
 | `crossings/` | the configuration of the crossings of the ranges, which CI does not run |
 | `benches/mismatch_budget.toml` | the configuration of the mismatch budget, which CI does not run |
 | `tests/` | unit tests, their inputs (`tests/cases/`) and planted faults (`tests/faults/`) |

@@ -41,6 +41,17 @@ alone. Note that `signoff sim` judges every row of a printed figure at the corne
 vref_typical (0.594 to 0.606 V, tt only in the specification) is also printed against each
 crossing. It is met at all six.
 
+## With every block drawn
+
+`make crossings` now makes its runs in one call of `signoff sim` over every bench and every
+crossing, then its mismatch runs, and adds the crossing sf_high_cold (sf, 1.98 V, -20 C, res and
+cap low), where the release sits latest. The whole pass was not run on the drawn design. What was
+run is recorded in the design notes on the start-up release and the supply (the release at every
+crossing on the extracted macro), on entering and leaving the VBE test mode (the VBE-mode
+excursion at every crossing, with the buffer on its schematic) and on the vb dummy gate (the
+power-up peak at ss_high_cold and ff_hot). The rest stands as `crossings_rerun` in
+`signoff/pending`.
+
 ## Results
 
 Every figure comes from the extracted core, with the other blocks from their schematics, as in
