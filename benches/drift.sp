@@ -20,6 +20,10 @@ cpad vbe_pad 0 50p
 * fixture's core gets them too, because without them every point on the extracted core fell back
 * to gmin stepping.
 .nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.xstartup.sense)=0.68 v(fixture_vref)=0.6 v(fixture_va)=0.65 v(fixture_vb)=0.65 v(xstartup_copy.sense)=0.68
+* the stacks' mid nodes, the mirror gates and the released start-ups, as in the model bench; without
+* them a Newton step of some points strayed far enough to overflow res_xhigh_po's model
+.nodeset v(xdut.xcore.ma)={vdd - 0.06} v(xdut.xcore.mb)={vdd - 0.06} v(xdut.xcore.mo)={vdd - 0.06} v(xdut.xcore.mn)={vdd - 0.06} v(xdut.xcore.mc)={vdd - 0.06} v(xdut.xamp.nd_mid)={vdd - 0.06} v(xdut.xamp.vg_mid)={vdd - 0.06}
+.nodeset v(xdut.vg)={vdd - 0.7} v(xdut.vc)=0.3 v(xdut.vnb)=0.5 v(xdut.xstartup.kick)=0 v(xdut.xstartup.det)=0 v(xdut.xstartup.sw)={vdd} v(xstartup_copy.kick)=0 v(xstartup_copy.det)=0 v(xstartup_copy.sw)={vdd}
 
 * leakage fixture: copies of the blocks on vg, their vg and vc held at the macro's own
 vfixture fixture_vdd 0 dc {vdd}

@@ -211,8 +211,8 @@ proc span {rows} {
     return [list $lo $hi]
 }
 
-# input row: dummies at the ends on vss, tracks vss, tail, drain_a and drain_b, and the three gate
-# bars on metal2 above, nearest first
+# input row: dummies at the ends on vss, tracks vss, tail, drain_a, drain_b and tail_ref, and the
+# three gate bars on metal2 above, nearest first
 proc pair_row {x y order bars} {
     global finger_gap finger_count pair_gate pair_nets
     set fingers [concat pair_dummy $order pair_dummy]
