@@ -132,9 +132,12 @@ Electrical characteristics
 ==========================
 
 Every figure below is from the CI run of ``signoff run signoff/bandgap.toml`` at commit 93a54ae
-(``bash .ci/run`` on a clean clone, verdict SIGNOFF PASS). The core is simulated from its layout
-extraction and the other analog blocks from their schematics, the decoder from the netlist of its
-flow's final routed database, with 2 pF on vref and 10 MOhm and 50 pF on vbe_pad. Rows marked "model" are figures of the
+(``bash .ci/run`` on a clean clone, verdict SIGNOFF PASS), on the design before its start-up and
+VBE buffer were mended and its blocks drawn. The core is simulated from its layout extraction and
+the other analog blocks from their schematics, the decoder from the netlist of its flow's final
+routed database, with 2 pF on vref and 10 MOhm and 50 pF on vbe_pad. The README's table of results
+gives the figures of the drawn design, from the CI run at commit 8ea79ee, with every block but the
+amplifier extracted; this table is to follow it. Rows marked "model" are figures of the
 Verilog-A model fitted at the corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C,
 resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low).
 
@@ -539,7 +542,8 @@ drift reads 15.4 to 16.0 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K)
 and ff_hot. Both are held to 80 ppm/C at every corner.
 
 Outside the sign-off corners, at the crossings of process, supply and temperature (``make
-crossings``, figures in the design note "Crossings of the specification's ranges"), every row is
-met on the extracted core. The start-up releases at 68.1 to 88.3% of nominal current there, and at
-87.2 to 89.8% over 30 mismatch samples at ss, 1.98 V and -20 C, inside the design window of 65 to
-90% with little margin at its top.
+crossings``, figures in the design note "Crossings of the specification's ranges"), every row was
+met on the design before its blocks were drawn. On the drawn design the start-up releases at 67.7
+to 87.3% of nominal current over the three corners and seven crossings (design note on the
+start-up release and the supply); the rest of the crossings and the 30-sample records at ss, 1.98
+V, -20 C and at sf, 1.4 V, -20 C are still to be run.

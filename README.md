@@ -34,54 +34,65 @@ change between the two normal codes never disturbs the core.
 
 ## Results
 
-Figures from the CI run of `signoff run signoff/bandgap.toml` at commit CI_COMMIT (`bash .ci/run` on
-a clean clone, verdict CI_VERDICT). Every deck simulates the core, the start-up, the VBE buffer, the
-drivers and the routed decoder from their layout extractions (capacitance only), and the amplifier
-from its schematic (`amp_extracted_in_macro` in `signoff/pending`), so signoff labels each row "on
-the schematic". The netlist column says "macro" for that set. Corners: tt (1.8 V, 27 C), ss_cold
-(ss, 1.4 V, -20 C), ff_hot (ff, 1.98 V, 100 C).
+Figures from the CI run of `signoff run signoff/bandgap.toml` at commit 8ea79ee (`bash .ci/run` on
+a clean clone), whose verdict was SIGNOFF FAIL on the drift and vg_leakage rows alone (said below
+the table). Every deck simulates the core, the start-up, the VBE buffer, the drivers and the routed
+decoder from their layout extractions (capacitance only), and the amplifier from its schematic
+(`amp_extracted_in_macro` in `signoff/pending`), so signoff labels each row "on the schematic".
+The netlist column says "macro" for that set. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V,
+-20 C), ff_hot (ff, 1.98 V, 100 C).
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
-| vref_typical, output (V) | 0.594 to 0.606 | 0.59928 | | | core extracted |
-| vref_corners, output (V) | 0.588 to 0.612 | 0.59928 | 0.59943 | 0.59684 | core extracted |
-| drift, box method -20 to 100 C (ppm/C) | at most 80 | 29.7 | 30.9 | 28.7 | core extracted |
-| line, 1.4 V against 1.8 V (%) | at most 0.5 | | 0.0061 | | core extracted |
-| psrr at 1 kHz (dB) | at least 40 | 84.2 | 70.7 | 80.7 | core extracted |
-| supply_current (uA) | at most 10 | 6.97 | | | core extracted |
-| supply_current on the schematic core (uA) | at most 10 | 7.08 | | | schematic |
-| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 40.7 | 62.4 | 26.7 | core extracted |
-| phase_margin of the core loop (deg) | at least 45 | 58.0 | 51.0 | 65.1 | core extracted |
-| test_pad error in VBE mode (mV) | at most 3 | 0.161 | 0.187 | 0.132 | core extracted |
-| buffer_phase_margin (deg) | at least 45 | 75.5 | 75.7 | 75.8 | core extracted |
-| mismatch, sigma over mean of 30 samples (stretch) | at most 0.5% | 0.4997% | | | core extracted |
-| iddq (nA, stretch) | at most 50 | | | 4.63 | core extracted |
-| modes: output in codes 00, 01 and 11 (V) | 0.588 to 0.612 | 0.59928 | 0.59940 | 0.59684 | core extracted |
-| modes: recovery from IDDQ to 1% (us) | at most 100 | 33.9 | 54.7 | 20.9 | core extracted |
-| modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.003 | 0.016 | 0.002 | core extracted |
-| modes: disable delay after code 10 appears (ns) | at least 100 | 255 | 443 | 251 | core extracted |
-| start-up, worst of 30 mismatch samples (us) | at most 100 | 41.7 | 63.1 | 28.2 | core extracted |
-| start-up release, share of nominal current on the replica (%) | 65 to 90 | 78.6 | 77.5 | 87.7 | core extracted |
-| start-up peak, 1 us ramp and 10 us return after a collapse (V) | at most 0.66 | 0.5993 | 0.5990 | 0.6277 | core extracted |
-| start-up peak, 10 us ramp and 1 us return, worst of 30 mismatch samples (V) | at most 0.66 | 0.6038 | 0.6041 | 0.6293 | core extracted |
-| net leakage onto vg at 100 C (nA) | at most 1 | | | 0.0082 | core extracted |
-| model_agreement, model against transistors, -20 to 100 C at 1.8 V (mV) | at most 1 | 0.148 | 0.074 | 0.217 | model, core extracted |
-| model_vref, the model's output at 27 C (V) | 0.588 to 0.612 | 0.59935 | 0.59973 | 0.59893 | model |
+| vref_typical, output (V) | 0.594 to 0.606 | 0.59928 |  |  | macro |
+| vref_corners, output (V) | 0.588 to 0.612 | 0.59928 | 0.59943 | 0.59684 | macro |
+| drift, box method -20 to 100 C (ppm/C) | at most 80 | 29.7 | 30.9 | 28.7 | macro, 4dce3f7 |
+| line, 1.4 V against 1.8 V (%) | at most 0.5 |  | 0.0061 |  | macro |
+| psrr at 1 kHz (dB) | at least 40 | 87.1 | 70.9 | 82.8 | macro |
+| supply_current (uA) | at most 10 | 7.06 |  |  | macro |
+| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 37.7 | 61.8 | 31.8 | macro |
+| phase_margin of the core loop (deg) | at least 45 | 60.5 | 54.7 | 66.4 | macro |
+| test_pad error in VBE mode (mV) | at most 3 | 0.168 | 0.208 | 0.130 | macro |
+| buffer_phase_margin (deg) | at least 45 | 74.2 | 74.5 | 74.3 | macro |
+| mismatch, sigma over mean of 30 samples (stretch) | at most 0.5% | 0.4719% |  |  | macro |
+| iddq (nA, stretch) | at most 50 |  |  | 6.27 | macro |
+| modes: output in code 00 (V) | 0.588 to 0.612 | 0.59928 | 0.59940 | 0.59684 | macro |
+| modes: output in code 01 (V) | 0.588 to 0.612 | 0.59928 | 0.59943 | 0.59684 | macro |
+| modes: output in code 11 (V) | 0.588 to 0.612 | 0.59928 | 0.59944 | 0.59684 | macro |
+| modes: recovery from IDDQ to 1% (us) | at most 100 | 34.7 | 56.1 | 24.0 | macro |
+| modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.124 | 0.014 | 0.047 | macro |
+| modes: excursion on entering and leaving code 01 (%) | at most 1 | 0.515 | 0.594 | 0.463 | macro |
+| modes: disable delay after code 10 appears (ns) | at least 100 | 263 | 466 | 245 | macro |
+| start-up, worst of 30 mismatch samples (us) | at most 100 | 39.0 | 62.7 | 34.0 | macro |
+| start-up level before the collapse, 30 samples (V) | 0.588 to 0.612 | 0.5918 to 0.6062 | 0.5913 to 0.6073 | 0.5898 to 0.6029 | macro |
+| start-up level after the return, 30 samples (V) | 0.588 to 0.612 | 0.5918 to 0.6061 | 0.5906 to 0.6066 | 0.5898 to 0.6029 | macro |
+| start-up return after a collapse, worst of 30 samples (us) | at most 100 | 35.6 | 54.0 | 20.7 | macro |
+| start-up release, share of nominal current, one copy (%) | 65 to 90 | 76.1 | 79.6 | 80.8 | macro |
+| start-up peak, 1 us ramp and 10 us return after a collapse (V) | at most 0.66 | 0.5993 | 0.5990 | 0.6439 | macro |
+| start-up peak, 10 us ramp and 1 us return, worst of 30 mismatch samples (V) | at most 0.66 | 0.6062 | 0.6073 | 0.6475 | macro |
+| net leakage onto vg (nA) | at most 1 | 0.0040 | 0.0024 | 0.0055 | macro, 4dce3f7 |
+| buffer loop's operating point, output (V) | 0.588 to 0.612 | 0.59928 | 0.59943 | 0.59684 | macro |
+| buffer loop's operating point, pad against va (mV) | at most 3 | 0.168 | 0.208 | 0.130 | macro |
+| model_agreement, model against transistors, -20 to 100 C at 1.8 V (mV) | at most 1 | 0.147 | 0.074 | 0.216 | model, macro |
+| model_vref, the model's output at 27 C (V) | 0.588 to 0.612 | 0.59935 | 0.59972 | 0.59893 | model |
 | model_drift, the model's drift (ppm/C) | at most 80 | 32.9 | 32.4 | 33.4 | model |
 | model_drift_kit_tc, drift with tc1 = -1.47e-3/K (ppm/C) | at most 80 | 15.8 | 16.1 | 15.5 | model |
 | model_drift_line_tc, drift with tc1 = -2.47e-3/K (ppm/C) | at most 80 | 29.6 | 30.2 | 29.1 | model |
-| logic_bench, failed checks of the decoder testbench | at most 0 | 0 | | | RTL |
-| logic_reset, decoder outputs unknown after reset | at most 0 | 0 | | | RTL |
-| flow_slack_slow, worst setup or hold slack, 5% derate (ns) | at least 0 | 0.858 | | | routed decoder |
-| flow_slack_fast, the same at the fast Liberty (ns) | at least 0 | 0.085 | | | routed decoder |
-| flow_violations, detailed-routing violations | at most 0 | 0 | | | routed decoder |
+| logic_bench, failed checks of the decoder testbench | at most 0 | 0 |  |  | RTL |
+| logic_reset, decoder outputs unknown after reset | at most 0 | 0 |  |  | RTL |
+| flow_slack_slow, worst setup or hold slack, 5% derate (ns) | at least 0 | 0.858 |  |  | routed decoder |
+| flow_slack_fast, the same at the fast Liberty (ns) | at least 0 | 0.085 |  |  | routed decoder |
+| flow_violations, detailed-routing violations | at most 0 | 0 |  |  | routed decoder |
 
-The schematic supply current comes from `signoff sim signoff/bandgap.toml supply --corner tt
---schematic` at the same commit, outside CI; the specification binds it on both netlists.
+That CI run voided the drift runs at every corner: a Newton step of some points strayed far enough
+to overflow res_xhigh_po's model, which ngspice reports as an error. The drift deck then gained
+nodesets on the stacks' mid nodes, the mirror gates and the released start-ups, and the drift and
+leakage figures above come from `signoff sim signoff/bandgap.toml drift` at 4dce3f7. The supply
+current on the schematic core (7.08 uA at 93a54ae) was not read again on the drawn design.
 
 The rows down from modes are the project's own. The start-up peak rows read the output's largest
 value. At tt and ss_cold it is the output's final value within a few millivolts, and at ff_hot the
-kick overshoots the branch current and vref peaks about 31 mV above its final value, 31 mV under
+kick overshoots the branch current and vref peaks about 47 mV above its final value, 12 mV under
 the limit. The signed-off model set drops the body temperature coefficient of res_xhigh_po, so
 `make drift-tc` runs the drift deck on the kit's `libs.tech/ngspice` set (tc1 = -1.47e-3/K) with
 the schematic core. At commit 93a54ae it read 14.4 ppm/C at tt, 27.8 ppm/C at ss_cold (one point of
@@ -96,7 +107,7 @@ replica are stacks of two L = 20 um devices, because the kit's models end at L =
 mirror's current error falls as 1 / L, and the input pair is W = 240 um, L = 6.5 um. Over 300
 fixed-seed samples at tt on the extracted core, `make mismatch-long` at a0cd9ce reads 0.434% sigma
 over mean, a 3-sigma spread of 1.30% against the specification's 1.5%. The 30-sample row meets its
-0.5% with almost no margin (0.4997% in the CI run), and thirty samples estimate sigma only to
+0.5% with little margin (0.4719% in the CI run at 8ea79ee), and thirty samples estimate sigma only to
 about 13%, so the 300-sample figure is the one that judges the design. `make mismatch-budget` gives
 0.452% in all and puts 48% of the variance in the core mirrors (`doc/notes/mismatch-budget.md`,
 `doc/notes/mismatch-stretch.md`).
@@ -104,7 +115,8 @@ about 13%, so the 300-sample figure is the one that judges the design. `make mis
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and each must turn a passing
-item into a failing one. All four were caught in the CI run at 93a54ae.
+item into a failing one. All four were caught in the CI runs at 8ea79ee (the three of the macro in
+543 s) and at 93a54ae.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -235,12 +247,12 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make mismatch-long` | the mismatch deck with 300 fixed-seed samples at tt, and its 3-sigma spread (outside CI) |
 | `make crossings` | the short benches at the seven crossings of the ranges, and mismatch where the start-up and the amplifier are nearest their limits, logged in `build/crossings/` (outside CI) |
 
-A whole CI run (`bash .ci/run` on a clean clone at 93a54ae) took 1028 s of wall time on 8 cores,
-of which the spec check of `signoff/bandgap.toml` took 728 s and its three planted faults 229 s.
-Most of the spec check goes to the 30-sample start-up rows on the extracted core, whose settling
-and peak now come from one deck and one set of samples. On a 2-core machine the same work would take
-roughly four times as long (an estimate from the CPU time, not a run), within CI's limit of 120
-minutes.
+A whole CI run (`bash .ci/run` on a clean clone at 8ea79ee) took about 31 minutes of wall time on
+8 cores, against the 25 minutes that keep a 2-core machine within CI's limit of 120 minutes: the
+spec check of `signoff/bandgap.toml` took 1150 s and its three planted faults 543 s. With the drawn
+blocks every operating point of the macro is slower, the drift deck takes about 9 minutes a corner
+and the model bench about as long, and the fault on the amplifier's load reruns the model bench at
+every corner. The time stands as `ci_time` in `signoff/pending`.
 
 ## Layout of the project
 
