@@ -172,8 +172,9 @@ configuration in `signoff/`, of kind analog with the three sign-off corners, whi
 whole: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS match of every device
 and port, pex, and one row on the block alone, simulated on its extraction. The decoder's routed
 GDS from the flow is its layout (`scripts/decoder_gds.py` draws each pin shape on its metal, design
-note on the decoder's ports), so the macro's decks simulate every block and the decoder from their
-extractions. Sizes are signoff's area figures, and the rows' figures come from
+note on the decoder's ports). The macro's decks simulate every block and the decoder from their
+extractions, except the amplifier, whose schematic they keep (`amp_extracted_in_macro` in
+`signoff/pending`). Sizes are signoff's area figures, and the rows' figures come from
 `signoff run signoff/BLOCK.toml` at commit 8ea79ee, in the clean-clone CI run.
 
 | block | size (um) | area (um2) | matching | own row | tt | ss_cold | ff_hot |

@@ -17,3 +17,9 @@ Tried and not kept:
 
 The amplifier is drawn and signed off on its own (`signoff/bandgap_amp.toml`), and the macro's
 decks simulate it from its schematic, which `signoff/pending` lists.
+
+With the amplifier on its schematic, the drift deck still voided its runs in a CI run at 8ea79ee:
+a Newton step of some points strayed far enough to overflow res_xhigh_po's model, which ngspice
+reports as an error. Nodesets on the stacks' mid nodes, the mirror gates and the released
+start-ups, as the model bench has, removed it: the deck then took about 9 minutes a corner and
+solved no point again (29.7, 30.9 and 28.7 ppm/C at tt, ss_cold and ff_hot at 4dce3f7).
