@@ -50,14 +50,7 @@ set riser_y [dict create va {} vb {} vg {} nd {} tail_left {} tail_right {}]
 proc pair_row {x y order tracks inner} {
     global size finger_gap finger_count pair_nets lane riser_y ring_x
     set fingers [concat pair_dummy $order pair_dummy]
-    set pins {}
-    set xi $x
-    foreach name $fingers {
-        dict incr finger_count $name
-        set p [mos ${name}_[dict get $finger_count $name] nfet_01v8_lvt $xi $y Mina]
-        lappend pins [list $name $p]
-        set xi [expr {[dict get $p right] + $finger_gap}]
-    }
+    lassign [place_fingers nfet_01v8_lvt $x $y $fingers [dict create pair_dummy Mina Mina Mina Minb Mina]] pins xi
     set first [lindex $pins 0 1]
     set last [lindex $pins end 1]
     set track_y [dict create]

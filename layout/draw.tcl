@@ -184,19 +184,27 @@ proc interdigitate {counts} {
     return [concat $half $middle [lreverse $half]]
 }
 
-# a row of matched fingers with a dummy at either end; each track is a metal2 net across the row
-proc finger_row {prefix model x y order nets tracks gate} {
-    global size finger_gap finger_count
-    set fingers [concat ${prefix}_dummy $order ${prefix}_dummy]
+# a row of fingers from x, each drawn at the size of the device that sized gives for its name
+# (the name itself when sized has none); returns the pins of each finger and the x after the row
+proc place_fingers {model x y names sized} {
+    global finger_gap finger_count
     set pins {}
     set xi $x
-    foreach name $fingers {
-        set device [expr {$name eq "${prefix}_dummy" ? [lindex $order 0] : $name}]
+    foreach name $names {
+        set device [expr {[dict exists $sized $name] ? [dict get $sized $name] : $name}]
         dict incr finger_count $name
         set p [mos ${name}_[dict get $finger_count $name] $model $xi $y $device]
         lappend pins [list $name $p]
         set xi [expr {[dict get $p right] + $finger_gap}]
     }
+    return [list $pins $xi]
+}
+
+# a row of matched fingers with a dummy at either end; each track is a metal2 net across the row
+proc finger_row {prefix model x y order nets tracks gate} {
+    global size finger_gap finger_count
+    set fingers [concat ${prefix}_dummy $order ${prefix}_dummy]
+    lassign [place_fingers $model $x $y $fingers [dict create ${prefix}_dummy [lindex $order 0]]] pins xi
     set p [lindex $pins 0 1]
     set y1 [dict get $p y1]
     set y2 [dict get $p y2]

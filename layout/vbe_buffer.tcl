@@ -123,15 +123,7 @@ proc bank {prefix model x y order nets tracks {ends 1}} {
     set dummy ${prefix}_dummy
     if {$ends} { set order [concat $dummy $order $dummy] }
     set sized [lindex [lsearch -all -inline -not -exact $order $dummy] 0]
-    set pins {}
-    set xi $x
-    foreach name $order {
-        set device [expr {$name eq $dummy ? $sized : $name}]
-        dict incr finger_count $name
-        set p [mos ${name}_[dict get $finger_count $name] $model $xi $y $device]
-        lappend pins [list $name $p]
-        set xi [expr {[dict get $p right] + $finger_gap}]
-    }
+    lassign [place_fingers $model $x $y $order [dict create $dummy $sized]] pins xi
     set first [lindex $pins 0 1]
     set y1 [dict get $first y1]
     set y2 [dict get $first y2]
@@ -216,14 +208,7 @@ proc span {rows} {
 proc pair_row {x y order bars} {
     global finger_gap finger_count pair_gate pair_nets
     set fingers [concat pair_dummy $order pair_dummy]
-    set pins {}
-    set xi $x
-    foreach name $fingers {
-        dict incr finger_count $name
-        set p [mos ${name}_[dict get $finger_count $name] nfet_01v8_lvt $xi $y M17]
-        lappend pins [list $name $p]
-        set xi [expr {[dict get $p right] + $finger_gap}]
-    }
+    lassign [place_fingers nfet_01v8_lvt $x $y $fingers [dict create pair_dummy M17 M18 M17 M32 M17]] pins xi
     set first [lindex $pins 0 1]
     set row_x1 [dict get $first s]
     set row_x2 [dict get [lindex $pins end 1] d]
