@@ -1,4 +1,4 @@
-* drift: output against temperature, and leakage onto the mirror gates
+* drift: output against temperature
 .include ../cells/bandgap_top.spice
 xdut vdd 0 vref vbe_pad mode1 mode0 bandgap_top
 
@@ -16,23 +16,12 @@ rpad vbe_pad 0 10meg
 cpad vbe_pad 0 50p
 
 * Every point of the sweep is a fresh operating point, and res_xhigh_po can give a false one far
-* from the working point, so the nodesets steer each point and the control block checks it. The
-* fixture's core gets them too, because without them every point on the extracted core fell back
-* to gmin stepping.
-.nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.xstartup.sense)=0.68 v(fixture_vref)=0.6 v(fixture_va)=0.65 v(fixture_vb)=0.65 v(xstartup_copy.sense)=0.68
+* from the working point, so the nodesets steer each point and the control block checks it.
+.nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.xstartup.sense)=0.68
 * the stacks' mid nodes, the mirror gates and the released start-ups, as in the model bench; without
 * them a Newton step of some points strayed far enough to overflow res_xhigh_po's model
 .nodeset v(xdut.xcore.ma)={vdd - 0.06} v(xdut.xcore.mb)={vdd - 0.06} v(xdut.xcore.mo)={vdd - 0.06} v(xdut.xcore.mn)={vdd - 0.06} v(xdut.xcore.mc)={vdd - 0.06} v(xdut.xamp.nd_mid)={vdd - 0.06} v(xdut.xamp.vg_mid)={vdd - 0.06}
-.nodeset v(xdut.vg)={vdd - 0.7} v(xdut.vc)=0.3 v(xdut.vnb)=0.5 v(xdut.xstartup.kick)=0 v(xdut.xstartup.det)=0 v(xdut.xstartup.sw)={vdd} v(xstartup_copy.kick)=0 v(xstartup_copy.det)=0 v(xstartup_copy.sw)={vdd}
-
-* leakage fixture: copies of the blocks on vg, their vg and vc held at the macro's own
-vfixture fixture_vdd 0 dc {vdd}
-egate gate_copy 0 xdut.vg 0 1
-ecascode cascode_copy 0 xdut.vc 0 1
-vgate gate_copy fixture_vg dc 0
-xcore_copy fixture_vdd 0 fixture_vg fixture_vc fixture_va fixture_vb fixture_vref fixture_vnb 0 fixture_vdd bandgap_core
-xstartup_copy fixture_vdd 0 fixture_vg cascode_copy 0 fixture_vdd bandgap_startup
-cfixture fixture_vref 0 2p
+.nodeset v(xdut.vg)={vdd - 0.7} v(xdut.vc)=0.3 v(xdut.vnb)=0.5 v(xdut.xstartup.kick)=0 v(xdut.xstartup.det)=0 v(xdut.xstartup.sw)={vdd}
 
 .control
 set num_threads=1
@@ -51,7 +40,6 @@ let point = 0
 let retried = 0
 let failed = 0
 let rail = 0
-let fixture_hot_a = 0
 let vref_27_v = 0
 let attempt = 0
 while point < 26
@@ -61,7 +49,8 @@ while point < 26
 
   * a point off the working point is solved again from a power-up transient (optran with no
   * other method), and the default optran is restored after it: a net outside the rails marks a
-  * false solution of res_xhigh_po, and va apart from vb a loop out of regulation
+  * false solution of res_xhigh_po, va apart from vb a loop out of regulation, and vref more than
+  * 0.2 V from 0.6 V the core's second stable state (va = vb with the pnps off)
   repeat 2
     if const.attempt eq 1
       echo "point at $&const.temp_c C off the working point, solved again from a transient"
@@ -71,7 +60,7 @@ while point < 26
     op
     optran 1 1 1 100n 10u 0
     let const.rail = v(vdd) / 2
-    let outside = (abs(v(xdut.va) - const.rail) gt const.rail) + (abs(v(xdut.vb) - const.rail) gt const.rail) + (abs(v(xdut.vg) - const.rail) gt const.rail) + (abs(v(xdut.vc) - const.rail) gt const.rail) + (abs(v(vref) - const.rail) gt const.rail) + (abs(v(fixture_va) - const.rail) gt const.rail) + (abs(v(fixture_vb) - const.rail) gt const.rail) + (abs(v(fixture_vref) - const.rail) gt const.rail) + (abs(v(xdut.xstartup.sense) - const.rail) gt const.rail) + (abs(v(xstartup_copy.sense) - const.rail) gt const.rail) + (abs(v(xdut.va) - v(xdut.vb)) gt 50e-3)
+    let outside = (abs(v(xdut.va) - const.rail) gt const.rail) + (abs(v(xdut.vb) - const.rail) gt const.rail) + (abs(v(xdut.vg) - const.rail) gt const.rail) + (abs(v(xdut.vc) - const.rail) gt const.rail) + (abs(v(vref) - const.rail) gt const.rail) + (abs(v(xdut.xstartup.sense) - const.rail) gt const.rail) + (abs(v(xdut.va) - v(xdut.vb)) gt 50e-3) + (abs(v(vref) - 0.6) gt 0.2)
     if outside eq 0
       break
     end
@@ -86,9 +75,6 @@ while point < 26
   if const.temp_c eq 27
     let const.vref_27_v = v(vref)
   end
-  if const.temp_c eq 100
-    let const.fixture_hot_a = i(vgate)
-  end
   setplot const
   let point = point + 1
 end
@@ -101,10 +87,8 @@ setscale temperature
 if const.failed eq 0
   wrdata drift.txt vref
 end
-let vg_leak_na = abs(1e9 * const.fixture_hot_a)
 let vref_27_v = const.vref_27_v
 let retried_points = const.retried
-echo "vg_leak_na = $&vg_leak_na"
 echo "vref_27_v = $&vref_27_v"
 echo "retried_points = $&retried_points"
 .endc

@@ -107,10 +107,11 @@ def macro_lines(environment, title, supply):
 
 
 # a point off the working point is solved again from a power-up transient, as in the drift deck:
-# a net outside the rails marks a false solution of res_xhigh_po, and va apart from vb a loop out
-# of regulation; a point still off leaves no table
+# a net outside the rails marks a false solution of res_xhigh_po, va apart from vb a loop out of
+# regulation, and vref more than 0.2 V from 0.6 V the core's second stable state (va = vb with the
+# pnps off); a point still off leaves no table
 OFF_WORKING_POINT = " + ".join([f"(abs(v({net}) - const.rail) gt const.rail)" for net in ("xdut.va", "xdut.vb", "xdut.vg", "xdut.vc", "vref", "xdut.xstartup.sense")]
-                               + ["(abs(v(xdut.va) - v(xdut.vb)) gt 50e-3)"])
+                               + ["(abs(v(xdut.va) - v(xdut.vb)) gt 50e-3)", "(abs(v(vref) - 0.6) gt 0.2)"])
 
 
 def checked_sweep(setting, values, table):
@@ -149,18 +150,27 @@ def checked_sweep(setting, values, table):
     return lines
 
 
+# the model's line term is a straight-line fit, which eleven checked points over the supply range
+# hold as well as a finer grid; each point is a full operating point of the macro
+SUPPLIES = np.round(np.linspace(1.98, 1.40, 11), 3)
+# the macro's temperature sweep is split among this many runs, side by side
+TRANSISTOR_RUNS = 2
+
+
 def line_deck(environment):
     lines = macro_lines(environment, "model: output against supply at the corner's temperature", "{vdd}")
-    supplies = np.round(np.arange(1.98, 1.3999, -0.02), 3)
-    lines += [CONTROL_HEAD.rstrip("\n"), *checked_sweep("alter vsupply dc =", supplies, "line.txt"), ".endc", ".end"]
+    lines += [CONTROL_HEAD.rstrip("\n"), *checked_sweep("alter vsupply dc =", SUPPLIES, "line.txt"), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def transistor_deck(environment):
-    lines = macro_lines(environment, "model: the macro on transistors against temperature at 1.8 V", VDD)
+def sweep_temperatures():
     start, stop, step = (float(word) for word in SWEEP.split())
-    temperatures = np.arange(start, stop + step / 2, step)
-    lines += [CONTROL_HEAD.rstrip("\n"), *checked_sweep("option temp =", temperatures, "transistors.txt"), ".endc", ".end"]
+    return np.arange(start, stop + step / 2, step)
+
+
+def transistor_deck(environment, temperatures, table):
+    lines = macro_lines(environment, "model: the macro on transistors against temperature at 1.8 V", VDD)
+    lines += [CONTROL_HEAD.rstrip("\n"), *checked_sweep("option temp =", temperatures, table), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -189,16 +199,25 @@ def main(folder):
     folder.mkdir(parents=True, exist_ok=True)
     groups = model.core_devices(model.subckt_lines(Path(environment["netlist"]).read_text(), "bandgap_core"))
 
-    # the macro's sweep is the longest run and needs nothing fitted, so it runs beside the fits
-    transistors = run(folder, "transistors", transistor_deck(environment), background=True)
+    # the macro's sweeps are the longest runs and need nothing fitted, so they run beside the fits:
+    # the temperature sweep in interleaved parts, and the supply sweep
+    temperatures = sweep_temperatures()
+    parts = [f"transistors{index}" for index in range(TRANSISTOR_RUNS)]
+    macro_runs = {name: run(folder, name, transistor_deck(environment, temperatures[index::TRANSISTOR_RUNS], f"{name}.txt"),
+                            background=True) for index, name in enumerate(parts)}
+    macro_runs["line"] = run(folder, "line", line_deck(environment), background=True)
     try:
-        parameters = fit(folder, environment, groups)
+        parameters = fit(folder, environment, groups, lambda: finish(folder, "line", macro_runs.pop("line")))
+        for name in parts:
+            finish(folder, name, macro_runs.pop(name))
     except Exception:
-        transistors.kill()
-        transistors.wait()
+        for process in macro_runs.values():
+            process.kill()
+            process.wait()
         raise
-    finish(folder, "transistors", transistors)
-    macro = read_table(folder / "transistors.txt", ["sweep", "vref"])
+    tables = [read_table(folder / f"{name}.txt", ["sweep", "vref"]) for name in parts]
+    order = np.argsort(np.concatenate([table["sweep"] for table in tables]))
+    macro = {key: np.concatenate([table[key] for table in tables])[order] for key in ("sweep", "vref")}
 
     # compile and run the model: fitted, and with the kit's resistor coefficients
     osdi = folder / "bandgap.osdi"
@@ -229,8 +248,9 @@ def main(folder):
     show("transistor_drift_ppm", figures.box_drift_ppm(macro["sweep"], macro["vref"]))
 
 
-def fit(folder, environment, groups):
-    """Model parameters from the block runs alone."""
+def fit(folder, environment, groups, line_finished):
+    """Model parameters from the block runs, and the line term from the macro's supply sweep
+    once line_finished() has waited for it."""
     run(folder, "resistors", resistor_deck(environment, groups))
     table = read_table(folder / "resistors.txt", ["temp-sweep", "i(vva)", "i(vvb)", "i(vqb)", "i(vvref)"])
     celsius = table["temp-sweep"]
@@ -275,7 +295,7 @@ def fit(folder, environment, groups):
         raise MeasureError("the amplifier servo left more than 1 nA on its output")
     vos, vos_tc = linear(table["temp-sweep"], table["offset"])
 
-    run(folder, "line", line_deck(environment))
+    line_finished()
     table = read_table(folder / "line.txt", ["sweep", "vref"])
     supply, vref = table["sweep"], table["vref"]
     if not (np.all(vref > 0.4) and np.all(vref < 0.8)):

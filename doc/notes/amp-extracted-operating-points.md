@@ -23,3 +23,43 @@ a Newton step of some points strayed far enough to overflow res_xhigh_po's model
 reports as an error. Nodesets on the stacks' mid nodes, the mirror gates and the released
 start-ups, as the model bench has, removed it: the deck then took about 9 minutes a corner and
 solved no point again (29.7, 30.9 and 28.7 ppm/C at tt, ss_cold and ff_hot at 4dce3f7).
+
+## Where Newton fails
+
+A second look, with the decks' own netlists copied out of `signoff sim` run folders at tt and
+run by hand in ngspice (a time-boxed diagnosis, outside CI):
+- No operating point of the macro converges by Newton alone, on any netlist. A `dc temp` sweep
+  from -20 to -19 C in 0.25 C steps, each point starting from its neighbour's solution, fell to
+  gmin stepping at every point, with `itl2` raised to 2000, with reltol loosened to 1e-2 or vntol
+  to 1e-4 (as a probe only), and with Sparse 1.3 in place of KLU. So it is not a poor starting
+  point or a tolerance: Newton does not settle.
+- The start-up is the block that Newton cannot settle. With every block extracted but the
+  start-up left out (dis and en from sources, the resistor bodies made linear to run faster),
+  the same sweep converged at every point in about 29 iterations. With the start-up on its
+  schematic it failed again. Taking out its kick path (Mkg1 to Mkg3, Rkick, Mkc1 and Mkc2, Mhold,
+  Ckick, Mlim1 and Mlim2, Mup1 and Mup2) left one gmin stepping in five points; taking out only
+  the pull-up into the kick node (Mup and Mlim) left two, and only the vg stack (Mkg, Rkick)
+  three. Resistors of 1 GOhm to vss on the high-impedance mid nodes (kg1, kg2, kc1, tr, det, sw,
+  kick, ud) did not help; 1 MOhm from kick or from tr to vss left three of five. At the working point kick sits at 10 mV, held by Msense against the 86 nA that
+  Mup and Mlim bring, with ud at 1.43 V between two long-channel devices near saturation.
+- The cost of each gmin stepping is the resistor bodies: each unit of res_xhigh_po is a
+  behavioural resistor in signoff's model set, and the extracted core has 675 of them. One
+  operating point took about 1800 iterations and 27 s, 85% of it loading the matrix; with the
+  bodies made linear the same point took 3.6 ms an iteration.
+- With the extracted amplifier, the point at -5 C at tt fell through dynamic and true gmin
+  stepping into source stepping, where res_xhigh_po's body overflowed in a unit of the start-up's
+  sense resistor (352 errors), in both the drift deck and the model bench's temperature sweep;
+  the schematic amplifier solved the same point by gmin stepping. The same runs also showed the
+  core's second stable state passing the point check: one supply point of the model bench's
+  line sweep solved to vref 0.169 V with va equal to vb.
+
+Fixes kept: the point checks of the drift deck, the leakage bench and the model bench also mark
+vref more than 0.2 V from 0.6 V as off the working point, so the second stable state is solved
+again from a transient. The leakage fixture (a second extracted core) left the drift deck for a
+bench of its own at 100 C (`benches/vg_leakage.sp`), and the model bench runs its macro sweeps
+side by side; drift then took 6.8 min and the model bench 3.9 min at tt with four other runs on
+the machine.
+
+Open: the start-up that Newton cannot settle is a finding of its own for the macro's users, whose
+die-level simulations will meet the same gmin stepping; it is listed in `signoff/pending` beside
+the amplifier's extraction.
