@@ -84,11 +84,20 @@ unit:
 	python3 -m pytest -q tests
 
 # every drawn block alone, then the macro; a failed run stops the target
+# every configuration runs at once, so that the drawn blocks' short runs fill the cores that the
+# macro's run leaves idle; each log is printed whole once all have ended, the macro's last
+SIGNOFF_CONFIGS := $(BLOCK_CONFIGS) signoff/bandgap.toml
 signoff: netlists layout
-	@for config in $(BLOCK_CONFIGS) signoff/bandgap.toml; do \
-	  echo "$$ signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@pids=""; for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	failed=""; set -- $(SIGNOFF_CONFIGS); \
+	for pid in $$pids; do wait $$pid || failed="$$failed $$1"; shift; done; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  echo "$$ signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	test -z "$$failed" || { echo "failed:$$failed"; exit 1; }
 
 signoff-core: netlists layout
 	signoff run signoff/bandgap_core.toml

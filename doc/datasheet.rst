@@ -28,8 +28,8 @@ Block diagram
                           vss
 
 The error amplifier holds va equal to vb, so the branch current is VBE1 / r_vbe + VT ln 8 / r_ptat.
-The output branch copies it into r_out (361 kOhm at tt, the model bench's fit in the CI run named
-below) with an 18 pF MIM capacitor across it.
+The output branch copies it into r_out (361 kOhm at tt, the model bench's fit in the sign-off run
+named below) with an 18 pF MIM capacitor across it.
 The start-up pulls vg low until a replica of the branch current passes 65 to 90% of its nominal
 value, and is re-armed on every return from IDDQ. In VBE mode a unity-gain buffer copies va to
 the pad through a transmission gate, with its feedback sensed on the pad side of the gate.
@@ -131,15 +131,13 @@ output by about 0.36 mV. Every figure below is simulated with 2 pF on vref and w
 Electrical characteristics
 ==========================
 
-Every figure below is from the CI run of ``signoff run signoff/bandgap.toml`` at commit 93a54ae
-(``bash .ci/run`` on a clean clone, verdict SIGNOFF PASS), on the design before its start-up and
-VBE buffer were mended and its blocks drawn. The core is simulated from its layout extraction and
-the other analog blocks from their schematics, the decoder from the netlist of its flow's final
-routed database, with 2 pF on vref and 10 MOhm and 50 pF on vbe_pad. The README's table of results
-gives the figures of the drawn design, from the CI run at commit 8ea79ee, with every block but the
-amplifier extracted; this table is to follow it. Rows marked "model" are figures of the
-Verilog-A model fitted at the corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C,
-resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low).
+Every figure below is from ``signoff run signoff/bandgap.toml --only spec`` at commit ceb5cd5,
+which met every row at every corner. "macro" is the whole macro with the core, the start-up, the
+VBE buffer and the drivers simulated from their layout extractions (capacitance only), the decoder
+from the extraction of its routed layout, and the amplifier from its schematic, with 2 pF on vref
+and 10 MOhm and 50 pF on vbe_pad. Rows marked "model" are figures of the Verilog-A model fitted at
+the corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C, resistors and capacitors
+high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low).
 
 .. list-table::
    :header-rows: 1
@@ -156,13 +154,13 @@ resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, resistors and capa
      - 0.59928
      - 0.59943
      - 0.59684
-     - extracted core
+     - macro
    * - drift, box method, -20 to 100 C (ppm/C)
      - at most 80
      - 29.7
      - 30.9
      - 28.7
-     - extracted core
+     - macro
    * - drift with tc1 = -1.47e-3/K on the resistors (ppm/C)
      - at most 80
      - 15.8
@@ -180,102 +178,132 @@ resistors and capacitors high) and ff_hot (ff, 1.98 V, 100 C, resistors and capa
      -
      - 0.0061
      -
-     - extracted core
+     - macro
    * - PSRR at 1 kHz (dB)
      - at least 40
-     - 84.2
-     - 70.7
-     - 80.7
-     - extracted core
+     - 87.1
+     - 70.9
+     - 82.8
+     - macro
    * - supply current, normal mode (uA)
      - at most 10 at tt
-     - 6.97
-     - 5.97
-     - 8.22
-     - extracted core
+     - 7.06
+     - 6.04
+     - 8.34
+     - macro
    * - start-up, settling to 1% after a 10 us supply ramp (us)
      - at most 100
-     - 40.7
-     - 62.4
-     - 26.7
-     - extracted core
+     - 37.7
+     - 61.8
+     - 31.8
+     - macro
    * - start-up, worst of 30 mismatch samples (us)
      - at most 100
-     - 41.7
-     - 63.1
-     - 28.2
-     - extracted core
+     - 39.0
+     - 62.7
+     - 34.0
+     - macro
+   * - output after power-up, 30 mismatch samples (V)
+     - 0.588 to 0.612
+     - 0.5918 to 0.6062
+     - 0.5913 to 0.6073
+     - 0.5898 to 0.6029
+     - macro
+   * - output after a 20 us collapse and return, 30 mismatch samples (V)
+     - 0.588 to 0.612
+     - 0.5918 to 0.6061
+     - 0.5906 to 0.6066
+     - 0.5898 to 0.6029
+     - macro
+   * - return to 1% after a 20 us collapse, worst of 30 samples (us)
+     - at most 100
+     - 35.6
+     - 54.0
+     - 20.7
+     - macro
    * - largest output during power-up, 1 us ramp and 10 us return after a collapse (V)
      - at most 0.66
      - 0.5993
      - 0.5990
-     - 0.6277
-     - extracted core
+     - 0.6439
+     - macro
    * - largest output, 10 us ramp and 1 us return, worst of 30 mismatch samples (V)
      - at most 0.66
-     - 0.6038
-     - 0.6041
-     - 0.6293
-     - extracted core
+     - 0.6062
+     - 0.6073
+     - 0.6475
+     - macro
    * - phase margin of the core loop (deg)
      - at least 45
-     - 58.0
-     - 51.0
-     - 65.1
-     - extracted core
+     - 60.5
+     - 54.7
+     - 66.4
+     - macro
    * - phase margin of the VBE buffer (deg)
      - at least 45
-     - 75.5
-     - 75.7
-     - 75.8
-     - extracted core
+     - 74.2
+     - 74.5
+     - 74.3
+     - macro
    * - test pad against VBE in normal mode (mV)
      - at most 3
-     - 0.161
-     - 0.187
-     - 0.132
-     - extracted core
+     - 0.168
+     - 0.208
+     - 0.130
+     - macro
    * - test pad settling to 0.1% after code 01 (us)
      -
-     - 1.2
-     - 6.0
-     - 5.0
-     - extracted core
+     - 8.7
+     - 13.0
+     - 6.5
+     - macro
+   * - largest output excursion on entering or leaving code 01 (%)
+     - at most 1
+     - 0.515
+     - 0.594
+     - 0.463
+     - macro
    * - output sigma over mean, 30 mismatch samples (%)
      - at most 0.5 (stretch)
-     - 0.4997
+     - 0.4719
      -
      -
-     - extracted core
+     - macro
    * - supply current in IDDQ mode, settled (nA)
      - at most 50 (stretch)
      -
      -
-     - 4.63
-     - extracted core
+     - 6.27
+     - macro
    * - recovery from IDDQ to 1% of final (us)
      - at most 100
-     - 33.9
-     - 54.7
-     - 20.9
-     - extracted core
+     - 34.7
+     - 56.1
+     - 24.0
+     - macro
    * - delay from code 10 to the disable (ns)
      - at least 100
-     - 255
-     - 443
-     - 251
-     - extracted core
+     - 263
+     - 466
+     - 245
+     - macro
    * - start-up release, share of nominal current (%)
      - 65 to 90
-     - 78.6
-     - 77.5
-     - 87.7
-     - extracted core
+     - 76.1
+     - 79.6
+     - 80.8
+     - macro
+   * - net leakage onto the mirror gates at 100 C (nA)
+     - at most 1
+     - 0.0040
+     - 0.0024
+     - 0.0055
+     - macro
    * - model against transistors, -20 to 100 C at 1.8 V (mV)
      - at most 1
-     - 0.148
+     - 0.147
      - 0.074
-     - 0.217
+     - 0.216
      - model
 
 Supply current in each mode
@@ -294,27 +322,27 @@ driven. The settled IDDQ row above is read 150 to 200 us after a power-up in cod
      - ss_cold
      - ff_hot
    * - 00, normal (uA)
-     - 6.97
-     - 5.97
-     - 8.22
+     - 7.06
+     - 6.04
+     - 8.34
    * - 01, VBE test (uA)
-     - 62.6
-     - 54.9
-     - 72.1
+     - 62.7
+     - 52.8
+     - 74.5
    * - 10, IDDQ (nA)
-     - 1.48
-     - 1.14
-     - 5.72
+     - 2.23
+     - 1.84
+     - 7.15
    * - 11, normal (uA)
-     - 6.97
-     - 5.97
-     - 8.22
+     - 7.06
+     - 6.04
+     - 8.34
 
 Typical curves
 ==============
 
-The curves are drawn by ``scripts/datasheet_plots.py`` from the run folders of the sign-off run
-named above, with the core extracted.
+The curves are drawn by ``scripts/datasheet_plots.py`` (``make datasheet-plots``) from the run
+folders of the sign-off run named above, on the macro as in the table.
 
 .. figure:: datasheet/vref_temperature.png
 
@@ -391,7 +419,7 @@ the core's pnps at fixed emitter currents over temperature, its resistors at the
 voltages, the error amplifier at the core's common mode, and a supply sweep of the macro. The
 macro's own output against temperature is used only for the comparison.
 
-The fitted parameters of the CI run named above (tnom = 27 C, ratio = 8, vdd_nom = 1.8 V):
+The fitted parameters of the sign-off run named above (tnom = 27 C, ratio = 8, vdd_nom = 1.8 V):
 
 .. list-table::
    :header-rows: 1
@@ -449,24 +477,24 @@ The fitted parameters of the CI run named above (tnom = 27 C, ratio = 8, vdd_nom
      - -1.53e-05
    * - tc2
      - second-order coefficient (1/K2)
-     - -4e-07
+     - -4.00e-07
      - -3.92e-07
      - -4.11e-07
    * - vos
      - amplifier offset, vb - va (uV)
-     - -13.5
-     - -14.3
-     - -13.1
+     - -16.7
+     - -17.1
+     - -16.7
    * - vos_tc
      - offset coefficient (nV/K)
-     - -70.4
-     - -70.9
-     - -73.8
+     - -55.2
+     - -53.3
+     - -59.0
    * - line
      - output slope against supply (mV/V)
-     - 0.061
-     - 0.048
-     - 0.092
+     - 0.058
+     - 0.071
+     - 0.070
 
 Compile the model with OpenVAF (``openvaf model/bandgap.va -o bandgap.osdi``, or ``make model``),
 load it in the deck's control block with ``pre_osdi bandgap.osdi``, and place it with a card of
@@ -530,7 +558,7 @@ cascode at 1.4 V (design note "pfet_01v8 has no headroom at 1.4 V").
 
 The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
 replica are stacks of two L = 20 um devices, because the kit's 1.8 V models end at L = 20 um. The
-output's spread before trim is then 0.4997% sigma over mean over 30 fixed-seed samples at tt in
+output's spread before trim is then 0.4719% sigma over mean over 30 fixed-seed samples at tt in
 the sign-off run, just under the 0.5% of the stretch row, and 0.434% over 300 samples (``make
 mismatch-long``), a 3-sigma spread of 1.30% against the specification's 1.5%. The one-shot trim of r_out that removes this spread is later
 work.

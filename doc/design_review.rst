@@ -88,7 +88,8 @@ First review
      - serious
      - Every switch and kick device on vg and vc has L of at least 1 um and is stacked where it can
        be.
-     - project row vg_leakage at ff_hot (drift bench, 0.0082 nA)
+     - project row vg_leakage at every corner at 100 C (vg_leakage bench, 0.0055 nA at ff_hot in
+       the spec run at ceb5cd5)
    * - R11
      - The decoder's IDDQ leakage was taken from state averages.
      - minor
@@ -207,6 +208,17 @@ Review of the corners and mismatch
      - KLU for every deck, a nodeset on the drift fixture's core, and the release bench as a slow
        transient on the replica's sense resistor.
      - CI wall time in the README
+   * - C5
+     - No operating point of the whole macro converges by Newton alone, even from a neighbouring
+       temperature's solution: every point falls to gmin stepping, about 1800 iterations and 27 s
+       on the extracted macro, and with the extracted amplifier one point at tt fell on into
+       source stepping and an overflow of res_xhigh_po's model. The core with an ideal amplifier
+       and linear resistor bodies does the same.
+     - minor
+     - Open. The point checks now also catch the core's second stable state, the leakage fixture
+       has a bench of its own, and the macro's decks keep the amplifier's schematic (design note
+       on operating points with the extracted amplifier).
+     - ``operating_point_newton`` and ``amp_extracted_in_macro`` in ``signoff/pending``
 
 Review of the model, the decoder and the schematics
 ---------------------------------------------------

@@ -58,7 +58,7 @@ def main():
     if done.returncode != 0 or re.search(r"(?im)^error", done.stdout + done.stderr):
         sys.exit(f"drift_tc: ngspice failed; see {folder / 'run.log'}")
     for line in done.stdout.splitlines():
-        if line.startswith(("vg_leak_na", "vref_27_v", "retried_points")):
+        if line.startswith(("vref_27_v", "retried_points")):
             print(line.strip())
     figures = subprocess.run([sys.executable, "-m", "measure", "drift", str(folder / "drift.txt"),
                               "--scale", "temperature", "--signal", "vref"], cwd=ROOT)

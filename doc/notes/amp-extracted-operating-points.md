@@ -28,24 +28,26 @@ solved no point again (29.7, 30.9 and 28.7 ppm/C at tt, ss_cold and ff_hot at 4d
 
 A second look, with the decks' own netlists copied out of `signoff sim` run folders at tt and
 run by hand in ngspice (a time-boxed diagnosis, outside CI):
-- No operating point of the macro converges by Newton alone, on any netlist. A `dc temp` sweep
-  from -20 to -19 C in 0.25 C steps, each point starting from its neighbour's solution, fell to
-  gmin stepping at every point, with `itl2` raised to 2000, with reltol loosened to 1e-2 or vntol
-  to 1e-4 (as a probe only), and with Sparse 1.3 in place of KLU. So it is not a poor starting
-  point or a tolerance: Newton does not settle.
-- The start-up is the block that Newton cannot settle. With every block extracted but the
-  start-up left out (dis and en from sources, the resistor bodies made linear to run faster),
-  the same sweep converged at every point in about 29 iterations. With the start-up on its
-  schematic it failed again. Taking out its kick path (Mkg1 to Mkg3, Rkick, Mkc1 and Mkc2, Mhold,
-  Ckick, Mlim1 and Mlim2, Mup1 and Mup2) left one gmin stepping in five points; taking out only
-  the pull-up into the kick node (Mup and Mlim) left two, and only the vg stack (Mkg, Rkick)
-  three. Resistors of 1 GOhm to vss on the high-impedance mid nodes (kg1, kg2, kc1, tr, det, sw,
-  kick, ud) did not help; 1 MOhm from kick or from tr to vss left three of five. At the working point kick sits at 10 mV, held by Msense against the 86 nA that
-  Mup and Mlim bring, with ud at 1.43 V between two long-channel devices near saturation.
+- No operating point of the macro converges by Newton alone, on any netlist, the schematic one
+  included. A `dc temp` sweep from -20 to -19 C in 0.25 C steps, each point starting from its
+  neighbour's solution, fell to gmin stepping at every point, with `itl2` raised to 2000, with
+  reltol loosened to 1e-2 or vntol to 1e-4 (as a probe only), and with Sparse 1.3 in place of
+  KLU. On the core and amplifier alone (dis from sources), steps of 0.01 C did the same. So it is
+  not a poor starting point or a tolerance: at the working point Newton does not settle.
+- Every cut-down netlist on which Newton did converge had solved to a false state: without the
+  start-up, to the zero-current state or to the second stable state (vref 0.23 V); with parts of
+  the start-up's kick path left out, to the zero-current state at most points. A first reading
+  that blamed the start-up, from iteration counts alone, did not hold once the solutions were
+  read.
+- The core with an ideal amplifier (a voltage source of gain 2000 from vb - va to vg) and the
+  resistor bodies made linear still reached its working point only through gmin and source
+  stepping, at every point. Taking out the core's disable switches (Mdg, Mdc, Mdn) did not change
+  that. The cause lies in the core's working point itself and is not yet found.
 - The cost of each gmin stepping is the resistor bodies: each unit of res_xhigh_po is a
   behavioural resistor in signoff's model set, and the extracted core has 675 of them. One
   operating point took about 1800 iterations and 27 s, 85% of it loading the matrix; with the
-  bodies made linear the same point took 3.6 ms an iteration.
+  bodies made linear the same point took 3.6 ms an iteration. A power-up transient of the
+  startup bench takes about 2000 iterations at 23 ms each, 70% of it loading the matrix.
 - With the extracted amplifier, the point at -5 C at tt fell through dynamic and true gmin
   stepping into source stepping, where res_xhigh_po's body overflowed in a unit of the start-up's
   sense resistor (352 errors), in both the drift deck and the model bench's temperature sweep;
@@ -60,6 +62,6 @@ bench of its own at 100 C (`benches/vg_leakage.sp`), and the model bench runs it
 side by side; drift then took 6.8 min and the model bench 3.9 min at tt with four other runs on
 the machine.
 
-Open: the start-up that Newton cannot settle is a finding of its own for the macro's users, whose
-die-level simulations will meet the same gmin stepping; it is listed in `signoff/pending` beside
-the amplifier's extraction.
+Open: a working point that Newton cannot settle is a finding of its own for the macro's users,
+whose die-level simulations will meet the same gmin stepping; it is listed in `signoff/pending`
+beside the amplifier's extraction.
