@@ -22,6 +22,10 @@ iinject 0 feedback dc 0 ac 0
 * res_xhigh_po can give a false operating point far from the working one, so a nodeset near the
 * working point steers it; the startup and function benches show that power-up reaches that point.
 .nodeset v(vref)=0.6 v(va)=0.65 v(vb)=0.65 v(xstartup.sense)=0.68
+* the stacks' mid nodes, the mirror gates and the released start-up, as in the drift deck; without
+* them a Newton step at some crossings strayed far enough to overflow res_xhigh_po's model
+.nodeset v(xcore.ma)={vdd - 0.06} v(xcore.mb)={vdd - 0.06} v(xcore.mo)={vdd - 0.06} v(xcore.mn)={vdd - 0.06} v(xcore.mc)={vdd - 0.06} v(xamp.nd_mid)={vdd - 0.06} v(xamp.vg_mid)={vdd - 0.06}
+.nodeset v(vg)={vdd - 0.7} v(vc)=0.3 v(vnb)=0.5 v(xstartup.kick)=0 v(xstartup.det)=0 v(xstartup.sw)={vdd}
 
 * supply and mode pins, code 01
 vsupply supply 0 dc {vdd}

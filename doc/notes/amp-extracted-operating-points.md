@@ -41,8 +41,11 @@ run by hand in ngspice (a time-boxed diagnosis, outside CI):
   read.
 - The core with an ideal amplifier (a voltage source of gain 2000 from vb - va to vg) and the
   resistor bodies made linear still reached its working point only through gmin and source
-  stepping, at every point. Taking out the core's disable switches (Mdg, Mdc, Mdn) did not change
-  that. The cause lies in the core's working point itself and is not yet found.
+  stepping, at every point, and so it did with the source's gain cut to 100 and to 10. Taking out
+  the core's disable switches (Mdg, Mdc, Mdn) did not change that. With the loop opened (vg held
+  by a source at its working value) the same sweep converged by Newton at every point, 135
+  iterations for five points. So Newton fails on the closed loop of the core's mirrors, branches
+  and amplifier, at any gain tried; why is not yet found.
 - The cost of each gmin stepping is the resistor bodies: each unit of res_xhigh_po is a
   behavioural resistor in signoff's model set, and the extracted core has 675 of them. One
   operating point took about 1800 iterations and 27 s, 85% of it loading the matrix; with the
