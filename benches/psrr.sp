@@ -5,6 +5,11 @@ xdut vdd 0 vref vbe_pad mode1 mode0 bandgap_top
 * res_xhigh_po can give a false operating point far from the working one, so a nodeset near the
 * working point steers it; the startup and function benches show that power-up reaches that point.
 .nodeset v(vref)=0.6 v(xdut.va)=0.65 v(xdut.vb)=0.65 v(xdut.xstartup.sense)=0.68
+* the stacks' mid nodes, the mirror gates and the released start-up, as in the drift deck; without
+* them a Newton step of some mismatch samples at ss, 1.98 V, -20 C strayed far enough to overflow
+* res_xhigh_po's model
+.nodeset v(xdut.xcore.ma)={vdd - 0.06} v(xdut.xcore.mb)={vdd - 0.06} v(xdut.xcore.mo)={vdd - 0.06} v(xdut.xcore.mn)={vdd - 0.06} v(xdut.xcore.mc)={vdd - 0.06} v(xdut.xamp.nd_mid)={vdd - 0.06} v(xdut.xamp.vg_mid)={vdd - 0.06}
+.nodeset v(xdut.vg)={vdd - 0.7} v(xdut.vc)=0.3 v(xdut.vnb)=0.5 v(xdut.xstartup.kick)=0 v(xdut.xstartup.det)=0 v(xdut.xstartup.sw)={vdd}
 
 * supply with the AC stimulus, mode pins in normal mode
 vsupply supply 0 dc {vdd} ac 1
