@@ -569,9 +569,10 @@ drift reads 15.4 to 16.0 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K)
 30.0 ppm/C at the value of the sign-off set's own model line (tc1 = -2.47e-3/K), over tt, ss_cold
 and ff_hot. Both are held to 80 ppm/C at every corner.
 
-Outside the sign-off corners, at the crossings of process, supply and temperature (``make
-crossings``, figures in the design note "Crossings of the specification's ranges"), every row was
-met on the design before its blocks were drawn. On the drawn design the start-up releases at 67.7
-to 87.3% of nominal current over the three corners and seven crossings (design note on the
-start-up release and the supply); the rest of the crossings and the 30-sample records at ss, 1.98
-V, -20 C and at sf, 1.4 V, -20 C are still to be run.
+Outside the sign-off corners, at the seven crossings of process, supply and temperature (``make
+crossings`` at ceb5cd5, figures in the design note "Crossings of the specification's ranges"),
+every row is met nominal on the drawn design, and the start-up releases at 67.7 to 87.3% of nominal
+current. Over 30 mismatch samples at ss, 1.98 V, -20 C the release stays within 86.2 to 89.1% and
+the power-up peak under 0.6582 V. At sf, 1.4 V, -20 C the supply rejection at 1 kHz, 48.9 dB
+nominal, spreads over 35.7 to 63.3 dB with mismatch, below 40 dB in 3 of 30 samples; this is open
+(design note "Supply rejection over mismatch at sf, 1.4 V, -20 C").

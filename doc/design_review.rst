@@ -394,9 +394,12 @@ Review of the stacked design
      - minor
      - ``make crossings`` runs every bench at the seven crossings, then the release, the power-up
        peak and psrr over 30 samples at ss_high_cold and the peak and psrr over 30 samples at
-       sf_low_cold. The run on the drawn design is still to be made; its power-up peak at
-       ss_high_cold read 0.618 V on the extracted core (design note on the vb dummy gate).
-     - ``crossings_rerun`` in ``signoff/pending``
+       sf_low_cold. On the drawn design (ceb5cd5, with the loop and psrr decks' nodesets of
+       9b6499e and 2783f51) every row is met at every crossing, nominal; the 30-sample power-up peak at
+       ss_high_cold reaches 0.6582 V, under the limit. psrr over 30 samples at sf_low_cold falls to
+       35.7 dB, and is open (design note on supply rejection over mismatch at sf, 1.4 V, -20 C).
+     - ``make crossings`` (design note on the crossings); ``psrr_mismatch_sf_low_cold`` in
+       ``signoff/pending``
 
 Findings of the stacked design
 ------------------------------

@@ -17,21 +17,19 @@ the corners. `signoff run signoff/bandgap.toml` never reads it.
 
 ## Running
 
-`make crossings` runs `signoff sim crossings/bandgap.toml BENCH --corner CORNER --samples 0` for
-each bench below at each crossing, one bench and one corner a run, and keeps every printed figure
-and row verdict in `build/crossings/crossings.log`. It then runs the release and startup benches
-over 30 mismatch samples at ss_high_cold, where the release sits nearest its upper limit, into the
-same log. Every run is made, and the target fails if any run failed or missed a row.
-`make crossings CROSSING_FLAGS=--schematic` makes every run on the schematic core. On the
-extracted core a run takes 1 to 4 minutes (drift and release the longest), so a whole pass takes
-a few hours on one core. The figures below come from one `signoff sim crossings/bandgap.toml`
-call that names every bench and every crossing (`--corner` takes a list), which took 17 min on
-8 cores with the mismatch runs. On the schematic core a run of one corner takes 1 to 8 s and a
-30-sample run about 20 s.
+`make crossings` runs `signoff sim crossings/bandgap.toml BENCHES --corner CROSSINGS --samples 0`
+once, over every bench below and every crossing, and keeps every printed figure and row verdict
+in `build/crossings/crossings.log`. It then runs the release, the power-up peak and psrr over 30
+mismatch samples at ss_high_cold, where the release sits nearest its upper limit and the peak is
+highest, and the peak and psrr over 30 samples at sf_low_cold, where the amplifier's input device
+is nearest triode, into the same log. Every run is made, and the target fails if any run failed or
+missed a row. `make crossings CROSSING_FLAGS=--schematic` makes every run on the schematics. With
+every block but the amplifier extracted, the whole pass took 50 min on 8 cores; on the schematics
+a run of one corner takes 1 to 8 s and a 30-sample run about 5 to 20 s.
 
 | block | benches |
 |---|---|
-| core loop | function, loop, psrr, drift, line |
+| core loop | function, loop, psrr, drift, vg_leakage, line |
 | start-up | startup, peak, release |
 | VBE buffer | testpad, buffer_loop |
 | mode drivers and decoder | modes (including the disable delay), iddq |
@@ -39,20 +37,76 @@ call that names every bench and every crossing (`--corner` takes a list), which 
 The supply and mismatch benches are left out, because the specification sets supply_current at tt
 alone. Note that `signoff sim` judges every row of a printed figure at the corner it runs, so
 vref_typical (0.594 to 0.606 V, tt only in the specification) is also printed against each
-crossing. It is met at all six.
+crossing. It is met at every crossing.
 
 ## With every block drawn
 
-`make crossings` now makes its runs in one call of `signoff sim` over every bench and every
-crossing, then its mismatch runs, and adds the crossing sf_high_cold (sf, 1.98 V, -20 C, res and
-cap low), where the release sits latest. The whole pass was not run on the drawn design. What was
-run is recorded in the design notes on the start-up release and the supply (the release at every
-crossing on the extracted macro), on entering and leaving the VBE test mode (the VBE-mode
-excursion at every crossing, with the buffer on its schematic) and on the vb dummy gate (the
-power-up peak at ss_high_cold and ff_hot). The rest stands as `crossings_rerun` in
-`signoff/pending`.
+`make crossings` makes its runs in one call of `signoff sim` over every bench and every crossing,
+then its mismatch runs, and has the crossing sf_high_cold (sf, 1.98 V, -20 C, res and cap low),
+where the release sits latest. It ran at commit ceb5cd5 (50 min of wall time on 8 cores), with
+every block but the amplifier simulated from its extraction, as in sign-off. Two of its runs
+failed, and were made again after their decks were mended:
+- the loop deck at ss_low_hot and sf_low_cold: its first Newton steps overflowed res_xhigh_po's
+  model. With the drift deck's nodesets (commit 9b6499e) both met their rows (`signoff sim
+  crossings/bandgap.toml loop buffer_loop --corner ss_low_hot,sf_low_cold`); the loop and buffer
+  loop at tt, ss_cold and ff_hot read as before to the digits printed;
+- 3 of the 30 psrr samples at ss_high_cold, for the same reason. With the same nodesets in the
+  psrr deck (commit 2783f51) every sample ran (`signoff sim crossings/bandgap.toml psrr --corner
+  ss_high_cold,sf_low_cold --samples 30`); sf_low_cold read as in the first run, and psrr at tt,
+  ss_cold and ff_hot as before.
 
-## Results
+Every row is met at every crossing, nominal:
+
+| row | bench.figure | limit | ff_low_hot | ss_high_cold | ff_high_cold | ss_low_hot | sf_low_cold | fs_low_cold | sf_high_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| vref_corners | function.vref_v | 0.588 to 0.612 V | 0.59718 | 0.59899 | 0.59879 | 0.59733 | 0.59764 | 0.59945 | 0.59754 |
+| phase_margin | loop.phase_margin_deg | at least 45 deg | 66.57 | 55.25 | 56.75 | 65.66 | 53.49 | 57.89 | 54.67 |
+| loop_operating_point | loop.vref_dc_v | 0.588 to 0.612 V | 0.59718 | 0.59899 | 0.59879 | 0.59733 | 0.59764 | 0.59945 | 0.59754 |
+| psrr | psrr.psrr_1k_db | at least 40 dB | 72.32 | 85.51 | 85.99 | 71.58 | 48.94 | 76.62 | 85.29 |
+| psrr_operating_point | psrr.vref_dc_v | 0.588 to 0.612 V | 0.59718 | 0.59899 | 0.59879 | 0.59733 | 0.59764 | 0.59945 | 0.59754 |
+| drift | drift.drift_ppm | at most 80 ppm/C | 29.74 | 29.94 | 29.15 | 30.39 | 27.18 | 31.23 | 26.99 |
+| points solved again | drift.retried_points |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| vg_leakage (at 100 C) | vg_leakage.vg_leak_na | at most 1 nA | 0.0039 | 0.0061 | 0.0051 | 0.0025 | 0.0043 | 0.0027 | 0.0061 |
+| line | line.line_error_pct | at most 0.5 % | 0.0044 | 0.0086 | 0.0032 | 0.0056 | 0.0222 | 0.0030 | 0.0372 |
+| startup | startup.settle_us | at most 100 us | 53.41 | 23.19 | 33.35 | 43.55 | 47.92 | 46.89 | 25.72 |
+| startup_level | startup.vref_up_v | 0.588 to 0.612 V | 0.59717 | 0.59899 | 0.59879 | 0.59733 | 0.59764 | 0.59945 | 0.59754 |
+| startup_return_level | startup.vref_final_v | 0.588 to 0.612 V | 0.59685 | 0.59899 | 0.59876 | 0.59728 | 0.59748 | 0.59941 | 0.59754 |
+| startup_return | startup.return_settle_us | at most 100 us | 46.47 | 26.07 | 34.14 | 39.68 | 47.47 | 37.54 | 26.49 |
+| startup_peak | peak.vref_peak_v | at most 0.66 V | 0.5970 | 0.6482 | 0.6008 | 0.5974 | 0.5976 | 0.5994 | 0.6407 |
+| startup bench peak | startup.vref_peak_v | at most 0.66 V | 0.5972 | 0.6396 | 0.5988 | 0.5974 | 0.5976 | 0.5995 | 0.6371 |
+| startup_release | release.release_pct | 65 to 90 % | 67.67 | 87.28 | 76.36 | 86.94 | 71.99 | 79.47 | 78.42 |
+| test_pad | testpad.pad_error_mv | at most 3 mV | 0.1774 | 0.1494 | 0.1710 | 0.1590 | 0.1843 | 0.1857 | 0.1475 |
+| buffer_phase_margin | buffer_loop.phase_margin_deg | at least 45 deg | 75.16 | 74.05 | 73.46 | 76.11 | 74.35 | 73.80 | 73.80 |
+| buffer_loop_pad | buffer_loop.pad_offset_mv | at most 3 mV | 0.1774 | 0.1494 | 0.1710 | 0.1590 | 0.1843 | 0.1857 | 0.1475 |
+| modes_vref_normal | modes.vref_00_v | 0.588 to 0.612 V | 0.59717 | 0.59899 | 0.59879 | 0.59733 | 0.59764 | 0.59945 | 0.59754 |
+| modes_vref_test | modes.vref_01_v | 0.588 to 0.612 V | 0.59718 | 0.59899 | 0.59879 | 0.59733 | 0.59764 | 0.59945 | 0.59754 |
+| modes_vref_other_normal | modes.vref_11_v | 0.588 to 0.612 V | 0.59718 | 0.59900 | 0.59879 | 0.59733 | 0.59765 | 0.59946 | 0.59755 |
+| modes_recovery | modes.recovery_us | at most 100 us | 46.95 | 23.31 | 29.98 | 38.96 | 43.70 | 41.87 | 23.59 |
+| modes_skew | modes.skew_excursion_pct | at most 1 % | 0.075 | 0.149 | 0.194 | 0.001 | 0.002 | 0.001 | 0.221 |
+| modes_test_excursion | modes.test_excursion_pct | at most 1 % | 0.437 | 0.669 | 0.544 | 0.559 | 0.587 | 0.576 | 0.585 |
+| modes_disable_delay | modes.disable_delay_ns | at least 100 ns | 419.8 | 240.6 | 168.3 | 587.6 | 395.0 | 383.1 | 201.3 |
+| iddq (stretch) | iddq.iddq_na | at most 50 nA | 6.038 | 0.759 | 0.779 | 2.488 | 0.533 | 0.701 | 0.667 |
+
+The phase margins at ss_low_hot and sf_low_cold come from the second run named above, the rest
+from the first. vg_leakage runs at 100 C at every crossing, as its row asks.
+
+Over 30 fixed-seed mismatch samples:
+
+| crossing | bench.figure | limit | least | greatest | sigma |
+|---|---|---|---|---|---|
+| ss_high_cold | release.release_pct | 65 to 90 % | 86.16 | 89.13 | 0.73 |
+| ss_high_cold | peak.vref_peak_v | at most 0.66 V | 0.6415 | 0.6582 | 0.0045 |
+| ss_high_cold | psrr.psrr_1k_db | at least 40 dB | 78.40 | 92.20 | 3.68 |
+| sf_low_cold | peak.vref_peak_v | at most 0.66 V | 0.5889 | 0.6062 | 0.0036 |
+| sf_low_cold | psrr.psrr_1k_db | at least 40 dB | **35.74** | 63.33 | 7.60 |
+
+The release stays inside its window in every sample at ss_high_cold, 0.87 points under its top.
+The power-up peak from a 1 us ramp reaches 0.6582 V there, 1.8 mV under the limit. psrr at
+sf_low_cold is not met: 13 of the 30 samples fall under 45 dB and 3 under the specification's 40
+dB. The design note "Supply rejection over mismatch at sf, 1.4 V, -20 C" gives its cause and the
+first attempt, and `signoff/pending` lists it as `psrr_mismatch_sf_low_cold`.
+
+## Results before the blocks were drawn
 
 Every figure comes from the extracted core, with the other blocks from their schematics, as in
 the README's CI run, from `signoff sim crossings/bandgap.toml function loop psrr drift line startup

@@ -1,0 +1,36 @@
+# Supply rejection over mismatch at sf, 1.4 V, -20 C
+
+`make crossings` on the drawn design ran psrr over 30 fixed-seed mismatch samples at sf_low_cold
+(sf, 1.4 V, -20 C), where the amplifier's input device Mina has the least drain-source voltage
+(design note "Amplifier headroom at sf, 1.4 V, -20 C"). Nominal, psrr at 1 kHz reads 48.9 dB. Over
+the samples it spreads from 35.7 to 63.3 dB (sigma 7.6 dB): 13 of 30 samples fall under 45 dB and
+3 under the specification's 40 dB (35.7, 38.7 and 39.6 dB). The same run on the schematics reads
+39.0 to 62.0 dB (sigma 6.4 dB). The psrr row itself is signed off at tt, ss_cold and ff_hot, where
+it reads 70.9 dB at worst; this crossing is outside the sign-off corners, but inside the
+specification's ranges of process, supply and temperature.
+
+Cause: the spread is as wide above the nominal figure as below it, so the supply reaches the
+output through two paths that cancel in part, and mismatch sets how well. At sf_low_cold the loop
+gain is 35 dB against 40 to 42 dB elsewhere, because Mina runs within a few VT of the triode edge
+(0.114 V of drain-source voltage, the slow PMOS putting vg at 0.47 V), so the loop suppresses the
+imbalance less.
+
+Attempt 1, on the schematics (`signoff sim crossings/bandgap.toml psrr loop --corner sf_low_cold
+--samples 30 --schematic`, 5 s a run), sizing alone:
+- twice the tail current (four tail devices): the load mirror no longer matched the core's
+  current density, the amplifier lost regulation and vref sat at 1.32 V;
+- twice the tail current with the load mirror twice as wide: phase margin 30 to 35 degrees, and
+  samples whose supply gain at 1 kHz rose above 0 dB (psrr down to -52.8 dB), not looked into;
+- the pair at L = 10 um (W 240 um): psrr 41.7 to 58.5 dB, phase margin 46.6 to 49.8 degrees;
+- the pair at L = 13 um: psrr 43.3 to 56.3 dB, phase margin 41.1 to 44.6 degrees, under the
+  45-degree limit;
+- twice the tail current, the load twice as wide and the pair at L = 10 um: psrr 44.3 to 58.3 dB,
+  phase margin 21 to 26 degrees.
+
+None holds every sample over 45 dB with the loop's margin kept, so sizing does not mend it. What is
+left is Mina's headroom itself: a source follower between the amplifier's output and the mirror
+gates (which moves the pair's drains about a VGS above vg, but puts a second pole on vg, whose gate
+load is some tens of picofarads by the mirror devices' gate area, an estimate not simulated), or
+mirror devices that need less source-gate voltage at the slow, cold corner. Both change the
+amplifier's or the core's drawn layout and the loop, and are the next attempts. Until then the
+crossing's spread stands as `psrr_mismatch_sf_low_cold` in `signoff/pending`.
