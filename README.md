@@ -119,8 +119,8 @@ about 13%, so the 300-sample figure is the one that judges the design. `make mis
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and each must turn a passing
-item into a failing one. All four were caught in the CI runs at 8ea79ee (the three of the macro in
-543 s) and at 93a54ae.
+item into a failing one. All four were caught in the clean-clone CI run at 2f0410c (the three of the
+macro in 347 s), as at 8ea79ee and 93a54ae.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -252,12 +252,16 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make mismatch-long` | the mismatch deck with 300 fixed-seed samples at tt, and its 3-sigma spread (outside CI) |
 | `make crossings` | the short benches at the seven crossings of the ranges, and mismatch where the start-up and the amplifier are nearest their limits, logged in `build/crossings/` (outside CI) |
 
-A whole CI run (`bash .ci/run` on a clean clone at 8ea79ee) took about 31 minutes of wall time on
-8 cores, against the 25 minutes that keep a 2-core machine within CI's limit of 120 minutes: the
-spec check of `signoff/bandgap.toml` took 1150 s and its three planted faults 543 s. With the drawn
-blocks every operating point of the macro is slower, the drift deck takes about 9 minutes a corner
-and the model bench about as long, and the fault on the amplifier's load reruns the model bench at
-every corner. The time stands as `ci_time` in `signoff/pending`.
+A whole CI run (`bash .ci/run` on a clean clone at 2f0410c, verdict SIGNOFF PASS for every
+configuration) took 1922 s of wall time on 8 cores, against the 1500 s that keep a 2-core machine
+within CI's limit of 120 minutes. The five block configurations ran beside the macro's, whose spec
+check took 1494 s and its three planted faults 347 s. In the spec run at ceb5cd5 the startup
+bench's 93 runs (30 mismatch samples and the nominal run at each corner) took 6330 of the 13818
+seconds that all runs took together, and every deck on the extracted macro spends most of its
+time in the 771 resistor units' bodies, which signoff's model set makes behavioural: one
+power-up transient takes about 2000 iterations at 23 ms, 70% of it loading the matrix (design
+note on operating points with the extracted amplifier). A core array of fewer, longer units is
+the way to cut it; the time stands as `ci_time` in `signoff/pending`.
 
 ## Layout of the project
 

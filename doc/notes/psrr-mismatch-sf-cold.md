@@ -27,10 +27,19 @@ Attempt 1, on the schematics (`signoff sim crossings/bandgap.toml psrr loop --co
 - twice the tail current, the load twice as wide and the pair at L = 10 um: psrr 44.3 to 58.3 dB,
   phase margin 21 to 26 degrees.
 
-None holds every sample over 45 dB with the loop's margin kept, so sizing does not mend it. What is
-left is Mina's headroom itself: a source follower between the amplifier's output and the mirror
-gates (which moves the pair's drains about a VGS above vg, but puts a second pole on vg, whose gate
-load is some tens of picofarads by the mirror devices' gate area, an estimate not simulated), or
-mirror devices that need less source-gate voltage at the slow, cold corner. Both change the
-amplifier's or the core's drawn layout and the loop, and are the next attempts. Until then the
-crossing's spread stands as `psrr_mismatch_sf_low_cold` in `signoff/pending`.
+None holds every sample over 45 dB with the loop's margin kept, so sizing does not mend it.
+
+Attempt 2, a probe on the schematics: an NMOS source follower (nfet_01v8_lvt, W 10 um, L 1 um,
+drain on vdd) from the amplifier's output to vg, sunk by two or four tail-sized devices on vnb,
+with the compensation capacitor moved to the amplifier's output. The loop lost regulation at tt
+and ss_cold (vref 0.644 V at tt with va and vb 7 mV apart, and 0.036 V at ss_cold, from the
+function bench's power-up) and at sf_low_cold (1.33 V from the psrr deck's operating point). The follower's body sits on vss while its source is at vg, about 1 V at tt,
+so its threshold rises by the body effect, and the amplifier's output, a VGS above vg, leaves the
+stacked load mirror too little drain-source voltage. A follower would need its own isolated well,
+or a stage of another kind.
+
+What is left is Mina's headroom by another route: mirror devices in the core that need less
+source-gate voltage at the slow, cold corner (a wider or shorter mirror, which costs mismatch or
+area), or an amplifier whose output stage does not put the input pair's drain on vg. Both change
+the drawn layout and the loop, and are the next attempts. Until then the crossing's spread stands
+as `psrr_mismatch_sf_low_cold` in `signoff/pending`.
