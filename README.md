@@ -261,7 +261,9 @@ seconds that all runs took together, and every deck on the extracted macro spend
 time in the 771 resistor units' bodies, which signoff's model set makes behavioural: one
 power-up transient takes about 2000 iterations at 23 ms, 70% of it loading the matrix (design
 note on operating points with the extracted amplifier). A core array of fewer, longer units is
-the way to cut it; the time stands as `ci_time` in `signoff/pending`.
+the way to cut it: in a probe, units of 10 um in place of 4 um halved the startup transient's time
+and passed the core's own sign-off (design note on the length of the core's resistor units). The
+time stands as `ci_time` in `signoff/pending`.
 
 ## Layout of the project
 
