@@ -1,5 +1,5 @@
-* resistor: one res_xhigh_po unit segment against temperature
-xunit bias 0 0 sky130_fd_pr__res_xhigh_po_2p85 l=4
+* resistor: one res_xhigh_po unit of the core (w 2.85 um, l 10 um) against temperature
+xunit bias 0 0 sky130_fd_pr__res_xhigh_po_2p85 l=10
 vbias bias 0 dc {vdd}
 
 .control

@@ -29,26 +29,27 @@ above 0.5 V at ss_cold} 1030 60 0 0 0.2 0.2 {}
 T {cascode for supply rejection,
 Vdsat 0.08 to 0.12 V} 1030 190 0 0 0.2 0.2 {}
 T {unit device} 940 490 0 0 0.2 0.2 {}
-T {r_vbe_a, 253 units,
-slope -26 ppm/C
-signed off} 1240 380 0 0 0.2 0.2 {}
+T {r_vbe_a, 102 units,
+slope -14 ppm/C
+at tt} 1240 380 0 0 0.2 0.2 {}
 T {equal Mmira1, Mmira2} 1790 70 0 0 0.2 0.2 {}
 T {equals Mcasa} 1790 190 0 0 0.2 0.2 {}
-T {r_vbe_b, 253 units} 1400 490 0 0 0.2 0.2 {}
-T {r_ptat, 25 units} 1790 400 0 0 0.2 0.2 {}
+T {r_vbe_b, 102 units} 1400 490 0 0 0.2 0.2 {}
+T {r_ptat, 10 units} 1790 400 0 0 0.2 0.2 {}
 T {Q2a to Q2h: eight unit devices, each its own instance for mismatch} 1800 620 0 0 0.2 0.2 {}
 T {output branch,
 equals Mmira} 3270 70 0 0 0.2 0.2 {}
 T {output cascode, sets
 PSRR against r_out} 3270 190 0 0 0.2 0.2 {}
-T {r_out, 124 units,
-vref within 0.1%
+T {r_out, 50 units,
+vref within 0.3%
 of 0.600 V at tt} 3215 455 0 0 0.2 0.2 {}
 T {18 pF with r_out, 6.5 us,
 holds vref under 0.66 V
 while the kick overshoots
 the branch current} 3420 470 0 0 0.2 0.2 {}
-T {resistors: res_xhigh_po, w 2.85 um in 4 um units;
+T {resistors: res_xhigh_po, w 2.85 um in 10 um units, few because each
+unit is a behavioural resistor to the sign-off models;
 the P end (the kit's r1) is the low end} 1800 660 0 0 0.25 0.25 {}
 N -160 0 3190 0 {lab=vdd}
 N -160 600 3400 600 {lab=vss}
@@ -260,9 +261,9 @@ C {sky130_fd_pr/pnp_05v5.sym} 2650 520 0 0 {name=Q2f model=pnp_05v5_W3p40L3p40 m
 C {sky130_fd_pr/pnp_05v5.sym} 2820 520 0 0 {name=Q2g model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/pnp_05v5.sym} 2990 520 0 0 {name=Q2h model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1680 400 2 0 {name=Rptat L=100 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1180 400 2 0 {name=Rvbea L=1012 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1520 400 2 0 {name=Rvbeb L=1012 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 3160 400 2 0 {name=Rout L=496 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1180 400 2 0 {name=Rvbea L=1020 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 1520 400 2 0 {name=Rvbeb L=1020 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po_2p85.sym} 3160 400 2 0 {name=Rout L=500 model=res_xhigh_po_2p85 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 400 0 0 {name=Cfilt model=cap_mim_m3_1 W=30 L=30 MF=10 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 100 90 0 1 {name=Mdg2 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 100 170 0 1 {name=Mdg1 W=1 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}

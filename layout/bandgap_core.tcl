@@ -19,12 +19,13 @@ set stacks {
     Mcopy {Mcopy1 Mcopy2 mn vnb}
 }
 
-# resistors: units of w 2.85 um and l 4 um each
+# resistors: units of w 2.85 um and l 10 um each; every unit is a behavioural resistor to the
+# sign-off models, so the longest unit that keeps the three ratios near their centred values
 set unit_w 2.85
-set unit_l 4
-set units {Rptat 25 Rvbea 253 Rvbeb 253 Rout 124}
+set unit_l 10
+set units {Rptat 10 Rvbea 102 Rvbeb 102 Rout 50}
 set resistor_ends {Rptat {qb vb} Rvbea {vss va} Rvbeb {vss vb} Rout {vss vref}}
-set array_rows 9
+set array_rows 5
 
 # output filter: MIM units of w by l um, nx by ny of them
 set filter {w 30 l 30 nx 5 ny 2}
