@@ -26,6 +26,10 @@ iinject 0 feedback dc 0 ac 0
 * them a Newton step at some crossings strayed far enough to overflow res_xhigh_po's model
 .nodeset v(xcore.ma)={vdd - 0.06} v(xcore.mb)={vdd - 0.06} v(xcore.mo)={vdd - 0.06} v(xcore.mn)={vdd - 0.06} v(xcore.mc)={vdd - 0.06} v(xamp.nd_mid)={vdd - 0.06} v(xamp.vg_mid)={vdd - 0.06}
 .nodeset v(vg)={vdd - 0.7} v(vc)=0.3 v(vnb)=0.5 v(xstartup.kick)=0 v(xstartup.det)=0 v(xstartup.sw)={vdd}
+* Newton alone never settles at the macro's working point (design note on operating points with the
+* extracted amplifier), and its first steps from the nodesets overflowed res_xhigh_po's model at
+* ff_hot with the core in 10 um units, so the operating point starts with gmin stepping
+.option noopiter
 
 * supply and mode pins, code 01
 vsupply supply 0 dc {vdd}
