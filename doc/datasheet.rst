@@ -28,7 +28,7 @@ Block diagram
                           vss
 
 The error amplifier holds va equal to vb, so the branch current is VBE1 / r_vbe + VT ln 8 / r_ptat.
-The output branch copies it into r_out (361 kOhm at tt, the model bench's fit in the sign-off run
+The output branch copies it into r_out (360 kOhm at tt, the model bench's fit in the sign-off run
 named below) with an 18 pF MIM capacitor across it.
 The start-up pulls vg low until a replica of the branch current passes 65 to 90% of its nominal
 value, and is re-armed on every return from IDDQ. In VBE mode a unity-gain buffer copies va to
@@ -131,13 +131,14 @@ output by about 0.36 mV. Every figure below is simulated with 2 pF on vref and w
 Electrical characteristics
 ==========================
 
-Every figure below is from ``signoff run signoff/bandgap.toml --only spec`` at commit ceb5cd5,
-which met every row at every corner. "macro" is the whole macro with the core, the start-up, the
-VBE buffer and the drivers simulated from their layout extractions (capacitance only), the decoder
-from the extraction of its routed layout, and the amplifier from its schematic, with 2 pF on vref
-and 10 MOhm and 50 pF on vbe_pad. Rows marked "model" are figures of the Verilog-A model fitted at
-the corner. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C, resistors and capacitors
-high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low).
+Every figure below is from the clean-clone CI run of ``signoff run signoff/bandgap.toml`` at
+commit 8c46f19, with the core's resistors in 10 um units, which met every row at every corner.
+"macro" is the whole macro with the core, the start-up, the VBE buffer and the drivers simulated
+from their layout extractions (capacitance only), the decoder from the extraction of its routed
+layout, and the amplifier from its schematic, with 2 pF on vref and 10 MOhm and 50 pF on vbe_pad.
+Rows marked "model" are figures of the Verilog-A model fitted at the corner. The corners are tt
+(1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
+100 C, resistors and capacitors low).
 
 .. list-table::
    :header-rows: 1
@@ -151,27 +152,27 @@ high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low).
      - from
    * - output voltage (V)
      - 0.588 to 0.612
-     - 0.59928
-     - 0.59943
-     - 0.59684
+     - 0.60163
+     - 0.60142
+     - 0.59973
      - macro
    * - drift, box method, -20 to 100 C (ppm/C)
      - at most 80
-     - 29.7
-     - 30.9
-     - 28.7
+     - 21.5
+     - 22.5
+     - 20.6
      - macro
    * - drift with tc1 = -1.47e-3/K on the resistors (ppm/C)
      - at most 80
-     - 15.8
-     - 16.1
-     - 15.5
+     - 23.0
+     - 23.4
+     - 22.7
      - model
    * - drift with tc1 = -2.47e-3/K on the resistors (ppm/C)
      - at most 80
-     - 29.6
-     - 30.2
-     - 29.1
+     - 41.4
+     - 42.1
+     - 40.9
      - model
    * - output at 1.4 V against 1.8 V (%)
      - at most 0.5
@@ -181,91 +182,91 @@ high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low).
      - macro
    * - PSRR at 1 kHz (dB)
      - at least 40
-     - 87.1
-     - 70.9
-     - 82.8
+     - 87.0
+     - 70.8
+     - 82.7
      - macro
    * - supply current, normal mode (uA)
      - at most 10 at tt
-     - 7.06
-     - 6.04
-     - 8.34
+     - 7.10
+     - 6.07
+     - 8.38
      - macro
    * - start-up, settling to 1% after a 10 us supply ramp (us)
      - at most 100
-     - 37.7
+     - 37.9
      - 61.8
-     - 31.8
+     - 32.0
      - macro
    * - start-up, worst of 30 mismatch samples (us)
      - at most 100
-     - 39.0
+     - 39.3
      - 62.7
-     - 34.0
+     - 34.4
      - macro
    * - output after power-up, 30 mismatch samples (V)
      - 0.588 to 0.612
-     - 0.5918 to 0.6062
-     - 0.5913 to 0.6073
-     - 0.5898 to 0.6029
+     - 0.5953 to 0.6062
+     - 0.5948 to 0.6064
+     - 0.5934 to 0.6044
      - macro
    * - output after a 20 us collapse and return, 30 mismatch samples (V)
      - 0.588 to 0.612
-     - 0.5918 to 0.6061
-     - 0.5906 to 0.6066
-     - 0.5898 to 0.6029
+     - 0.5953 to 0.6062
+     - 0.5942 to 0.6058
+     - 0.5934 to 0.6044
      - macro
    * - return to 1% after a 20 us collapse, worst of 30 samples (us)
      - at most 100
-     - 35.6
+     - 35.3
      - 54.0
-     - 20.7
+     - 21.2
      - macro
    * - largest output during power-up, 1 us ramp and 10 us return after a collapse (V)
      - at most 0.66
-     - 0.5993
-     - 0.5990
-     - 0.6439
+     - 0.6016
+     - 0.6010
+     - 0.6435
      - macro
    * - largest output, 10 us ramp and 1 us return, worst of 30 mismatch samples (V)
      - at most 0.66
      - 0.6062
-     - 0.6073
-     - 0.6475
+     - 0.6065
+     - 0.6476
      - macro
    * - phase margin of the core loop (deg)
      - at least 45
-     - 60.5
-     - 54.7
-     - 66.4
+     - 61.3
+     - 55.8
+     - 66.8
      - macro
    * - phase margin of the VBE buffer (deg)
      - at least 45
-     - 74.2
-     - 74.5
+     - 74.1
      - 74.3
+     - 74.2
      - macro
    * - test pad against VBE in normal mode (mV)
      - at most 3
-     - 0.168
+     - 0.167
      - 0.208
      - 0.130
      - macro
    * - test pad settling to 0.1% after code 01 (us)
      -
-     - 8.7
-     - 13.0
+     - 8.5
+     - 13.1
      - 6.5
      - macro
    * - largest output excursion on entering or leaving code 01 (%)
      - at most 1
-     - 0.515
-     - 0.594
-     - 0.463
+     - 0.513
+     - 0.591
+     - 0.460
      - macro
    * - output sigma over mean, 30 mismatch samples (%)
      - at most 0.5 (stretch)
-     - 0.4719
+     - 0.4698
      -
      -
      - macro
@@ -277,8 +278,8 @@ high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low).
      - macro
    * - recovery from IDDQ to 1% of final (us)
      - at most 100
-     - 34.7
-     - 56.1
+     - 34.5
+     - 56.0
      - 24.0
      - macro
    * - delay from code 10 to the disable (ns)
@@ -289,9 +290,9 @@ high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low).
      - macro
    * - start-up release, share of nominal current (%)
      - 65 to 90
-     - 76.1
-     - 79.6
-     - 80.8
+     - 75.6
+     - 79.3
+     - 80.4
      - macro
    * - net leakage onto the mirror gates at 100 C (nA)
      - at most 1
@@ -301,9 +302,9 @@ high) and ff_hot (ff, 1.98 V, 100 C, resistors and capacitors low).
      - macro
    * - model against transistors, -20 to 100 C at 1.8 V (mV)
      - at most 1
-     - 0.147
-     - 0.074
-     - 0.216
+     - 0.150
+     - 0.075
+     - 0.219
      - model
 
 Supply current in each mode
@@ -322,21 +323,21 @@ driven. The settled IDDQ row above is read 150 to 200 us after a power-up in cod
      - ss_cold
      - ff_hot
    * - 00, normal (uA)
-     - 7.06
-     - 6.04
-     - 8.34
+     - 7.10
+     - 6.07
+     - 8.38
    * - 01, VBE test (uA)
-     - 62.7
-     - 52.8
-     - 74.5
+     - 63.1
+     - 53.1
+     - 74.9
    * - 10, IDDQ (nA)
      - 2.23
-     - 1.84
+     - 1.85
      - 7.15
    * - 11, normal (uA)
-     - 7.06
-     - 6.04
-     - 8.34
+     - 7.10
+     - 6.07
+     - 8.38
 
 Typical curves
 ==============
@@ -457,44 +458,44 @@ The fitted parameters of the sign-off run named above (tnom = 27 C, ratio = 8, v
      - 1.0118
    * - r_ptat
      - r_ptat at 27 C (kOhm)
-     - 72.74
-     - 83.59
-     - 61.88
+     - 72.03
+     - 82.81
+     - 61.25
    * - r_vbe
      - r_vbe at 27 C (kOhm)
-     - 736.20
-     - 846.06
-     - 626.33
+     - 734.81
+     - 844.81
+     - 624.82
    * - r_out
      - r_out at 27 C (kOhm)
-     - 360.83
-     - 414.68
-     - 306.98
+     - 360.21
+     - 414.13
+     - 306.29
    * - tc1
      - first-order coefficient of the resistors (1/K)
-     - -1.48e-05
-     - -1.45e-05
-     - -1.53e-05
+     - -5.99e-06
+     - -5.86e-06
+     - -6.16e-06
    * - tc2
      - second-order coefficient (1/K2)
-     - -4.00e-07
-     - -3.92e-07
-     - -4.11e-07
+     - -1.62e-07
+     - -1.58e-07
+     - -1.66e-07
    * - vos
      - amplifier offset, vb - va (uV)
      - -16.7
-     - -17.1
+     - -17.2
      - -16.7
    * - vos_tc
      - offset coefficient (nV/K)
-     - -55.2
-     - -53.3
-     - -59.0
+     - -55.5
+     - -53.7
+     - -59.4
    * - line
      - output slope against supply (mV/V)
-     - 0.058
+     - 0.059
+     - 0.072
      - 0.071
-     - 0.070
 
 Compile the model with OpenVAF (``openvaf model/bandgap.va -o bandgap.osdi``, or ``make model``),
 load it in the deck's control block with ``pre_osdi bandgap.osdi``, and place it with a card of
@@ -517,9 +518,9 @@ Layout
 ======
 
 Every block is drawn. The core (the mirrors, the pnps, the resistors and the filter capacitor) is
-simulated on its extraction in every figure above. It measures 475.03 by 82.42 um (39162 um2). The nine pnps
-form a 3 by 3 common centroid with Q1 at the centre. The 655 resistor units stand in nine rows with
-end dummies, and r_vbe_a, r_vbe_b and r_out are dealt through every row. The stacked mirror devices
+simulated on its extraction in every figure above. It measures 408.43 by 82.42 um (33673 um2). The
+nine pnps form a 3 by 3 common centroid with Q1 at the centre. The 264 resistor units, 10 um long,
+stand in five rows with end dummies, and r_vbe_a, r_vbe_b and r_out are dealt through every row. The stacked mirror devices
 stand in four interdigitated rows, centroidal for branches a, b and the output, and the cascodes in
 one, each row with a dummy at either end. The filter capacitor stands over the resistor array with
 its bottom plate on vss. The start-up, the VBE buffer, the drivers and the routed decoder are
@@ -558,21 +559,23 @@ cascode at 1.4 V (design note "pfet_01v8 has no headroom at 1.4 V").
 
 The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
 replica are stacks of two L = 20 um devices, because the kit's 1.8 V models end at L = 20 um. The
-output's spread before trim is then 0.4719% sigma over mean over 30 fixed-seed samples at tt in
-the sign-off run, just under the 0.5% of the stretch row, and 0.434% over 300 samples (``make
-mismatch-long``), a 3-sigma spread of 1.30% against the specification's 1.5%. The one-shot trim of r_out that removes this spread is later
+output's spread before trim is then 0.4698% sigma over mean over 30 fixed-seed samples at tt in
+the sign-off run, just under the 0.5% of the stretch row, and was 0.434% over 300 samples (``make
+mismatch-long`` at a0cd9ce, with the core's resistors in 4 um units of the same total area), a
+3-sigma spread of 1.30% against the specification's 1.5%. The one-shot trim of r_out that removes this spread is later
 work.
 
 The sign-off models of res_xhigh_po carry no body temperature coefficient, so the drift figures
 above are those of resistors without one. With the coefficient put back into the model, the
-drift reads 15.4 to 16.0 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K) and 29.0 to
-30.0 ppm/C at the value of the sign-off set's own model line (tc1 = -2.47e-3/K), over tt, ss_cold
+drift reads 22.7 to 23.4 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K) and 40.9 to
+42.1 ppm/C at the value of the sign-off set's own model line (tc1 = -2.47e-3/K), over tt, ss_cold
 and ff_hot. Both are held to 80 ppm/C at every corner.
 
 Outside the sign-off corners, at the seven crossings of process, supply and temperature (``make
-crossings`` at ceb5cd5, figures in the design note "Crossings of the specification's ranges"),
-every row is met nominal on the drawn design, and the start-up releases at 67.7 to 87.3% of nominal
+crossings`` at ceb5cd5, with the core's resistors still in 4 um units; figures in the design note
+"Crossings of the specification's ranges"), every row is met nominal on the drawn design, and the start-up releases at 67.7 to 87.3% of nominal
 current. Over 30 mismatch samples at ss, 1.98 V, -20 C the release stays within 86.2 to 89.1% and
 the power-up peak under 0.6582 V. At sf, 1.4 V, -20 C the supply rejection at 1 kHz, 48.9 dB
 nominal, spreads over 35.7 to 63.3 dB with mismatch, below 40 dB in 3 of 30 samples; this is open
-(design note "Supply rejection over mismatch at sf, 1.4 V, -20 C").
+(design note "Supply rejection over mismatch at sf, 1.4 V, -20 C"). The crossings are to be run
+again on the core in 10 um units.

@@ -24,10 +24,11 @@ First review
      - serious
      - The signed-off slope is centred negative. ``make drift-tc`` runs the drift deck on the kit's
        ``libs.tech/ngspice`` set. The item is open as a ``tool:`` row in ``signoff/pending``.
-     - resistor bench (cold-to-hot ratio 1.0032 under sign-off), drift bench (28.7 to 30.9 ppm/C),
-       ``make drift-tc`` on the schematic core (14.4, 27.8 and 16.9 ppm/C at tt, ss_cold and ff_hot);
-       project rows model_drift_kit_tc and model_drift_line_tc, the model with the coefficient
-       put back, held to 80 ppm/C at every corner (15.5 to 16.1 and 29.1 to 30.2 ppm/C)
+     - resistor bench (cold-to-hot ratio 1.0012 for a 10 um unit under sign-off), drift bench (20.6
+       to 22.5 ppm/C), ``make drift-tc`` on the schematic core of 4 um units at 93a54ae (14.4, 27.8
+       and 16.9 ppm/C at tt, ss_cold and ff_hot); project rows model_drift_kit_tc and
+       model_drift_line_tc, the model with the coefficient put back, held to 80 ppm/C at every
+       corner (22.7 to 23.4 and 40.9 to 42.1 ppm/C in the CI run at 8c46f19)
    * - R2
      - The start-up releases inside the dead zone, where va and vb differ by less than the
        amplifier's offset, and a mismatched part rests at a low-current state.
@@ -219,6 +220,16 @@ Review of the corners and mismatch
        has a bench of its own, and the macro's decks keep the amplifier's schematic (design note
        on operating points with the extracted amplifier).
      - ``operating_point_newton`` and ``amp_extracted_in_macro`` in ``signoff/pending``
+   * - C6
+     - Every deck on the extracted macro spent most of its time in the core's 655 resistor units of
+       4 um, each a behavioural resistor to the sign-off models, and a clean-clone CI run took 1922
+       s on 8 cores against its 1500 s.
+     - minor
+     - The core's array is drawn in 10 um units, r_ptat, r_vbe and r_out 10, 102 and 50 of them,
+       which halves a power-up transient's time, keeps vref within 0.3% of 0.600 V at tt and halves
+       the output's slope over temperature (design note on the length of the core's resistor
+       units).
+     - CI wall time in the README; every row in the CI run at 8c46f19
 
 Review of the model, the decoder and the schematics
 ---------------------------------------------------

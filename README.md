@@ -34,51 +34,49 @@ change between the two normal codes never disturbs the core.
 
 ## Results
 
-Figures from `signoff run signoff/bandgap.toml --only spec` at commit ceb5cd5, which met every
-row at every corner in 30 minutes of wall time on 8 cores. Every deck simulates the core, the
-start-up, the VBE buffer, the drivers and the routed decoder from their layout extractions
-(capacitance only), and the amplifier from its schematic (`amp_extracted_in_macro` in
+Figures from the clean-clone CI run of `signoff run signoff/bandgap.toml` at commit 8c46f19, with
+the core's resistors in 10 um units, which met every row at every corner. Every deck simulates the
+core, the start-up, the VBE buffer, the drivers and the routed decoder from their layout
+extractions (capacitance only), and the amplifier from its schematic (`amp_extracted_in_macro` in
 `signoff/pending`), so signoff labels each row "on the schematic". The netlist column says "macro"
 for that set. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C), ff_hot (ff, 1.98 V, 100 C).
-The figures are those of the CI run at 8ea79ee to the digits shown, except the drift and leakage
-rows, which that run voided.
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
-| vref_typical, output (V) | 0.594 to 0.606 | 0.59928 |  |  | macro |
-| vref_corners, output (V) | 0.588 to 0.612 | 0.59928 | 0.59943 | 0.59684 | macro |
-| drift, box method -20 to 100 C (ppm/C) | at most 80 | 29.7 | 30.9 | 28.7 | macro |
+| vref_typical, output (V) | 0.594 to 0.606 | 0.60163 |  |  | macro |
+| vref_corners, output (V) | 0.588 to 0.612 | 0.60163 | 0.60142 | 0.59973 | macro |
+| drift, box method -20 to 100 C (ppm/C) | at most 80 | 21.5 | 22.5 | 20.6 | macro |
 | line, 1.4 V against 1.8 V (%) | at most 0.5 |  | 0.0061 |  | macro |
-| psrr at 1 kHz (dB) | at least 40 | 87.1 | 70.9 | 82.8 | macro |
-| supply_current (uA) | at most 10 | 7.06 |  |  | macro |
-| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 37.7 | 61.8 | 31.8 | macro |
-| phase_margin of the core loop (deg) | at least 45 | 60.5 | 54.7 | 66.4 | macro |
-| test_pad error in VBE mode (mV) | at most 3 | 0.168 | 0.208 | 0.130 | macro |
-| buffer_phase_margin (deg) | at least 45 | 74.2 | 74.5 | 74.3 | macro |
-| mismatch, sigma over mean of 30 samples (stretch) | at most 0.5% | 0.4719% |  |  | macro |
+| psrr at 1 kHz (dB) | at least 40 | 87.0 | 70.8 | 82.7 | macro |
+| supply_current (uA) | at most 10 | 7.10 |  |  | macro |
+| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 37.9 | 61.8 | 32.0 | macro |
+| phase_margin of the core loop (deg) | at least 45 | 61.3 | 55.8 | 66.8 | macro |
+| test_pad error in VBE mode (mV) | at most 3 | 0.167 | 0.208 | 0.130 | macro |
+| buffer_phase_margin (deg) | at least 45 | 74.1 | 74.3 | 74.2 | macro |
+| mismatch, sigma over mean of 30 samples (stretch) | at most 0.5% | 0.4698% |  |  | macro |
 | iddq (nA, stretch) | at most 50 |  |  | 6.27 | macro |
-| modes: output in code 00 (V) | 0.588 to 0.612 | 0.59928 | 0.59940 | 0.59684 | macro |
-| modes: output in code 01 (V) | 0.588 to 0.612 | 0.59928 | 0.59943 | 0.59684 | macro |
-| modes: output in code 11 (V) | 0.588 to 0.612 | 0.59928 | 0.59944 | 0.59684 | macro |
-| modes: recovery from IDDQ to 1% (us) | at most 100 | 34.7 | 56.1 | 24.0 | macro |
-| modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.124 | 0.014 | 0.047 | macro |
-| modes: excursion on entering and leaving code 01 (%) | at most 1 | 0.515 | 0.594 | 0.463 | macro |
+| modes: output in code 00 (V) | 0.588 to 0.612 | 0.60163 | 0.60140 | 0.59972 | macro |
+| modes: output in code 01 (V) | 0.588 to 0.612 | 0.60163 | 0.60142 | 0.59973 | macro |
+| modes: output in code 11 (V) | 0.588 to 0.612 | 0.60164 | 0.60143 | 0.59973 | macro |
+| modes: recovery from IDDQ to 1% (us) | at most 100 | 34.5 | 56.0 | 24.0 | macro |
+| modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.123 | 0.013 | 0.047 | macro |
+| modes: excursion on entering and leaving code 01 (%) | at most 1 | 0.513 | 0.591 | 0.460 | macro |
 | modes: disable delay after code 10 appears (ns) | at least 100 | 263 | 466 | 245 | macro |
-| start-up, worst of 30 mismatch samples (us) | at most 100 | 39.0 | 62.7 | 34.0 | macro |
-| start-up level before the collapse, 30 samples (V) | 0.588 to 0.612 | 0.5918 to 0.6062 | 0.5913 to 0.6073 | 0.5898 to 0.6029 | macro |
-| start-up level after the return, 30 samples (V) | 0.588 to 0.612 | 0.5918 to 0.6061 | 0.5906 to 0.6066 | 0.5898 to 0.6029 | macro |
-| start-up return after a collapse, worst of 30 samples (us) | at most 100 | 35.6 | 54.0 | 20.7 | macro |
-| start-up release, share of nominal current, one copy (%) | 65 to 90 | 76.1 | 79.6 | 80.8 | macro |
-| start-up peak, 1 us ramp and 10 us return after a collapse (V) | at most 0.66 | 0.5993 | 0.5990 | 0.6439 | macro |
-| start-up peak, 10 us ramp and 1 us return, worst of 30 mismatch samples (V) | at most 0.66 | 0.6062 | 0.6073 | 0.6475 | macro |
+| start-up, worst of 30 mismatch samples (us) | at most 100 | 39.3 | 62.7 | 34.4 | macro |
+| start-up level before the collapse, 30 samples (V) | 0.588 to 0.612 | 0.5953 to 0.6062 | 0.5948 to 0.6064 | 0.5934 to 0.6044 | macro |
+| start-up level after the return, 30 samples (V) | 0.588 to 0.612 | 0.5953 to 0.6062 | 0.5942 to 0.6058 | 0.5934 to 0.6044 | macro |
+| start-up return after a collapse, worst of 30 samples (us) | at most 100 | 35.3 | 54.0 | 21.2 | macro |
+| start-up release, share of nominal current, one copy (%) | 65 to 90 | 75.6 | 79.3 | 80.4 | macro |
+| start-up peak, 1 us ramp and 10 us return after a collapse (V) | at most 0.66 | 0.6016 | 0.6010 | 0.6435 | macro |
+| start-up peak, 10 us ramp and 1 us return, worst of 30 mismatch samples (V) | at most 0.66 | 0.6062 | 0.6065 | 0.6476 | macro |
 | net leakage onto vg at 100 C (nA) | at most 1 | 0.0040 | 0.0024 | 0.0055 | macro |
-| buffer loop's operating point, output (V) | 0.588 to 0.612 | 0.59928 | 0.59943 | 0.59684 | macro |
-| buffer loop's operating point, pad against va (mV) | at most 3 | 0.168 | 0.208 | 0.130 | macro |
-| model_agreement, model against transistors, -20 to 100 C at 1.8 V (mV) | at most 1 | 0.147 | 0.074 | 0.216 | model, macro |
-| model_vref, the model's output at 27 C (V) | 0.588 to 0.612 | 0.59935 | 0.59972 | 0.59893 | model |
-| model_drift, the model's drift (ppm/C) | at most 80 | 32.9 | 32.4 | 33.4 | model |
-| model_drift_kit_tc, drift with tc1 = -1.47e-3/K (ppm/C) | at most 80 | 15.8 | 16.1 | 15.5 | model |
-| model_drift_line_tc, drift with tc1 = -2.47e-3/K (ppm/C) | at most 80 | 29.6 | 30.2 | 29.1 | model |
+| buffer loop's operating point, output (V) | 0.588 to 0.612 | 0.60163 | 0.60142 | 0.59972 | macro |
+| buffer loop's operating point, pad against va (mV) | at most 3 | 0.167 | 0.208 | 0.130 | macro |
+| model_agreement, model against transistors, -20 to 100 C at 1.8 V (mV) | at most 1 | 0.150 | 0.075 | 0.219 | model, macro |
+| model_vref, the model's output at 27 C (V) | 0.588 to 0.612 | 0.60170 | 0.60208 | 0.60130 | model |
+| model_drift, the model's drift (ppm/C) | at most 80 | 24.6 | 24.1 | 25.0 | model |
+| model_drift_kit_tc, drift with tc1 = -1.47e-3/K (ppm/C) | at most 80 | 23.0 | 23.4 | 22.7 | model |
+| model_drift_line_tc, drift with tc1 = -2.47e-3/K (ppm/C) | at most 80 | 41.4 | 42.1 | 40.9 | model |
 | logic_bench, failed checks of the decoder testbench | at most 0 | 0 |  |  | RTL |
 | logic_reset, decoder outputs unknown after reset | at most 0 | 0 |  |  | RTL |
 | flow_slack_slow, worst setup or hold slack, 5% derate (ns) | at least 0 | 0.858 |  |  | routed decoder |
@@ -96,31 +94,33 @@ the drawn design.
 
 The rows down from modes are the project's own. The start-up peak rows read the output's largest
 value. At tt and ss_cold it is the output's final value within a few millivolts, and at ff_hot the
-kick overshoots the branch current and vref peaks about 47 mV above its final value, 12 mV under
+kick overshoots the branch current and vref peaks about 44 mV above its final value, 16 mV under
 the limit. The signed-off model set drops the body temperature coefficient of res_xhigh_po, so
 `make drift-tc` runs the drift deck on the kit's `libs.tech/ngspice` set (tc1 = -1.47e-3/K) with
-the schematic core. At commit 93a54ae it read 14.4 ppm/C at tt, 27.8 ppm/C at ss_cold (one point of
-the sweep solved again from a transient) and 16.9 ppm/C at ff_hot. The signed-off slope is centred
-near -26 ppm/C so that both stay well under the limit. The rows model_drift_kit_tc and
-model_drift_line_tc put the coefficient back into the Verilog-A model fitted at each corner, and
-hold it to the drift limit.
+the schematic core. At commit 93a54ae, with the core in 4 um units, it read 14.4 ppm/C at tt, 27.8
+ppm/C at ss_cold (one point of the sweep solved again from a transient) and 16.9 ppm/C at ff_hot;
+it was not run on the core in 10 um units. The rows model_drift_kit_tc and model_drift_line_tc put
+the coefficient back into the Verilog-A model fitted at each corner, and hold it to the drift
+limit: with the output's slope at about -14 ppm/C at tt (it was -26 ppm/C with 4 um units) they
+read 23.0 and 41.4 ppm/C at tt.
 Every open item, met or not, stands in `signoff/pending`, which CI prints.
 
 The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
 replica are stacks of two L = 20 um devices, because the kit's models end at L = 20 um and a
 mirror's current error falls as 1 / L, and the input pair is W = 240 um, L = 6.5 um. Over 300
-fixed-seed samples at tt on the extracted core, `make mismatch-long` at a0cd9ce reads 0.434% sigma
-over mean, a 3-sigma spread of 1.30% against the specification's 1.5%. The 30-sample row meets its
-0.5% with little margin (0.4719% in the CI run at 8ea79ee), and thirty samples estimate sigma only to
-about 13%, so the 300-sample figure is the one that judges the design. `make mismatch-budget` gives
-0.452% in all and puts 48% of the variance in the core mirrors (`doc/notes/mismatch-budget.md`,
-`doc/notes/mismatch-stretch.md`).
+fixed-seed samples at tt on the extracted core in 4 um units, `make mismatch-long` at a0cd9ce
+read 0.434% sigma over mean, a 3-sigma spread of 1.30% against the specification's 1.5%; it was
+not run again on the core in 10 um units, whose resistors keep their area. The 30-sample row meets
+its 0.5% with little margin (0.4698% in the CI run at 8c46f19), and thirty samples estimate sigma
+only to about 13%, so the 300-sample figure is the one that judges the design. `make
+mismatch-budget` gave 0.452% in all and put 48% of the variance in the core mirrors
+(`doc/notes/mismatch-budget.md`, `doc/notes/mismatch-stretch.md`).
 
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and each must turn a passing
-item into a failing one. All four were caught in the clean-clone CI run at 2f0410c (the three of the
-macro in 347 s), as at 8ea79ee and 93a54ae.
+item into a failing one. All four were caught in the clean-clone CI run at 8c46f19 (the three of the
+macro in 277 s), as at 2f0410c, 8ea79ee and 93a54ae.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -132,14 +132,19 @@ macro in 347 s), as at 8ea79ee and 93a54ae.
 ## The drawn core
 
 `layout/bandgap_core.tcl` draws the core in Magic from the kit's device generators. It measures
-475.03 by 82.42 um (39162 um2, signoff's area figure in the CI run at 93a54ae). The resistor array
-stands on the left: 655 res_xhigh_po units of w = 2.85 um and l = 4 um in nine rows of 73 places at
-the kit's spacing, with a dummy at each end and two places empty. r_vbe_a, r_vbe_b and r_out are
-dealt out evenly through every row, and r_ptat takes three or four units in each of the top eight
-rows, so that both of its ends come out on the right. Its centroid then sits half a row (4.3 um)
-above the array's. The units are joined in series on metal1 and metal2. The filter capacitor, ten
-30 by 30 um MIM units in five columns of two, stands over the array with its bottom plate on vss,
-and the metal4 buses run across the top of the core, so no bus crosses the resistors.
+408.43 by 82.42 um (33673 um2, signoff's area figure in the CI run at b9a6e47). The resistor array
+stands on the left: 264 res_xhigh_po units of w = 2.85 um and l = 10 um in five rows of 53 places
+at the kit's spacing, with a dummy at each end and one place empty. r_vbe_a, r_vbe_b and r_out are
+dealt out evenly through every row, and r_ptat takes two or three units in each of the top four
+rows, so that both of its ends come out on the right. Its centroid then sits half a row (about 7.3
+um) above the array's. The units are joined in series on metal1 and metal2. The units were 4 um
+long (655 of them in nine rows) until commit b9a6e47: each unit is a behavioural resistor to
+signoff's model set, and 10 um units halve a power-up transient's run time (design note on the length of the
+core's resistor units). With 10 units of r_ptat, r_vbe is 102 units and r_out 50 (1020 and 500
+um, against 1012 and 496 um before), which keeps vref within 0.3% of 0.600 V at tt and halves the
+output's slope over temperature. The filter capacitor, ten 30 by 30 um MIM units in five columns of
+two, stands over the array with its bottom plate on vss, and the metal4 buses run across the top of
+the core, so no bus crosses the resistors.
 
 The mirror well is on the upper right. Every stack's upper devices (Mmira1, Mmirb1, Mmiro1 and
 Mcopy1) fill two rows and the lower devices two more, in the order dummy, a, b, output, copy,
@@ -150,16 +155,13 @@ dummy, in a well shared with the vc diode and the disable switches. The nine pnp
 common centroid at the kit's 6.44 um pitch with Q1 at the centre, beside the NMOS devices. p-tap
 rings surround the resistor array, the pnps and the NMOS devices, and n-tap rings both PMOS wells.
 
-The CI run of `signoff run signoff/bandgap_core.toml` at 93a54ae ends SIGNOFF PASS: no error in the
-kit's KLayout deck or in Magic's full rules, an LVS match of every device and port, 6263 fF of
+The CI run of `signoff run signoff/bandgap_core.toml` at b9a6e47 ends SIGNOFF PASS: no error in the
+kit's KLayout deck or in Magic's full rules, an LVS match of every device and port, 4624 fF of
 extracted wiring capacitance, and the planted layout fault (a shorted r_ptat unit) caught by LVS.
 Its row holds the extracted core, with a testbench servo on vg, to the vref_corners window:
-0.5999 V at tt, 0.5989 V at ss_cold and 0.5982 V at ff_hot. Each drawn unit brings its own two heads, so every drawn resistor reads above the
-schematic's single instance at tt and 27 C: r_ptat 72.74 against 71.63 kOhm (+1.54%), r_vbe 736.2
-against 724.5 kOhm (+1.62%), r_out 360.8 against 355.1 kOhm (+1.62%). The drawn values are the
-model bench's fit in the CI run at 93a54ae, and the single instances an operating point of each in
-ngspice under the same tt header at the same voltage. So r_out over r_vbe holds within 0.01%, and
-r_out over r_ptat rises by 0.07%, about 0.2 mV on the PTAT share of vref. Which wire loads left
+0.6022 V at tt, 0.6008 V at ss_cold and 0.6011 V at ff_hot. Each drawn unit brings its own two
+heads, so every drawn resistor reads a little above the schematic's single instance, by the same
+share for each resistor, since all three are made of the same unit. Which wire loads left
 `cells/bandgap_top.spice` is said there.
 
 The mirrors, the amplifier's load and every PMOS in a bias or signal path are pfet_01v8_lvt, not
@@ -252,18 +254,15 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make mismatch-long` | the mismatch deck with 300 fixed-seed samples at tt, and its 3-sigma spread (outside CI) |
 | `make crossings` | the short benches at the seven crossings of the ranges, and mismatch where the start-up and the amplifier are nearest their limits, logged in `build/crossings/` (outside CI) |
 
-A whole CI run (`bash .ci/run` on a clean clone at 2f0410c, verdict SIGNOFF PASS for every
-configuration) took 1922 s of wall time on 8 cores, against the 1500 s that keep a 2-core machine
-within CI's limit of 120 minutes. The five block configurations ran beside the macro's, whose spec
-check took 1494 s and its three planted faults 347 s. In the spec run at ceb5cd5 the startup
-bench's 93 runs (30 mismatch samples and the nominal run at each corner) took 6330 of the 13818
-seconds that all runs took together, and every deck on the extracted macro spends most of its
-time in the 771 resistor units' bodies, which signoff's model set makes behavioural: one
-power-up transient takes about 2000 iterations at 23 ms, 70% of it loading the matrix (design
-note on operating points with the extracted amplifier). A core array of fewer, longer units is
-the way to cut it: in a probe, units of 10 um in place of 4 um halved the startup transient's time
-and passed the core's own sign-off (design note on the length of the core's resistor units). The
-time stands as `ci_time` in `signoff/pending`.
+A whole CI run (`bash .ci/run` on a clean clone at 8c46f19, verdict SIGNOFF PASS for every
+configuration) took 1332 s of wall time on 8 cores, under the 1500 s that keep a 2-core machine
+within CI's limit of 120 minutes (145 min of CPU time in all, so about 73 min on 2 cores, an
+estimate from CPU time, not a run). The five block configurations ran beside the macro's, whose
+spec check took 976 s and its three planted faults 277 s. Every deck on the extracted macro
+spends most of its time in the resistor units' bodies, which signoff's model set makes
+behavioural, so the core's array was redrawn from 655 units of 4 um to 264 of 10 um, which halves
+a power-up transient's time (design note on the length of the core's resistor units); the run
+before it, at 2f0410c, took 1922 s.
 
 ## Layout of the project
 

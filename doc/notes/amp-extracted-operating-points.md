@@ -47,7 +47,8 @@ run by hand in ngspice (a time-boxed diagnosis, outside CI):
   iterations for five points. So Newton fails on the closed loop of the core's mirrors, branches
   and amplifier, at any gain tried; why is not yet found.
 - The cost of each gmin stepping is the resistor bodies: each unit of res_xhigh_po is a
-  behavioural resistor in signoff's model set, and the extracted core has 675 of them. One
+  behavioural resistor in signoff's model set, and the extracted core had 675 of them (4 um units, since
+  redrawn in 10 um units: design note on the length of the core's resistor units). One
   operating point took about 1800 iterations and 27 s, 85% of it loading the matrix; with the
   bodies made linear the same point took 3.6 ms an iteration. A power-up transient of the
   startup bench takes about 2000 iterations at 23 ms each, 70% of it loading the matrix.

@@ -27,8 +27,15 @@ mismatch should stay as it is; no mismatch run was made.
 With units of 10 um the startup transient takes half the time, and every deck on the extracted
 macro should gain about as much. 10:101:101:50 moves r_out's share up by 0.8% and vref with it;
 10:102:102:50 takes that back through r_vbe and also halves the slope over temperature, from
--26 to -14 ppm/C at tt. The slope was centred near -26 ppm/C so that the drift stays low with the
-body coefficient that signoff's model set drops (rows model_drift_kit_tc and model_drift_line_tc),
-so those rows decide between the two. Drawing the core with 10 um units, and signing it off with
-the crossings and the 300-sample mismatch run again, is the next step on `ci_time` in
-`signoff/pending`.
+-26 to -14 ppm/C at tt.
+
+Kept: 10:102:102:50 of 10 um in five rows (commit b9a6e47). The clean-clone CI run at 8c46f19 met
+every row at every corner (README's table): vref 0.60163, 0.60142 and 0.59973 V, drift 21.5, 22.5
+and 20.6 ppm/C, and the 30-sample spread 0.4698% sigma over mean. The slope had been centred near
+-26 ppm/C so that the drift stays low with the body coefficient that signoff's model set drops;
+at -14 ppm/C the rows that put it back into the Verilog-A model read 23.0 ppm/C (tc1 -1.47e-3/K,
+against 15.8 before) and 41.4 ppm/C (tc1 -2.47e-3/K, against 29.6 before) at tt, under their 80
+ppm/C. Its first CI run, at b9a6e47, voided the buffer loop at ff_hot: the deck's first Newton
+steps overflowed res_xhigh_po's model, and the deck now starts its operating point with gmin
+stepping (commit 8c46f19). The crossings and the 300-sample mismatch run are still to be made on
+this core (`crossings_rerun` in `signoff/pending`).

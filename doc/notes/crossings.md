@@ -44,7 +44,8 @@ crossing. It is met at every crossing.
 `make crossings` makes its runs in one call of `signoff sim` over every bench and every crossing,
 then its mismatch runs, and has the crossing sf_high_cold (sf, 1.98 V, -20 C, res and cap low),
 where the release sits latest. It ran at commit ceb5cd5 (50 min of wall time on 8 cores), with
-every block but the amplifier simulated from its extraction, as in sign-off. Two of its runs
+every block but the amplifier simulated from its extraction, as in sign-off, and with the core's
+resistors still in 4 um units; it is to run again on the core in 10 um units (commit b9a6e47). Two of its runs
 failed, and were made again after their decks were mended:
 - the loop deck at ss_low_hot and sf_low_cold: its first Newton steps overflowed res_xhigh_po's
   model. With the drift deck's nodesets (commit 9b6499e) both met their rows (`signoff sim
