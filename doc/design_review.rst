@@ -407,8 +407,9 @@ Review of the stacked design
        peak and psrr over 30 samples at ss_high_cold and the peak and psrr over 30 samples at
        sf_low_cold. On the drawn design (ceb5cd5, with the loop and psrr decks' nodesets of
        9b6499e and 2783f51) every row is met at every crossing, nominal; the 30-sample power-up peak at
-       ss_high_cold reaches 0.6582 V, under the limit. psrr over 30 samples at sf_low_cold falls to
-       35.7 dB, and is open (design note on supply rejection over mismatch at sf, 1.4 V, -20 C).
+       ss_high_cold reaches 0.6582 V, under the limit (0.6464 V with the core in 10 um units at
+       3c10017, where every row is again met nominal). psrr over 30 samples at sf_low_cold falls to
+       35.7 dB (36.4 dB at 3c10017), and is open (design note on supply rejection over mismatch at sf, 1.4 V, -20 C).
      - ``make crossings`` (design note on the crossings); ``psrr_mismatch_sf_low_cold`` in
        ``signoff/pending``
 

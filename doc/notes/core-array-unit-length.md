@@ -37,5 +37,6 @@ at -14 ppm/C the rows that put it back into the Verilog-A model read 23.0 ppm/C 
 against 15.8 before) and 41.4 ppm/C (tc1 -2.47e-3/K, against 29.6 before) at tt, under their 80
 ppm/C. Its first CI run, at b9a6e47, voided the buffer loop at ff_hot: the deck's first Newton
 steps overflowed res_xhigh_po's model, and the deck now starts its operating point with gmin
-stepping (commit 8c46f19). The crossings and the 300-sample mismatch run are still to be made on
-this core (`crossings_rerun` in `signoff/pending`).
+stepping (commit 8c46f19). `make crossings` at 3c10017 met every row nominal at every crossing on
+this core (design note on the crossings); the 300-sample mismatch run is still to be made
+(`mismatch_long` in `signoff/pending`).

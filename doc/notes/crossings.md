@@ -45,7 +45,7 @@ crossing. It is met at every crossing.
 then its mismatch runs, and has the crossing sf_high_cold (sf, 1.98 V, -20 C, res and cap low),
 where the release sits latest. It ran at commit ceb5cd5 (50 min of wall time on 8 cores), with
 every block but the amplifier simulated from its extraction, as in sign-off, and with the core's
-resistors still in 4 um units; it is to run again on the core in 10 um units (commit b9a6e47). Two of its runs
+resistors still in 4 um units; the section below has the run on the core in 10 um units. Two of its runs
 failed, and were made again after their decks were mended:
 - the loop deck at ss_low_hot and sf_low_cold: its first Newton steps overflowed res_xhigh_po's
   model. With the drift deck's nodesets (commit 9b6499e) both met their rows (`signoff sim
@@ -106,6 +106,58 @@ The power-up peak from a 1 us ramp reaches 0.6582 V there, 1.8 mV under the limi
 sf_low_cold is not met: 13 of the 30 samples fall under 45 dB and 3 under the specification's 40
 dB. The design note "Supply rejection over mismatch at sf, 1.4 V, -20 C" gives its cause and the
 first attempt, and `signoff/pending` lists it as `psrr_mismatch_sf_low_cold`.
+
+## With the core in 10 um units
+
+`make crossings` ran again at commit 3c10017, with the core's resistors in 10 um units (30 min of
+wall time on 8 cores). Every run ran, and every row is met at every crossing, nominal:
+
+| row | bench.figure | limit | ff_low_hot | ss_high_cold | ff_high_cold | ss_low_hot | sf_low_cold | fs_low_cold | sf_high_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| vref_corners | function.vref_v | 0.588 to 0.612 V | 0.60005 | 0.60099 | 0.60078 | 0.60020 | 0.59964 | 0.60145 | 0.59954 |
+| phase_margin | loop.phase_margin_deg | at least 45 deg | 67.06 | 56.21 | 57.67 | 66.17 | 54.51 | 58.74 | 55.67 |
+| loop_operating_point | loop.vref_dc_v | 0.588 to 0.612 V | 0.60005 | 0.60099 | 0.60078 | 0.60020 | 0.59964 | 0.60145 | 0.59954 |
+| psrr | psrr.psrr_1k_db | at least 40 dB | 72.19 | 85.47 | 86.01 | 71.46 | 48.65 | 76.49 | 85.28 |
+| psrr_operating_point | psrr.vref_dc_v | 0.588 to 0.612 V | 0.60005 | 0.60099 | 0.60078 | 0.60020 | 0.59964 | 0.60145 | 0.59954 |
+| drift | drift.drift_ppm | at most 80 ppm/C | 21.53 | 21.70 | 21.01 | 22.09 | 19.44 | 22.78 | 19.19 |
+| points solved again | drift.retried_points |  | 0 | 0 | 1 | 0 | 0 | 0 | 0 |
+| vg_leakage (at 100 C) | vg_leakage.vg_leak_na | at most 1 nA | 0.0039 | 0.0057 | 0.0051 | 0.0025 | 0.0043 | 0.0027 | 0.0060 |
+| line | line.line_error_pct | at most 0.5 % | 0.0044 | 0.0088 | 0.0032 | 0.0057 | 0.0227 | 0.0030 | 0.0382 |
+| startup | startup.settle_us | at most 100 us | 53.01 | 27.15 | 34.45 | 43.07 | 49.09 | 47.22 | 26.93 |
+| startup_level | startup.vref_up_v | 0.588 to 0.612 V | 0.60004 | 0.60099 | 0.60078 | 0.60020 | 0.59963 | 0.60145 | 0.59955 |
+| startup_return_level | startup.vref_final_v | 0.588 to 0.612 V | 0.59975 | 0.60099 | 0.60076 | 0.60017 | 0.59947 | 0.60141 | 0.59954 |
+| startup_return | startup.return_settle_us | at most 100 us | 46.05 | 25.60 | 33.88 | 39.11 | 47.98 | 37.43 | 26.30 |
+| startup_peak | peak.vref_peak_v | at most 0.66 V | 0.5999 | 0.6356 | 0.6008 | 0.6003 | 0.5996 | 0.6014 | 0.6254 |
+| startup bench peak | startup.vref_peak_v | at most 0.66 V | 0.6000 | 0.6264 | 0.6008 | 0.6003 | 0.5996 | 0.6015 | 0.6235 |
+| startup_release | release.release_pct | 65 to 90 % | 67.39 | 86.80 | 75.98 | 86.54 | 71.64 | 79.08 | 77.99 |
+| test_pad | testpad.pad_error_mv | at most 3 mV | 0.1768 | 0.1487 | 0.1704 | 0.1584 | 0.1835 | 0.1851 | 0.1468 |
+| buffer_phase_margin | buffer_loop.phase_margin_deg | at least 45 deg | 75.03 | 73.90 | 73.33 | 75.98 | 74.22 | 73.66 | 73.65 |
+| buffer_loop_pad | buffer_loop.pad_offset_mv | at most 3 mV | 0.1767 | 0.1488 | 0.1703 | 0.1583 | 0.1835 | 0.1850 | 0.1468 |
+| modes_vref_normal | modes.vref_00_v | 0.588 to 0.612 V | 0.60004 | 0.60099 | 0.60078 | 0.60020 | 0.59964 | 0.60145 | 0.59954 |
+| modes_vref_test | modes.vref_01_v | 0.588 to 0.612 V | 0.60005 | 0.60099 | 0.60078 | 0.60020 | 0.59964 | 0.60145 | 0.59954 |
+| modes_vref_other_normal | modes.vref_11_v | 0.588 to 0.612 V | 0.60005 | 0.60100 | 0.60079 | 0.60021 | 0.59964 | 0.60146 | 0.59955 |
+| modes_recovery | modes.recovery_us | at most 100 us | 46.60 | 23.97 | 31.10 | 38.37 | 44.42 | 41.99 | 24.66 |
+| modes_skew | modes.skew_excursion_pct | at most 1 % | 0.075 | 0.148 | 0.192 | 0.001 | 0.002 | 0.001 | 0.220 |
+| modes_test_excursion | modes.test_excursion_pct | at most 1 % | 0.435 | 0.666 | 0.548 | 0.557 | 0.582 | 0.573 | 0.587 |
+| modes_disable_delay | modes.disable_delay_ns | at least 100 ns | 419.8 | 240.6 | 168.3 | 557.5 | 395.0 | 383.1 | 201.3 |
+| iddq (stretch) | iddq.iddq_na | at most 50 nA | 6.039 | 0.759 | 0.779 | 2.488 | 0.533 | 0.701 | 0.667 |
+
+Over 30 fixed-seed mismatch samples:
+
+| crossing | bench.figure | limit | least | greatest | sigma |
+|---|---|---|---|---|---|
+| ss_high_cold | release.release_pct | 65 to 90 % | 85.09 | 87.86 | 0.62 |
+| ss_high_cold | peak.vref_peak_v | at most 0.66 V | 0.6221 | 0.6464 | 0.0054 |
+| ss_high_cold | psrr.psrr_1k_db | at least 40 dB | 78.51 | 91.22 | 3.97 |
+| sf_low_cold | peak.vref_peak_v | at most 0.66 V | 0.5925 | 0.6045 | 0.0034 |
+| sf_low_cold | psrr.psrr_1k_db | at least 40 dB | **-0.92** | 63.84 | 11.9 |
+
+At ss_high_cold the release keeps 2.1 points under its top and the power-up peak 13.6 mV under
+its limit, both with more room than on the core in 4 um units. At sf_low_cold psrr is still not
+met: 11 of the 30 samples fall under 45 dB and 7 under 40 dB. One of them, sample 1, is no
+figure of the design: the psrr deck's operating point solved to a false state with vref at 1.287
+V, and the deck, unlike the drift deck, has no check of its point; the lowest sample at the
+working point reads 36.4 dB. Both stand in `signoff/pending`.
 
 ## Results before the blocks were drawn
 
