@@ -83,7 +83,6 @@ datasheet-plots:
 unit:
 	python3 -m pytest -q tests
 
-# every drawn block alone, then the macro; a failed run stops the target
 # every configuration runs at once, so that the drawn blocks' short runs fill the cores that the
 # macro's run leaves idle; each log is printed whole once all have ended, the macro's last
 SIGNOFF_CONFIGS := $(BLOCK_CONFIGS) signoff/bandgap.toml
