@@ -518,15 +518,16 @@ Layout
 ======
 
 Every block is drawn. The core (the mirrors, the pnps, the resistors and the filter capacitor) is
-simulated on its extraction in every figure above. It measures 408.43 by 82.42 um (33673 um2). The
+simulated on its extraction in every figure above. It measures 408.43 by 82.42 um (33673 um2,
+signoff's area figure in the CI run at 8c46f19). The
 nine pnps form a 3 by 3 common centroid with Q1 at the centre. The 264 resistor units, 10 um long,
 stand in five rows with end dummies, and r_vbe_a, r_vbe_b and r_out are dealt through every row. The stacked mirror devices
 stand in four interdigitated rows, centroidal for branches a, b and the output, and the cascodes in
 one, each row with a dummy at either end. The filter capacitor stands over the resistor array with
 its bottom plate on vss. The start-up, the VBE buffer, the drivers and the routed decoder are
 simulated on their extractions too. The amplifier is drawn and signed off on its own, and the
-macro's figures simulate its schematic, because with its extraction every operating point of the
-macro fell to gmin stepping (an open item). The README gives each block's size, matching and own
+macro's figures simulate its schematic, because with its extraction one point of the drift sweep
+at tt fell through gmin stepping into an overflow of the resistor model (an open item). The README gives each block's size, matching and own
 row.
 
 .. figure:: bandgap_core.png
