@@ -26,15 +26,38 @@ cpad vbe_pad 0 50p
 
 .control
 set num_threads=1
-op
-let vref_dc_v = v(vref)
-echo "vref_dc_v = $&vref_dc_v"
-set wr_singlescale
-set wr_vecnames
-ac dec 20 10 10meg
-wrdata psrr.txt v(vref)
-meas ac gain_1k_db find vdb(vref) at=1k
-let psrr_1k_db = -gain_1k_db
-echo "psrr_1k_db = $&psrr_1k_db"
+* a point off the working point is solved again from a power-up transient (optran with no other
+* method), which the ac analysis then keeps: a net outside the rails marks a false solution of
+* res_xhigh_po, va apart from vb a loop out of regulation, and vref more than 0.2 V from 0.6 V the
+* core's second stable state (va = vb with the pnps off); a point still off prints no figure
+setplot const
+let attempt = 0
+let outside = 0
+repeat 2
+  if const.attempt eq 1
+    echo "operating point off the working point, solved again from a transient"
+    optran 0 0 0 0.2u 150u 0
+  end
+  op
+  let rail = v(vdd) / 2
+  let const.outside = (abs(v(xdut.va) - rail) gt rail) + (abs(v(xdut.vb) - rail) gt rail) + (abs(v(xdut.vg) - rail) gt rail) + (abs(v(xdut.vc) - rail) gt rail) + (abs(v(vref) - rail) gt rail) + (abs(v(xdut.xstartup.sense) - rail) gt rail) + (abs(v(xdut.va) - v(xdut.vb)) gt 50e-3) + (abs(v(vref) - 0.6) gt 0.2)
+  if const.outside eq 0
+    break
+  end
+  let const.attempt = const.attempt + 1
+end
+if const.outside gt 0
+  echo "operating point off the working point after the transient; no figure"
+else
+  let vref_dc_v = v(vref)
+  echo "vref_dc_v = $&vref_dc_v"
+  set wr_singlescale
+  set wr_vecnames
+  ac dec 20 10 10meg
+  wrdata psrr.txt v(vref)
+  meas ac gain_1k_db find vdb(vref) at=1k
+  let psrr_1k_db = -gain_1k_db
+  echo "psrr_1k_db = $&psrr_1k_db"
+end
 .endc
 .end

@@ -11,14 +11,17 @@ at 20 um; density of
 the core mirror, so
 nd sits at vg} 60 -470 0 0 0.2 0.2 {}
 T {equal Mload1, Mload2} 540 -420 0 0 0.2 0.2 {}
-T {1560 um2 in weak inversion
-for 0.20 mV of pair sigma; the
-slower stacked mirrors leave
-room for its gate load} 60 -180 0 0 0.2 0.2 {}
-T {equals Minb; lvt leaves 0.25 V
-on the tail at ff_hot} 540 -180 0 0 0.2 0.2 {}
-T {10.8 pF dominant pole on vg,
-to vdd for supply rejection} 680 -230 0 0 0.2 0.2 {}
+T {standard VT: its larger VGS
+lifts Mina's drain-source from
+0.11 to 0.22 V at sf, 1.4 V,
+-20 C; 1040 um2 keeps the
+150-sample sigma} 60 -180 0 0 0.2 0.2 {}
+T {equals Minb; leaves 0.14 V
+on the tail at ss, 1.4 V, 100 C} 540 -180 0 0 0.2 0.2 {}
+T {3.6 pF on vg, to vdd for supply
+rejection; more slows the slew
+after the kick and lifts the
+power-up peak at ff_hot} 680 -230 0 0 0.2 0.2 {}
 T {0.42 uA, copy of the core's
 bias diode} 60 -60 0 0 0.2 0.2 {}
 T {second copy, 0.84 uA in all} 540 -70 0 0 0.2 0.2 {}
@@ -75,11 +78,11 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -420 0 1 {name=Mload1 W=10 L=20 nf=1 mult
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -330 0 1 {name=Mload2 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -420 0 0 {name=Mout1 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -330 0 0 {name=Mout2 W=10 L=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 -200 0 0 {name=Minb W=240 L=6.5 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -200 0 1 {name=Mina W=240 L=6.5 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 -200 0 0 {name=Minb W=160 L=6.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -200 0 1 {name=Mina W=160 L=6.5 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=Mtail1 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 440 -80 0 0 {name=Mtail2 W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -310 2 0 {name=Cc model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 -310 2 0 {name=Cc model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {devices/lab_wire.sym} 340 -260 0 0 {name=l1 lab=nd}
 C {devices/lab_pin.sym} 310 -200 0 1 {name=l2 lab=vss}
 C {devices/lab_pin.sym} 450 -200 0 0 {name=l3 lab=vss}

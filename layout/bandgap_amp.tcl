@@ -1,6 +1,6 @@
 # device sizes: W L nf, as in cells/bandgap_amp.sch
 set size {
-    Mina   {240 6.5 24}  Minb   {240 6.5 24}
+    Mina   {160 6.5 16}  Minb   {160 6.5 16}
     Mload1 {10 20 1}     Mload2 {10 20 1}
     Mout1  {10 20 1}     Mout2  {10 20 1}
 }
@@ -8,8 +8,8 @@ set size {
 # input pair rows from the bottom: an ABBA row and its complement, mirrored about the tap strip;
 # the gate bar nearer the fingers is va in the outer rows and vb in the inner ones, so that each
 # input's far bar faces the next row once and a tap once
-set abba {Mina Minb Minb Mina Mina Minb Minb Mina Mina Minb Minb Mina}
-set baab {Minb Mina Mina Minb Minb Mina Mina Minb Minb Mina Mina Minb}
+set abba {Mina Minb Minb Mina Mina Minb Minb Mina}
+set baab {Minb Mina Mina Minb Minb Mina Mina Minb}
 set pair_rows [list \
     [list pair0 $abba {vss tail vg nd} va] \
     [list pair1 $baab {vss tail nd vg} vb] \
@@ -18,7 +18,7 @@ set pair_rows [list \
 set pair_nets {Mina {tail vg} Minb {tail nd}}
 
 # compensation: MIM units of w by l um, nx by ny of them
-set compensation {w 30 l 30 nx 2 ny 3}
+set compensation {w 30 l 30 nx 2 ny 1}
 
 # spacing
 set finger_gap 0.5
@@ -50,7 +50,7 @@ set riser_y [dict create va {} vb {} vg {} nd {} tail_left {} tail_right {}]
 proc pair_row {x y order tracks inner} {
     global size finger_gap finger_count pair_nets lane riser_y ring_x
     set fingers [concat pair_dummy $order pair_dummy]
-    lassign [place_fingers nfet_01v8_lvt $x $y $fingers [dict create pair_dummy Mina Mina Mina Minb Mina]] pins xi
+    lassign [place_fingers nfet_01v8 $x $y $fingers [dict create pair_dummy Mina Mina Mina Minb Mina]] pins xi
     set first [lindex $pins 0 1]
     set last [lindex $pins end 1]
     set track_y [dict create]
@@ -100,10 +100,13 @@ proc pair_row {x y order tracks inner} {
     return [dict create right [dict get $last right] top [expr {[dict get $first top] + 1.21}]]
 }
 
-# the row's width fixes the ring and the right-hand lanes before any row is drawn
-set row_w [expr {14 * [finger_width nfet_01v8_lvt Mina] + 13 * $finger_gap}]
-set fx0 [expr {$pair_x0 + $ring_width + $ring_margin}]
-set pair_x1 [expr {$fx0 + $row_w + $ring_margin + $ring_width}]
+# the row's width fixes the ring and the right-hand lanes before any row is drawn; the ring is
+# widened to the load's ring, which sits above it, so that the lanes pass beside both
+set row_w [expr {10 * [finger_width nfet_01v8 Mina] + 9 * $finger_gap}]
+set load_w [expr {4 * [finger_width pfet_01v8_lvt Mload1] + 3 * $finger_gap}]
+set inner_w [expr {max($row_w, $load_w + 2 * ($ring_margin + $ring_width))}]
+set fx0 [expr {$pair_x0 + $ring_width + $ring_margin + ($inner_w - $row_w) / 2}]
+set pair_x1 [expr {$pair_x0 + $inner_w + 2 * ($ring_margin + $ring_width)}]
 set centre [expr {($pair_x0 + $pair_x1) / 2}]
 dict set lane tail_right [expr {$pair_x1 + $lane_pitch}]
 dict set lane nd [expr {$pair_x1 + 2 * $lane_pitch}]
@@ -155,7 +158,6 @@ foreach x $ring_x { drop vss $x [expr {$pair_y0 + 0.3}] metal1 }
 
 # stacked load: upper devices from vdd in the top row, lower devices in the row below, each row
 # crossed against the other so that either stack has one device on each diagonal
-set load_w [expr {4 * [finger_width pfet_01v8_lvt Mload1] + 3 * $finger_gap}]
 set load_x0 [expr {$centre - $load_w / 2 - $ring_margin - $ring_width}]
 set load_x1 [expr {$centre + $load_w / 2 + $ring_margin + $ring_width}]
 set load_y0 [expr {$pair_y1 + $well_gap}]

@@ -69,3 +69,15 @@ the machine.
 Open: a working point that Newton cannot settle is a finding of its own for the macro's users,
 whose die-level simulations will meet the same gmin stepping; it is listed in `signoff/pending`
 beside the amplifier's extraction.
+
+## The amplifier extracted in the macro's decks
+
+With the core in 10 um units and the amplifier redrawn with an input pair of standard threshold
+(design note on supply rejection over mismatch at sf, 1.4 V, -20 C), the drift deck with every
+block extracted, the amplifier included, ran at tt in 4 min 46 s with no point solved again
+(`signoff sim signoff/bandgap.toml drift --corner tt`, 23.5 ppm/C), and so did the former
+amplifier's extraction on the core in 10 um units (9 min 21 s with other runs on the machine, no
+point solved again). The point at -5 C no longer falls into source stepping: with
+fewer resistor bodies the gmin stepping reaches the working point. The macro's decks now simulate
+the amplifier's extraction. Newton alone still settles no operating point of the macro, which
+`signoff/pending` keeps as `operating_point_newton`.

@@ -32,7 +32,7 @@ of a DC sweep, and here it fails at every point, even with 0.05 C or 5 mV steps 
 so every point falls back to a fresh operating point.
 
 A first form of the check took 5 mV between va and vb as the loop's limit. The amplifier load
-fault (`tests/faults/amp_load_width.patch`) holds its inputs about 6.5 mV apart, so every point of
+fault (a patch to the amplifier's schematic that drew Mout1 and Mout2 at 12 um; it was replaced by a patch to its layout, `tests/faults/amp_pair_finger.patch`, once the macro's decks simulated the amplifier's extraction) holds its inputs about 6.5 mV apart, so every point of
 the faulted copy's model sweeps was rejected and the model bench left no table there, where the
 fault must be caught on model_vref. The limit is 50 mV, far above any offset that the pair and its
 load can make, and the faulted copy then reads 0.5607 V at tt against the window of 0.588 to

@@ -24,7 +24,7 @@ corners. The model's figures on the schematic core are then:
 | ss_cold | 0.112 | 0.59983 |
 | ff_hot | 0.256 | 0.59905 |
 
-With the amplifier load fault (`tests/faults/amp_load_width.patch`) applied as well, the model fits
+With the amplifier load fault (a patch to the amplifier's schematic that drew Mout1 and Mout2 at 12 um; it was replaced by a patch to its layout, `tests/faults/amp_pair_finger.patch`, once the macro's decks simulated the amplifier's extraction) applied as well, the model fits
 an offset of -6.54 mV and model_vref reads 0.5603 V at tt, 0.5608 V at ss_cold and 0.5598 V at
 ff_hot, outside its window of 0.588 to 0.612 V at every corner.
 

@@ -43,3 +43,36 @@ source-gate voltage at the slow, cold corner (a wider or shorter mirror, which c
 area), or an amplifier whose output stage does not put the input pair's drain on vg. Both change
 the drawn layout and the loop, and are the next attempts. Until then the crossing's spread stands
 as `psrr_mismatch_sf_low_cold` in `signoff/pending`.
+
+## Attempt 3: an input pair of standard threshold
+
+Mina's drain-source voltage is vg - va + VGS(Mina). vg is set by the core's mirrors and va by Q1,
+so the one term the amplifier owns is its input pair's VGS: a device of higher threshold raises
+the tail and Mina's source less, and leaves Mina more drain-source voltage. The pair moved from
+nfet_01v8_lvt to nfet_01v8. Runs on the schematics at df36e58 with the amplifier's netlist edited
+(`signoff sim crossings/bandgap.toml psrr loop --corner sf_low_cold --samples 30 --schematic`, and
+the same benches at every crossing with `--samples 0`):
+
+| pair | Cc | psrr, 30 samples at sf_low_cold (dB) | loop gain at sf_low_cold (dB) | worst phase margin, nominal (deg) | power-up peak at ff_hot, peak bench (V) |
+|---|---|---|---|---|---|
+| lvt, W 240, as drawn before | 10.8 pF | 39.1 to 62.1 | 34.9 | 55.2 (sf_low_cold) | 0.6391 |
+| standard, W 240 | 10.8 pF | 60.5 to 78.6 | 43.3 | 57.2 (sf_low_cold) | 0.6648 (startup bench) |
+| standard, W 240 | 3.6 pF | 60.5 to 78.3 | | 49.7 (sf_low_cold) | 0.6521 |
+| standard, W 160 | 5.4 pF | 62.0 to 87.8 | | 56.7 (sf_low_cold) | 0.6516 |
+| standard, W 160 | 3.6 pF | 62.0 to 87.7 | 43.5 | 54.8 (sf_low_cold) | 0.6468 |
+
+The pair of standard threshold mends the supply rejection: Mina's drain-source voltage at sf, 1.4
+V, -20 C rises from 0.114 to 0.223 V, the loop gain there from 34.9 to 43.5 dB, and the worst of
+the 30 samples from 39.1 to 62.0 dB. It costs power-up peak at ff_hot: the pair turns on later
+as va rises after the kick, so the amplifier takes vg back later and the branch current
+overshoots further (0.6648 V against 0.6391 V). A smaller compensation capacitor lets the
+amplifier slew vg back sooner; the phase margin hardly depends on it, because the second pole of
+the loop is the pair's gate load on va and vb, so the pair was also narrowed from W 240 to W 160
+um (1040 um2), which gives that margin back. The narrower pair does not cost mismatch: over 150
+fixed-seed samples at tt on the schematics (`signoff sim signoff/bandgap.toml mismatch --corner tt
+--samples 150 --schematic`) sigma over mean reads 0.4328% with the former pair, 0.4228% with the
+standard pair at W 240 and 0.4323% at W 160; the 30-sample row moves more than that between draws.
+
+Kept: the pair of standard threshold, W 160 um, L 6.5 um, and Cc of 3.6 pF (two 30 by 30 um MIM
+units). The amplifier was redrawn (`layout/bandgap_amp.tcl`, 98.96 by 92.76 um) and passes its own
+sign-off, its offset row reading 0.022 to 0.052 mV (`signoff run signoff/bandgap_amp.toml`).
