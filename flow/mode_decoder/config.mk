@@ -13,9 +13,13 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_n40C_1v40.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 
-# floorplan, the smallest core that holds the stock grid's met4 and met5 straps
+# floorplan, the smallest core that holds the grid's met4 straps
 export DIE_AREA = 0 0 42.32 43.52
 export CORE_AREA = 5.52 5.44 36.8 38.08
+
+# no met5 at all, which the die keeps for its own routing over the macro
+export PDN_TCL = $(PROJECT_ROOT)/flow/mode_decoder/pdn.tcl
+export MAX_ROUTING_LAYER = met4
 
 # buffers on the ports would add leakage in IDDQ and drive that the static pins never need
 export DONT_BUFFER_PORTS = 1
