@@ -83,8 +83,13 @@ proc device {name gencell parameters x y} {
         magic::gencell sky130::$gencell $name {*}$parameters
         dict set cells $key [instance list celldef $name]
     }
-    # a relative move, because move to takes the box in other units than select bbox gives, which
-    # misplaces a cell whose outline does not start at the origin (the MIM array)
+    return [place_at $name $x $y]
+}
+
+# move an instance so that its bounding box's lower left sits at x y; a relative move, because move
+# to takes the box in other units than select bbox gives, which misplaces a cell whose outline does
+# not start at the origin (the MIM array)
+proc place_at {name x y} {
     select cell $name
     lassign [select bbox] x1 y1
     set dx [g [expr {$x - $x1 / 200.0}]]
