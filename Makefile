@@ -27,7 +27,7 @@ CROSSING_MISMATCH := ss_high_cold:release,peak,psrr sf_low_cold:peak,psrr
 
 all: netlists layout
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/cells/bandgap_macro.spice
 
 # xschem exits 0 on some failures, so the netlist's presence is checked
 build/cells/%.spice: cells/%.sch
@@ -35,10 +35,14 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# the macro's schematic for LVS: the top level and every leaf block in one file
+build/cells/bandgap_macro.spice: $(NETLISTS) cells/bandgap_top.spice
+	cat $(NETLISTS) cells/bandgap_top.spice > $@
+
 # the decoder is simulated as placed and routed, tap and fill cells included
 flow: $(FLOW_NETLIST)
 
-$(FLOW_NETLIST): rtl/mode_decoder.sv rtl/mode_decoder.ys flow/run.sh flow/mode_decoder/config.mk flow/mode_decoder/constraint.sdc
+$(FLOW_NETLIST): rtl/mode_decoder.sv rtl/mode_decoder.ys flow/run.sh flow/mode_decoder/config.mk flow/mode_decoder/constraint.sdc flow/mode_decoder/pdn.tcl
 	flow/run.sh
 
 # the routed decoder's layout, its pins drawn on their metal
@@ -51,7 +55,7 @@ build/cells/mode_decoder.spice: $(FLOW_NETLIST) scripts/decoder_spice.py
 	python3 scripts/decoder_spice.py $< $@
 
 # magic exits 0 when a script fails, so the GDS's presence is checked
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) build/layout/bandgap_top.lef
 
 # each block is drawn in a folder of its own, so that its generated cells stay apart from others'
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
@@ -61,6 +65,13 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep '^$* layout:' build/layout/$*.log || true
 	@test -s build/layout/$*/$*.gds || { tail -20 build/layout/$*.log; echo "magic wrote no GDS for $<"; exit 1; }
 	cp build/layout/$*/$*.gds $@
+
+# the top level reads every block's GDS; Magic writes its LEF abstract beside the GDS
+build/layout/bandgap_top.gds: $(filter-out build/layout/bandgap_top.gds,$(LAYOUTS))
+
+build/layout/bandgap_top.lef: build/layout/bandgap_top.gds
+	@test -s build/layout/bandgap_top/bandgap_top.lef || { echo "magic wrote no LEF for bandgap_top"; exit 1; }
+	cp build/layout/bandgap_top/bandgap_top.lef $@
 
 # the model bench compiles its own copy; this one is for decks outside signoff
 model: build/model/bandgap.osdi
