@@ -7,9 +7,10 @@ set column_pitch 1.0
 set track_pitch 1.0
 
 # taps along a bus, as offsets from its labelled end; each column below them is free of the block's
-# own metal3 from the bus to the block's edge
+# own metal3 from the bus to the block's edge, and the amplifier's vg tap stands clear of its MIM
+# capacitor (capm.11)
 set core_taps {vdd 35.63 vss 2.62 vg 26.83 vc 25.81 va 26.43 vb 31.83 vref 2.62 vnb 48.43 dis 0 dis_b 0}
-set amp_taps {vdd 14.8 vss 26.9 vg 38.8 va 0 vb 0 vnb 0}
+set amp_taps {vdd 14.8 vss 26.9 vg 10.8 va 0 vb 0 vnb 0}
 
 # channel tracks from the bottom; the digital nets lie under vss, away from the loop's nets
 set tracks {en_b en dis_b dis vss vnb va vb vg vc vdd}
@@ -79,7 +80,9 @@ set pocket_top [expr {$row_top - ($startup_y2 - $startup_y1) - 1.5}]
 # pocket: drivers, then the decoder turned sideways so that its outputs face them
 set macro_x2 [expr {$startup_x2 + 4.5}]
 lassign [block mode_drivers [expr {$startup_x + 2.5}] 7.0] - - drivers_x2 -
-lassign [block mode_decoder [expr {$drivers_x2 + 4.5}] 6.0 sideways] decoder_x1 - decoder_x2 decoder_y2
+# the decoder's outline starts at its met4 straps, 5.2 um above its die edge; this height puts its
+# test_n pin above the drivers' test_n bus, so the two request straps never cross
+lassign [block mode_decoder [expr {$drivers_x2 + 4.5}] 11.2 sideways] decoder_x1 - decoder_x2 decoder_y2
 
 # channel
 set y [expr {$row_top + 1.5}]
@@ -232,6 +235,7 @@ foreach {x y} [list 1.3 [dict get $track_y vss] [expr {$startup_x + 0.3}] [dict 
     via1 $x $y
     via2 $x $y
     via3 $x $y
+    square metal3 $x $y 0.5
 }
 
 # pins
