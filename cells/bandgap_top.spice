@@ -12,12 +12,7 @@ xstartup vdd vss vg vc dis dis_b bandgap_startup
 * test pad, feedback sensed on the pad side of the output gate
 xbuffer vdd vss va vb vbe_pad vbe_pad vnb en en_b vbe_buffer
 
-* every block is drawn and simulated from its extraction, which holds its wiring up to its ports;
-* the routes between blocks are drawn with the macro's top level, so these estimates of about
-* 0.1 fF/um of routed length stand for them until then
-cwire_pad vbe_pad vss 15f
-cwire_en en vss 6f
-cwire_en_b en_b vss 6f
-cwire_request disable_request vss 3f
-cwire_test test_n vss 3f
+* antenna diodes at the mode pins' edge of the macro, drawn 0.66 by 0.66 um
+dmode1 vss mode1 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 pj=2.64e-6
+dmode0 vss mode0 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356e-12 pj=2.64e-6
 .ends bandgap_top
