@@ -119,8 +119,9 @@ mismatch-budget` gave 0.452% in all and put 48% of the variance in the core mirr
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and each must turn a passing
-item into a failing one. All four were caught in the clean-clone CI run at 8c46f19 (the three of the
-macro in 277 s), as at 2f0410c, 8ea79ee and 93a54ae.
+item into a failing one. The first four were caught in the clean-clone CI run at 8c46f19 (the three
+of the macro in 277 s), as at 2f0410c, 8ea79ee and 93a54ae. The fifth, on the drawn macro's top
+level, was caught by `signoff run signoff/bandgap_macro.toml` at 7599783, outside CI.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -128,6 +129,7 @@ macro in 277 s), as at 2f0410c, 8ea79ee and 93a54ae.
 | both output-side devices of the amplifier's stacked load mirror (Mout1, Mout2) drawn at 12 um against 10 um, about 6.5 mV of offset | `tests/faults/amp_load_width.patch` | model_vref, the model's output (0.5607 V at tt and 0.5602 V at ff_hot from `signoff sim signoff/bandgap.toml model --corner tt,ff_hot` on a patched copy of 93a54ae) |
 | a shorted r_ptat unit in the core's layout | `tests/faults/ptat_unit_shorted.patch` | LVS of the core |
 | code 11 decoded as IDDQ | `tests/faults/code11_disables.patch` | logic_bench (19 failed checks from `signoff sim signoff/bandgap.toml logic` on a patched copy) |
+| the vref and vbe_pad pins of the top level exchanged | `tests/faults/top_pins_exchanged.patch` | LVS of the drawn macro |
 
 ## The drawn core
 
@@ -193,12 +195,70 @@ extractions, except the amplifier, whose schematic they keep (`amp_extracted_in_
 
 Pictures of the drawn blocks are in `doc/` (`make layout-png`).
 
+## The drawn macro
+
+`layout/bandgap_top.tcl` reads the blocks' GDS into Magic, places them and joins them with straps,
+without a general router. The core lies across the top, turned upside down so that its buses face
+a channel of metal4 tracks below it. Under the channel stand the VBE buffer, the amplifier and the
+start-up, each turned upside down as well. The amplifier's buses then face the channel directly,
+and the buffer's and the start-up's reach it through metal3 columns beside them. The drivers and
+the decoder sit in a pocket under the start-up, the decoder mirrored so that its request outputs
+face the drivers.
+
+| block | lower left (um) | orientation |
+|---|---|---|
+| bandgap_core | 10.01, 139.47 | upside down |
+| vbe_buffer | 10.00, 4.80 | upside down |
+| bandgap_amp | 192.52, 29.21 | upside down |
+| bandgap_startup | 302.48, 57.68 | upside down |
+| mode_drivers | 304.98, 7.01 | as drawn |
+| mode_decoder | 326.34, 6.00 | mirrored |
+
+The digital nets (en_b, en, dis_b and dis) take the channel's lowest tracks, under the vss track,
+and vnb, va, vb, vg, vc and vdd lie above it. The amplifier stands under the core's va, vb and vg
+taps, so its joins to the core are under 60 um long, and none of va, vb, vg or vref passes over or
+beside the decoder or the drivers. The drivers' en_b, en, dis_b and dis columns rise to the channel
+about 2 um outside the amplifier's right edge, along which its own vb riser runs, and the vss and
+vdd columns stand between them and the start-up's vg and vc columns. vref leaves through the left edge on metal2, between two metal2 lines on vss and over a metal1 plate on
+vss. vdd and vss are metal4 straps along the channel, and every block is tapped to both. A p-tap
+ring on vss runs round the macro, and a second one round the pocket separates the decoder and
+drivers from the analog blocks. The decoder's supply grid stops at met4, so the macro uses no met5
+and the die can route over it there.
+
+| pin | layer | edge | centre (um) |
+|---|---|---|---|
+| vdd | metal4 | left | y = 134.22 |
+| vss | metal4 | left | y = 127.72 |
+| vref | metal2 | left | y = 136.97 |
+| vbe_pad | metal3 | bottom | x = 190.42 |
+| mode1 | metal3 | right | y = 28.10 |
+| mode0 | metal3 | right | y = 26.74 |
+
+Each mode pin has an antenna diode by the right edge, a diode_pw2nd_05v5 of 0.66 by 0.66 um from
+the kit's generator, whose anode is tied to the ring. Magic writes the LEF abstract
+(`build/layout/bandgap_top.lef`) with each pin on its metal and obstructions on li1 to metal4.
+
+The macro measures 426.01 by 224.99 um (95,848 um2, against 73,600 um2 for the blocks' outlines
+alone). `signoff run signoff/bandgap_macro.toml` at commit 7599783 ended SIGNOFF PASS in 159 s: no
+error in the kit's KLayout deck or in Magic's full rules, an LVS match of every device and port,
+10,160 fF of extracted wiring capacitance in the whole macro, and the lef check. Its rows simulate
+the whole extracted macro.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| vref in normal mode (V) | 0.588 to 0.612 | 0.60159 | 0.60143 | 0.59953 |
+| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 37.9 | 58.2 | 30.6 |
+| supply_current (uA) | at most 10 | 7.09 | | |
+
+The locked rows in `signoff/bandgap.toml` still simulate the blocks' own extractions, joined by
+`cells/bandgap_top.spice` without the top level's straps.
+
 ## The decoder
 
 The decoder is placed and routed by the stock OpenROAD flow on sky130hd (`make flow`, which
 `make netlists` also runs). The flow starts from the mapping of `rtl/mode_decoder.ys`, because its
 own synthesis picks nor2b_2 and nand2b_1, which leak more with both outputs high. Its ports are
-left unbuffered and its fill has no decap cells. It is timed at the slow (ss, 1.40 V, -40 C) and
+left unbuffered, its fill has no decap cells, and its supply grid and routing stop at met4. It is timed at the slow (ss, 1.40 V, -40 C) and
 fast (ff, 1.95 V, -40 C) Liberty corners with a 5% derate, against a 10 ns bound from pin to
 output, a tenth of the disable delay. The die is 42.32 by 43.52 um, and the flow took 36 s in the
 CI run at 93a54ae.
@@ -241,10 +301,10 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | command | what it does |
 |---|---|
 | `bash .ci/run` | installs the packages, builds everything from source and runs the tests (CI) |
-| `make test` | the test command: unit tests, then `signoff run` on each drawn block's configuration and on `signoff/bandgap.toml`, all at once, each log printed whole once all have ended |
+| `make test` | the test command: unit tests, then `signoff run` on each drawn block's configuration, on the drawn macro's and on `signoff/bandgap.toml`, all at once, each log printed whole once all have ended |
 | `make sim BENCH=function CORNER=tt` | one bench at one corner while designing |
 | `make drift-tc CORNER=tt` | the drift deck on the kit's `libs.tech/ngspice` set |
-| `make layout` | draws every block in Magic into `build/layout/`, and copies the routed decoder's GDS there |
+| `make layout` | draws every block in Magic into `build/layout/`, copies the routed decoder's GDS there, then draws the macro's top level and writes its LEF |
 | `make flow` | the decoder through the OpenROAD flow into `build/flow/` |
 | `make model` | compiles the Verilog-A model into `build/model/bandgap.osdi` |
 | `make datasheet-plots` | draws the datasheet's curves from the run folders of the last `signoff run` |
