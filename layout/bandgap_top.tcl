@@ -1,7 +1,4 @@
-# the hard macro: the core on top, facing a channel of metal4 tracks; the VBE buffer, the amplifier
-# and the start-up below it, turned upside down so that their buses face the channel; the drivers
-# and the decoder in a pocket under the start-up, behind a p-tap ring
-
+# lengths in um
 set ring_width 0.6
 set column_pitch 1.0
 set track_pitch 1.0
@@ -58,7 +55,7 @@ proc stub {cell net x} {
 }
 
 # row below the channel
-lassign [block vbe_buffer 10.0 4.8 upsidedown] buffer_x1 buffer_y1 buffer_x2 row_top
+lassign [block vbe_buffer 10.0 4.8 upsidedown] - - buffer_x2 row_top
 set c0 [dict create vdd 3.0 en_b 4.0 vnb 5.0 en 6.0 vin 7.0 vss 8.0]
 set c1 [dict create vmatch [expr {$buffer_x2 + 1.4}] pad [expr {$buffer_x2 + 2.6}]]
 
@@ -82,7 +79,7 @@ set macro_x2 [expr {$startup_x2 + 4.5}]
 lassign [block mode_drivers [expr {$startup_x + 2.5}] 7.0] - - drivers_x2 -
 # the decoder's outline starts at its met4 straps, 5.2 um above its die edge; this height puts its
 # test_n pin above the drivers' test_n bus, so the two request straps never cross
-lassign [block mode_decoder [expr {$drivers_x2 + 4.5}] 11.2 sideways] decoder_x1 - decoder_x2 decoder_y2
+block mode_decoder [expr {$drivers_x2 + 4.5}] 11.2 sideways
 
 # channel
 set y [expr {$row_top + 1.5}]
@@ -185,9 +182,8 @@ reach vdd 0
 reach vss 0
 foreach net $tracks {
     lassign [dict get $span $net] a b
-    set width [expr {$net in {vss vdd} ? $power_width : 0.5}]
     if {$net in {vss vdd}} {
-        hwire metal4 [dict get $track_y $net] [expr {$a + $width / 2}] $b $width
+        hwire metal4 [dict get $track_y $net] [expr {$a + $power_width / 2}] $b $power_width
     } else {
         hwire metal4 [dict get $track_y $net] $a $b 0.5
     }
@@ -261,6 +257,7 @@ foreach {net layer at} $pins {
     incr index
 }
 
+# FIXED_BBOX is read in lambda (10 nm), not in the 5 nm grid of the drawing procedures
 property FIXED_BBOX "0 0 [expr {round($macro_x2 * 100)}] [expr {round($macro_y2 * 100)}]"
 finish_cell bandgap_top
 lef write -hide
