@@ -121,7 +121,7 @@ mismatch-budget` gave 0.452% in all and put 48% of the variance in the core mirr
 Each fault is a patch that signoff applies to a copy of the project, and each must turn a passing
 item into a failing one. The first four were caught in the clean-clone CI run at 8c46f19 (the three
 of the macro in 277 s), as at 2f0410c, 8ea79ee and 93a54ae. The fifth, on the drawn macro's top
-level, was caught by `signoff run signoff/bandgap_macro.toml` at 7599783, outside CI.
+level, was caught by `signoff run signoff/bandgap_macro.toml` at 10cf83e, outside CI.
 
 | fault | patch | caught by |
 |---|---|---|
@@ -239,7 +239,7 @@ the kit's generator, whose anode is tied to the ring. Magic writes the LEF abstr
 (`build/layout/bandgap_top.lef`) with each pin on its metal and obstructions on li1 to metal4.
 
 The macro measures 426.01 by 224.99 um (95,848 um2, against 73,600 um2 for the blocks' outlines
-alone). `signoff run signoff/bandgap_macro.toml` at commit 7599783 ended SIGNOFF PASS in 159 s: no
+alone). `signoff run signoff/bandgap_macro.toml` at commit 10cf83e ended SIGNOFF PASS in 128 s: no
 error in the kit's KLayout deck or in Magic's full rules, an LVS match of every device and port,
 10,160 fF of extracted wiring capacitance in the whole macro, and the lef check. Its rows simulate
 the whole extracted macro.
