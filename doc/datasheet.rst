@@ -132,10 +132,10 @@ Electrical characteristics
 ==========================
 
 Every figure below is from the clean-clone CI run of ``signoff run signoff/bandgap.toml`` at
-commit 8c46f19, with the core's resistors in 10 um units, which met every row at every corner.
-"macro" is the whole macro with the core, the start-up, the VBE buffer and the drivers simulated
-from their layout extractions (capacitance only), the decoder from the extraction of its routed
-layout, and the amplifier from its schematic, with 2 pF on vref and 10 MOhm and 50 pF on vbe_pad.
+commit 5e33b68, which met every row at every corner. "macro" is the whole macro with every block
+simulated from its layout extraction (capacitance only) and the decoder from the extraction of its
+routed layout, joined with estimated wire loads on the routes between blocks, with 2 pF on vref
+and 10 MOhm and 50 pF on vbe_pad.
 Rows marked "model" are figures of the Verilog-A model fitted at the corner. The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
 100 C, resistors and capacitors low).
@@ -152,99 +152,99 @@ Rows marked "model" are figures of the Verilog-A model fitted at the corner. The
      - from
    * - output voltage (V)
      - 0.588 to 0.612
-     - 0.60163
-     - 0.60142
-     - 0.59973
+     - 0.60159
+     - 0.60143
+     - 0.59952
      - macro
    * - drift, box method, -20 to 100 C (ppm/C)
      - at most 80
-     - 21.5
-     - 22.5
-     - 20.6
+     - 23.5
+     - 24.6
+     - 22.8
      - macro
    * - drift with tc1 = -1.47e-3/K on the resistors (ppm/C)
      - at most 80
-     - 23.0
-     - 23.4
-     - 22.7
+     - 21.8
+     - 22.2
+     - 21.3
      - model
    * - drift with tc1 = -2.47e-3/K on the resistors (ppm/C)
      - at most 80
-     - 41.4
-     - 42.1
-     - 40.9
+     - 39.5
+     - 40.2
+     - 38.7
      - model
    * - output at 1.4 V against 1.8 V (%)
      - at most 0.5
      -
-     - 0.0061
+     - 0.0032
      -
      - macro
    * - PSRR at 1 kHz (dB)
      - at least 40
-     - 87.0
-     - 70.8
-     - 82.7
+     - 89.1
+     - 78.2
+     - 79.2
      - macro
    * - supply current, normal mode (uA)
      - at most 10 at tt
-     - 7.10
-     - 6.07
-     - 8.38
+     - 7.09
+     - 6.06
+     - 8.34
      - macro
    * - start-up, settling to 1% after a 10 us supply ramp (us)
      - at most 100
-     - 37.9
-     - 61.8
-     - 32.0
+     - 37.8
+     - 58.1
+     - 30.7
      - macro
    * - start-up, worst of 30 mismatch samples (us)
      - at most 100
-     - 39.3
-     - 62.7
-     - 34.4
+     - 38.8
+     - 58.8
+     - 33.1
      - macro
    * - output after power-up, 30 mismatch samples (V)
      - 0.588 to 0.612
-     - 0.5953 to 0.6062
-     - 0.5948 to 0.6064
-     - 0.5934 to 0.6044
+     - 0.5956 to 0.6060
+     - 0.5948 to 0.6065
+     - 0.5942 to 0.6033
      - macro
    * - output after a 20 us collapse and return, 30 mismatch samples (V)
      - 0.588 to 0.612
-     - 0.5953 to 0.6062
+     - 0.5956 to 0.6060
      - 0.5942 to 0.6058
-     - 0.5934 to 0.6044
+     - 0.5942 to 0.6033
      - macro
    * - return to 1% after a 20 us collapse, worst of 30 samples (us)
      - at most 100
-     - 35.3
-     - 54.0
-     - 21.2
+     - 35.1
+     - 54.4
+     - 22.7
      - macro
    * - largest output during power-up, 1 us ramp and 10 us return after a collapse (V)
      - at most 0.66
      - 0.6016
-     - 0.6010
-     - 0.6435
+     - 0.6011
+     - 0.6512
      - macro
    * - largest output, 10 us ramp and 1 us return, worst of 30 mismatch samples (V)
      - at most 0.66
-     - 0.6062
+     - 0.6060
      - 0.6065
-     - 0.6476
+     - 0.6562
      - macro
    * - phase margin of the core loop (deg)
      - at least 45
-     - 61.3
-     - 55.8
-     - 66.8
+     - 59.8
+     - 53.1
+     - 66.5
      - macro
    * - phase margin of the VBE buffer (deg)
      - at least 45
-     - 74.1
-     - 74.3
-     - 74.2
+     - 73.3
+     - 73.5
+     - 73.6
      - macro
    * - test pad against VBE in normal mode (mV)
      - at most 3
@@ -254,19 +254,19 @@ Rows marked "model" are figures of the Verilog-A model fitted at the corner. The
      - macro
    * - test pad settling to 0.1% after code 01 (us)
      -
-     - 8.5
-     - 13.1
+     - 8.7
+     - 12.7
      - 6.5
      - macro
    * - largest output excursion on entering or leaving code 01 (%)
      - at most 1
-     - 0.513
-     - 0.591
-     - 0.460
+     - 0.534
+     - 0.637
+     - 0.457
      - macro
    * - output sigma over mean, 30 mismatch samples (%)
      - at most 0.5 (stretch)
-     - 0.4698
+     - 0.4120
      -
      -
      - macro
@@ -274,13 +274,13 @@ Rows marked "model" are figures of the Verilog-A model fitted at the corner. The
      - at most 50 (stretch)
      -
      -
-     - 6.27
+     - 6.15
      - macro
    * - recovery from IDDQ to 1% of final (us)
      - at most 100
-     - 34.5
-     - 56.0
-     - 24.0
+     - 34.0
+     - 52.3
+     - 22.7
      - macro
    * - delay from code 10 to the disable (ns)
      - at least 100
@@ -302,9 +302,9 @@ Rows marked "model" are figures of the Verilog-A model fitted at the corner. The
      - macro
    * - model against transistors, -20 to 100 C at 1.8 V (mV)
      - at most 1
-     - 0.150
-     - 0.075
-     - 0.219
+     - 0.104
+     - 0.037
+     - 0.166
      - model
 
 Supply current in each mode
@@ -323,21 +323,21 @@ driven. The settled IDDQ row above is read 150 to 200 us after a power-up in cod
      - ss_cold
      - ff_hot
    * - 00, normal (uA)
-     - 7.10
-     - 6.07
-     - 8.38
+     - 7.09
+     - 6.06
+     - 8.34
    * - 01, VBE test (uA)
-     - 63.1
-     - 53.1
-     - 74.9
+     - 63.0
+     - 53.0
+     - 74.8
    * - 10, IDDQ (nA)
-     - 2.23
-     - 1.85
-     - 7.15
+     - 1.89
+     - 1.46
+     - 6.96
    * - 11, normal (uA)
-     - 7.10
-     - 6.07
-     - 8.38
+     - 7.09
+     - 6.06
+     - 8.34
 
 Typical curves
 ==============
@@ -379,17 +379,17 @@ checks the PTAT core without trimming anything.
 2. Drive code 01 (mode1 low, mode0 high). The core stays on and vref holds its value.
 3. Load vbe_pad with at least 10 MOhm and at most 50 pF.
 4. Wait at least 50 us before reading the pad. The buffer's tail current ramps in over about 20 us,
-   and the pad settles to 0.1% within 5.9 to 13.2 us (testpad bench, whole macro with the buffer
-   extracted, at tt, ss_cold and ff_hot).
+   and the pad settles to 0.1% within 6.5 to 12.7 us (testpad bench, whole macro extracted, at
+   tt, ss_cold and ff_hot).
 5. Read vbe_pad. It equals the unit pnp's VBE in normal mode within 3 mV at every corner
-   (0.187 mV at worst in the sign-off run). VBE falls by about 1.6 mV/K. The unit pnp's
+   (0.208 mV at worst in the sign-off run). VBE falls by about 1.6 mV/K. The unit pnp's
    parameters in the model's table give VBE against temperature at each corner.
 6. Return to code 00. The buffer and the pad gate turn off, and the pad floats. Entering and
    leaving code 01, from 00 or from 11, moves vref by at most 1% (project row
-   modes_test_excursion, 0.46 to 0.59% in a run of the modes bench at tt, ss_cold and ff_hot at
-   commit 8ea79ee), for some microseconds.
+   modes_test_excursion, 0.46 to 0.64% at tt, ss_cold and ff_hot in the sign-off run), for some
+   microseconds.
 
-In code 01 the buffer's tail current flows, and the macro draws 55 to 72 uA over the corners
+In code 01 the buffer's tail current flows, and the macro draws 53 to 75 uA over the corners
 (table of supply current). The supply current limit applies to the normal mode only.
 
 IDDQ measurement
@@ -398,10 +398,10 @@ IDDQ measurement
 1. Drive code 10 (mode1 high, mode0 low). The core is disabled 100 to 500 ns later, vg and vc
    are pulled to vdd, and the amplifier and buffer tails to ground.
 2. Wait at least 100 us, so that the filter capacitor and the core's nodes have discharged.
-3. Measure the supply current. The limit is 50 nA at 1.98 V and 100 C (4.63 nA in the sign-off
+3. Measure the supply current. The limit is 50 nA at 1.98 V and 100 C (6.15 nA in the sign-off
    run, settled).
 4. Return to code 00 or 11. The start-up re-arms and the output is within 1% of its value
-   54.7 us later at worst.
+   52.3 us later at worst.
 
 Model
 =====
@@ -464,7 +464,7 @@ The fitted parameters of the sign-off run named above (tnom = 27 C, ratio = 8, v
    * - r_vbe
      - r_vbe at 27 C (kOhm)
      - 734.81
-     - 844.81
+     - 844.80
      - 624.82
    * - r_out
      - r_out at 27 C (kOhm)
@@ -483,19 +483,19 @@ The fitted parameters of the sign-off run named above (tnom = 27 C, ratio = 8, v
      - -1.66e-07
    * - vos
      - amplifier offset, vb - va (uV)
-     - -16.7
-     - -17.2
-     - -16.7
+     - -24.5
+     - -24.4
+     - -25.7
    * - vos_tc
      - offset coefficient (nV/K)
-     - -55.5
-     - -53.7
-     - -59.4
+     - -249.8
+     - -240.6
+     - -279.7
    * - line
      - output slope against supply (mV/V)
-     - 0.059
-     - 0.072
-     - 0.071
+     - 0.047
+     - 0.044
+     - 0.089
 
 Compile the model with OpenVAF (``openvaf model/bandgap.va -o bandgap.osdi``, or ``make model``),
 load it in the deck's control block with ``pre_osdi bandgap.osdi``, and place it with a card of
@@ -509,9 +509,10 @@ into the bench's run folder as ``bandgap_CORNER.mod``. The model follows ``.temp
 The sign-off models of res_xhigh_po carry no body temperature coefficient, so the fitted tc1 holds
 only the resistor heads' share. Setting tc1 = -2.47e-3 and tc2 = 2.7e-6 gives the pessimistic
 silicon case (drift below). The offset term is linear, so the model holds near the amplifier's
-real offset of some tens of microvolts. With both output-side devices of the stacked load drawn at
-12 um (about 6.5 mV of offset) it agreed within 0.28 mV at tt and ff_hot (``signoff sim
-signoff/bandgap.toml model --corner tt,ff_hot`` on a patched copy of 93a54ae). On the former design,
+real offset of some tens of microvolts. With one finger of the input pair drawn on the wrong side
+(about 9.9 mV of offset) it agreed within 0.62 mV at tt (``signoff sim signoff/bandgap.toml model
+--corner tt`` on a patched copy of the tree of 5e33b68), and with the amplifier's load drawn 20%
+unequal (6.5 mV) within 0.28 mV at tt and ff_hot on a patched copy of 93a54ae. On the former design,
 with a single load device at 20 um (26 mV of offset), it was 65 mV off at tt.
 
 Layout
@@ -519,16 +520,15 @@ Layout
 
 Every block is drawn. The core (the mirrors, the pnps, the resistors and the filter capacitor) is
 simulated on its extraction in every figure above. It measures 408.43 by 82.42 um (33673 um2,
-signoff's area figure in the CI run at 8c46f19). The
+signoff's area figure in the CI run at 5e33b68). The
 nine pnps form a 3 by 3 common centroid with Q1 at the centre. The 264 resistor units, 10 um long,
 stand in five rows with end dummies, and r_vbe_a, r_vbe_b and r_out are dealt through every row. The stacked mirror devices
 stand in four interdigitated rows, centroidal for branches a, b and the output, and the cascodes in
 one, each row with a dummy at either end. The filter capacitor stands over the resistor array with
 its bottom plate on vss. The start-up, the VBE buffer, the drivers and the routed decoder are
-simulated on their extractions too. The amplifier is drawn and signed off on its own, and the
-macro's figures simulate its schematic, because with its extraction one point of the drift sweep
-at tt fell through gmin stepping into an overflow of the resistor model (an open item). The README gives each block's size, matching and own
-row.
+simulated on their extractions too, and so is the amplifier, whose input pair stands in four
+common-centroid rows. The README gives each block's size, matching and own row. The blocks are
+not yet placed and joined into the hard macro (an open item).
 
 .. figure:: bandgap_core.png
 
@@ -560,16 +560,16 @@ cascode at 1.4 V (design note "pfet_01v8 has no headroom at 1.4 V").
 
 The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
 replica are stacks of two L = 20 um devices, because the kit's 1.8 V models end at L = 20 um. The
-output's spread before trim is then 0.4698% sigma over mean over 30 fixed-seed samples at tt in
-the sign-off run, just under the 0.5% of the stretch row, and was 0.434% over 300 samples (``make
+output's spread before trim is then 0.4120% sigma over mean over 30 fixed-seed samples at tt in
+the sign-off run, under the 0.5% of the stretch row, and was 0.434% over 300 samples (``make
 mismatch-long`` at a0cd9ce, with the core's resistors in 4 um units of the same total area), a
 3-sigma spread of 1.30% against the specification's 1.5%. The one-shot trim of r_out that removes this spread is later
 work.
 
 The sign-off models of res_xhigh_po carry no body temperature coefficient, so the drift figures
 above are those of resistors without one. With the coefficient put back into the model, the
-drift reads 22.7 to 23.4 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K) and 40.9 to
-42.1 ppm/C at the value of the sign-off set's own model line (tc1 = -2.47e-3/K), over tt, ss_cold
+drift reads 21.3 to 22.2 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K) and 38.7 to
+40.2 ppm/C at the value of the sign-off set's own model line (tc1 = -2.47e-3/K), over tt, ss_cold
 and ff_hot. Both are held to 80 ppm/C at every corner.
 
 Outside the sign-off corners, at the seven crossings of process, supply and temperature (``make

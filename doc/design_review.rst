@@ -216,10 +216,11 @@ Review of the corners and mismatch
        source stepping and an overflow of res_xhigh_po's model. The core with an ideal amplifier
        and linear resistor bodies does the same.
      - minor
-     - Open. The point checks now also catch the core's second stable state, the leakage fixture
-       has a bench of its own, and the macro's decks keep the amplifier's schematic (design note
-       on operating points with the extracted amplifier).
-     - ``operating_point_newton`` and ``amp_extracted_in_macro`` in ``signoff/pending``
+     - Open. The point checks now also catch the core's second stable state and the leakage
+       fixture has a bench of its own. With the core in 10 um units and the redrawn amplifier,
+       gmin stepping reaches every point, and the macro's decks simulate the amplifier's
+       extraction since 5e33b68 (design note on operating points with the extracted amplifier).
+     - ``operating_point_newton`` in ``signoff/pending``; the drift row in the CI run at 5e33b68
    * - C6
      - Every deck on the extracted macro spent most of its time in the core's 655 resistor units of
        4 um, each a behavioural resistor to the sign-off models, and a clean-clone CI run took 1922
@@ -408,10 +409,12 @@ Review of the stacked design
        sf_low_cold. On the drawn design (ceb5cd5, with the loop and psrr decks' nodesets of
        9b6499e and 2783f51) every row is met at every crossing, nominal; the 30-sample power-up peak at
        ss_high_cold reaches 0.6582 V, under the limit (0.6464 V with the core in 10 um units at
-       3c10017, where every row is again met nominal). psrr over 30 samples at sf_low_cold falls to
-       35.7 dB (36.4 dB at 3c10017), and is open (design note on supply rejection over mismatch at sf, 1.4 V, -20 C).
-     - ``make crossings`` (design note on the crossings); ``psrr_mismatch_sf_low_cold`` in
-       ``signoff/pending``
+       3c10017, where every row is again met nominal). psrr over 30 samples at sf_low_cold fell to
+       35.7 dB (36.4 dB at 3c10017), because the amplifier's input device Mina ran 0.114 V from
+       triode there. The input pair became nfet_01v8 of standard threshold, W 160 um, with Cc of
+       3.6 pF (5e33b68), which gives Mina 0.223 V and the loop 8.5 dB more gain at that crossing
+       (design note on supply rejection over mismatch at sf, 1.4 V, -20 C).
+     - ``make crossings`` (design note on the crossings)
 
 Findings of the stacked design
 ------------------------------

@@ -34,49 +34,49 @@ change between the two normal codes never disturbs the core.
 
 ## Results
 
-Figures from the clean-clone CI run of `signoff run signoff/bandgap.toml` at commit 8c46f19, with
-the core's resistors in 10 um units, which met every row at every corner. Every deck simulates the
-core, the start-up, the VBE buffer, the drivers and the routed decoder from their layout
-extractions (capacitance only), and the amplifier from its schematic (`amp_extracted_in_macro` in
-`signoff/pending`), so signoff labels each row "on the schematic". The netlist column says "macro"
-for that set. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C), ff_hot (ff, 1.98 V, 100 C).
+Figures from the clean-clone CI run of `signoff run signoff/bandgap.toml` at commit 5e33b68, which
+met every row at every corner. Every deck simulates every block and the routed decoder from their
+layout extractions (capacitance only), so each row is met on the extracted blocks; the routes
+between blocks are not drawn yet, and the decks join the blocks in `cells/bandgap_top.spice` with
+estimated wire loads (`macro_top_level` in `signoff/pending`). The netlist column says "macro" for
+that set. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C), ff_hot (ff, 1.98 V, 100 C).
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
-| vref_typical, output (V) | 0.594 to 0.606 | 0.60163 |  |  | macro |
-| vref_corners, output (V) | 0.588 to 0.612 | 0.60163 | 0.60142 | 0.59973 | macro |
-| drift, box method -20 to 100 C (ppm/C) | at most 80 | 21.5 | 22.5 | 20.6 | macro |
-| line, 1.4 V against 1.8 V (%) | at most 0.5 |  | 0.0061 |  | macro |
-| psrr at 1 kHz (dB) | at least 40 | 87.0 | 70.8 | 82.7 | macro |
-| supply_current (uA) | at most 10 | 7.10 |  |  | macro |
-| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 37.9 | 61.8 | 32.0 | macro |
-| phase_margin of the core loop (deg) | at least 45 | 61.3 | 55.8 | 66.8 | macro |
+| vref_typical, output (V) | 0.594 to 0.606 | 0.60159 |  |  | macro |
+| vref_corners, output (V) | 0.588 to 0.612 | 0.60159 | 0.60143 | 0.59952 | macro |
+| drift, box method -20 to 100 C (ppm/C) | at most 80 | 23.5 | 24.6 | 22.8 | macro |
+| line, 1.4 V against 1.8 V (%) | at most 0.5 |  | 0.0032 |  | macro |
+| psrr at 1 kHz (dB) | at least 40 | 89.1 | 78.2 | 79.2 | macro |
+| supply_current (uA) | at most 10 | 7.09 |  |  | macro |
+| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 37.8 | 58.1 | 30.7 | macro |
+| phase_margin of the core loop (deg) | at least 45 | 59.8 | 53.1 | 66.5 | macro |
 | test_pad error in VBE mode (mV) | at most 3 | 0.167 | 0.208 | 0.130 | macro |
-| buffer_phase_margin (deg) | at least 45 | 74.1 | 74.3 | 74.2 | macro |
-| mismatch, sigma over mean of 30 samples (stretch) | at most 0.5% | 0.4698% |  |  | macro |
-| iddq (nA, stretch) | at most 50 |  |  | 6.27 | macro |
-| modes: output in code 00 (V) | 0.588 to 0.612 | 0.60163 | 0.60140 | 0.59972 | macro |
-| modes: output in code 01 (V) | 0.588 to 0.612 | 0.60163 | 0.60142 | 0.59973 | macro |
-| modes: output in code 11 (V) | 0.588 to 0.612 | 0.60164 | 0.60143 | 0.59973 | macro |
-| modes: recovery from IDDQ to 1% (us) | at most 100 | 34.5 | 56.0 | 24.0 | macro |
-| modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.123 | 0.013 | 0.047 | macro |
-| modes: excursion on entering and leaving code 01 (%) | at most 1 | 0.513 | 0.591 | 0.460 | macro |
+| buffer_phase_margin (deg) | at least 45 | 73.3 | 73.5 | 73.6 | macro |
+| mismatch, sigma over mean of 30 samples (stretch) | at most 0.5% | 0.4120% |  |  | macro |
+| iddq (nA, stretch) | at most 50 |  |  | 6.15 | macro |
+| modes: output in code 00 (V) | 0.588 to 0.612 | 0.60159 | 0.60141 | 0.59952 | macro |
+| modes: output in code 01 (V) | 0.588 to 0.612 | 0.60159 | 0.60142 | 0.59952 | macro |
+| modes: output in code 11 (V) | 0.588 to 0.612 | 0.60160 | 0.60143 | 0.59953 | macro |
+| modes: recovery from IDDQ to 1% (us) | at most 100 | 34.0 | 52.3 | 22.7 | macro |
+| modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.129 | 0.009 | 0.046 | macro |
+| modes: excursion on entering and leaving code 01 (%) | at most 1 | 0.534 | 0.637 | 0.457 | macro |
 | modes: disable delay after code 10 appears (ns) | at least 100 | 263 | 466 | 245 | macro |
-| start-up, worst of 30 mismatch samples (us) | at most 100 | 39.3 | 62.7 | 34.4 | macro |
-| start-up level before the collapse, 30 samples (V) | 0.588 to 0.612 | 0.5953 to 0.6062 | 0.5948 to 0.6064 | 0.5934 to 0.6044 | macro |
-| start-up level after the return, 30 samples (V) | 0.588 to 0.612 | 0.5953 to 0.6062 | 0.5942 to 0.6058 | 0.5934 to 0.6044 | macro |
-| start-up return after a collapse, worst of 30 samples (us) | at most 100 | 35.3 | 54.0 | 21.2 | macro |
+| start-up, worst of 30 mismatch samples (us) | at most 100 | 38.8 | 58.8 | 33.1 | macro |
+| start-up level before the collapse, 30 samples (V) | 0.588 to 0.612 | 0.5956 to 0.6060 | 0.5948 to 0.6065 | 0.5942 to 0.6033 | macro |
+| start-up level after the return, 30 samples (V) | 0.588 to 0.612 | 0.5956 to 0.6060 | 0.5942 to 0.6058 | 0.5942 to 0.6033 | macro |
+| start-up return after a collapse, worst of 30 samples (us) | at most 100 | 35.1 | 54.4 | 22.7 | macro |
 | start-up release, share of nominal current, one copy (%) | 65 to 90 | 75.6 | 79.3 | 80.4 | macro |
-| start-up peak, 1 us ramp and 10 us return after a collapse (V) | at most 0.66 | 0.6016 | 0.6010 | 0.6435 | macro |
-| start-up peak, 10 us ramp and 1 us return, worst of 30 mismatch samples (V) | at most 0.66 | 0.6062 | 0.6065 | 0.6476 | macro |
+| start-up peak, 1 us ramp and 10 us return after a collapse (V) | at most 0.66 | 0.6016 | 0.6011 | 0.6512 | macro |
+| start-up peak, 10 us ramp and 1 us return, worst of 30 mismatch samples (V) | at most 0.66 | 0.6060 | 0.6065 | 0.6562 | macro |
 | net leakage onto vg at 100 C (nA) | at most 1 | 0.0040 | 0.0024 | 0.0055 | macro |
-| buffer loop's operating point, output (V) | 0.588 to 0.612 | 0.60163 | 0.60142 | 0.59972 | macro |
+| buffer loop's operating point, output (V) | 0.588 to 0.612 | 0.60159 | 0.60143 | 0.59952 | macro |
 | buffer loop's operating point, pad against va (mV) | at most 3 | 0.167 | 0.208 | 0.130 | macro |
-| model_agreement, model against transistors, -20 to 100 C at 1.8 V (mV) | at most 1 | 0.150 | 0.075 | 0.219 | model, macro |
-| model_vref, the model's output at 27 C (V) | 0.588 to 0.612 | 0.60170 | 0.60208 | 0.60130 | model |
-| model_drift, the model's drift (ppm/C) | at most 80 | 24.6 | 24.1 | 25.0 | model |
-| model_drift_kit_tc, drift with tc1 = -1.47e-3/K (ppm/C) | at most 80 | 23.0 | 23.4 | 22.7 | model |
-| model_drift_line_tc, drift with tc1 = -2.47e-3/K (ppm/C) | at most 80 | 41.4 | 42.1 | 40.9 | model |
+| model_agreement, model against transistors, -20 to 100 C at 1.8 V (mV) | at most 1 | 0.104 | 0.037 | 0.166 | model, macro |
+| model_vref, the model's output at 27 C (V) | 0.588 to 0.612 | 0.60165 | 0.60203 | 0.60124 | model |
+| model_drift, the model's drift (ppm/C) | at most 80 | 25.9 | 25.3 | 26.5 | model |
+| model_drift_kit_tc, drift with tc1 = -1.47e-3/K (ppm/C) | at most 80 | 21.8 | 22.2 | 21.3 | model |
+| model_drift_line_tc, drift with tc1 = -2.47e-3/K (ppm/C) | at most 80 | 39.5 | 40.2 | 38.7 | model |
 | logic_bench, failed checks of the decoder testbench | at most 0 | 0 |  |  | RTL |
 | logic_reset, decoder outputs unknown after reset | at most 0 | 0 |  |  | RTL |
 | flow_slack_slow, worst setup or hold slack, 5% derate (ns) | at least 0 | 0.858 |  |  | routed decoder |
@@ -89,29 +89,28 @@ gained nodesets on the stacks' mid nodes, the mirror gates and the released star
 fixture, a second copy of the extracted core and start-up, left the drift deck for a bench of its
 own (`benches/vg_leakage.sp`, run at 100 C), and the point checks of the drift, leakage and model
 decks also mark the core's second stable state (design note on operating points with the extracted
-amplifier). The supply current on the schematic core (7.08 uA at 93a54ae) was not read again on
-the drawn design.
+amplifier).
 
 The rows down from modes are the project's own. The start-up peak rows read the output's largest
 value. At tt and ss_cold it is the output's final value within a few millivolts, and at ff_hot the
-kick overshoots the branch current and vref peaks about 44 mV above its final value, 16 mV under
-the limit. The signed-off model set drops the body temperature coefficient of res_xhigh_po, so
+kick overshoots the branch current and vref peaks about 52 mV above its final value, 8.8 mV under
+the limit (0.6512 V in the CI run at 5e33b68). The signed-off model set drops the body temperature coefficient of res_xhigh_po, so
 `make drift-tc` runs the drift deck on the kit's `libs.tech/ngspice` set (tc1 = -1.47e-3/K) with
 the schematic core. At commit 93a54ae, with the core in 4 um units, it read 14.4 ppm/C at tt, 27.8
 ppm/C at ss_cold (one point of the sweep solved again from a transient) and 16.9 ppm/C at ff_hot;
 it was not run on the core in 10 um units. The rows model_drift_kit_tc and model_drift_line_tc put
 the coefficient back into the Verilog-A model fitted at each corner, and hold it to the drift
-limit: with the output's slope at about -14 ppm/C at tt (it was -26 ppm/C with 4 um units) they
-read 23.0 and 41.4 ppm/C at tt.
+limit: with the output's slope at about -16 ppm/C at tt (it was -26 ppm/C with 4 um units) they
+read 21.8 and 39.5 ppm/C at tt.
 Every open item, met or not, stands in `signoff/pending`, which CI prints.
 
 The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
 replica are stacks of two L = 20 um devices, because the kit's models end at L = 20 um and a
-mirror's current error falls as 1 / L, and the input pair is W = 240 um, L = 6.5 um. Over 300
+mirror's current error falls as 1 / L, and the input pair is nfet_01v8, W = 160 um, L = 6.5 um. Over 300
 fixed-seed samples at tt on the extracted core in 4 um units, `make mismatch-long` at a0cd9ce
 read 0.434% sigma over mean, a 3-sigma spread of 1.30% against the specification's 1.5%; it was
 not run again on the core in 10 um units, whose resistors keep their area. The 30-sample row meets
-its 0.5% with little margin (0.4698% in the CI run at 8c46f19), and thirty samples estimate sigma
+its 0.5% (0.4120% in the CI run at 5e33b68, 0.4698% at 8c46f19 with the former input pair), and thirty samples estimate sigma
 only to about 13%, so the 300-sample figure is the one that judges the design. `make
 mismatch-budget` gave 0.452% in all and put 48% of the variance in the core mirrors
 (`doc/notes/mismatch-budget.md`, `doc/notes/mismatch-stretch.md`).
@@ -119,13 +118,13 @@ mismatch-budget` gave 0.452% in all and put 48% of the variance in the core mirr
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, and each must turn a passing
-item into a failing one. All four were caught in the clean-clone CI run at 8c46f19 (the three of the
-macro in 277 s), as at 2f0410c, 8ea79ee and 93a54ae.
+item into a failing one. All four were caught in the clean-clone CI run at 5e33b68 (the three of the
+macro in 236 s).
 
 | fault | patch | caught by |
 |---|---|---|
 | the error amplifier joined with its inputs swapped | `tests/faults/amp_inputs_swapped.patch` | vref_typical |
-| both output-side devices of the amplifier's stacked load mirror (Mout1, Mout2) drawn at 12 um against 10 um, about 6.5 mV of offset | `tests/faults/amp_load_width.patch` | model_vref, the model's output (0.5607 V at tt and 0.5602 V at ff_hot from `signoff sim signoff/bandgap.toml model --corner tt,ff_hot` on a patched copy of 93a54ae) |
+| one finger of Minb given to Mina in the outer rows of the amplifier's drawn input pair (W 180 against 140 um), about 10 mV of offset in the extraction that the decks simulate | `tests/faults/amp_pair_finger.patch` | model_vref, the model's output (0.6606 V at tt from `signoff sim signoff/bandgap.toml model --corner tt` on a patched copy of the tree of 5e33b68) |
 | a shorted r_ptat unit in the core's layout | `tests/faults/ptat_unit_shorted.patch` | LVS of the core |
 | code 11 decoded as IDDQ | `tests/faults/code11_disables.patch` | logic_bench (19 failed checks from `signoff sim signoff/bandgap.toml logic` on a patched copy) |
 
@@ -179,13 +178,12 @@ whole: zero errors in the kit's KLayout deck and in Magic's full rules, an LVS m
 and port, pex, and one row on the block alone, simulated on its extraction. The decoder's routed
 GDS from the flow is its layout (`scripts/decoder_gds.py` draws each pin shape on its metal, design
 note on the decoder's ports). The macro's decks simulate every block and the decoder from their
-extractions, except the amplifier, whose schematic they keep (`amp_extracted_in_macro` in
-`signoff/pending`). Sizes are signoff's area figures, and the rows' figures come from
-`signoff run signoff/BLOCK.toml` at commit 8ea79ee, in the clean-clone CI run.
+extractions. Sizes are signoff's area figures, and the rows' figures come from
+`signoff run signoff/BLOCK.toml` at commit 5e33b68, in the clean-clone CI run.
 
 | block | size (um) | area (um2) | matching | own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| bandgap_amp | 115.12 x 99.75 | 11483 | input pair in four rows ABBA, BAAB, BAAB, ABBA with end dummies; va and vb gate bars and risers mirrored; stacked load in two crossed rows with dummies; tail devices together; compensation MIM (2 x 3 units of 30 um) over the pair and load | input offset in a unity-gain servo, at most 0.1 mV | 0.0180 mV | 0.0227 mV | 0.0222 mV |
+| bandgap_amp | 98.96 x 92.76 | 9180 | input pair in four rows ABBA, BAAB, BAAB, ABBA of 8 fingers with end dummies; va and vb gate bars and risers mirrored; stacked load in two crossed rows with dummies; tail devices together; compensation MIM (2 units of 30 um) over the pair | input offset in a unity-gain servo, at most 0.1 mV | 0.0238 mV | 0.0220 mV | 0.0521 mV |
 | bandgap_startup | 118.90 x 64.04 | 7652 | replica stack beside its cascode, the copy beside it; Msense at the row's end beside the sense units; kick and hold stacks side by side; Rsense and Rshunt as 20.4 um units in two rows with end dummies, Rkick as two 22.5 um units with dummies; Ckick over the shunt units | gate-source voltage of the forced mirror gates where the kick falls below 1 uA, 0.50 to 0.95 V | 0.712 V | 0.840 V | 0.573 V |
 | vbe_buffer | 177.82 x 117.04 | 20834 | M17, M18 and the vb dummy gate M32 interleaved in two mirrored rows of 39 fingers with one centroid and end dummies; vin and vmatch routed as mirror images; PMOS sources interdigitated in four rows with dummies; M23/M24, M19/M20 and M27/M28 interdigitated; the pad's transmission gate beside the pad port | offset in VBE mode on pnp inputs, at most 0.5 mV | 0.170 mV | 0.188 mV | 0.151 mV |
 | mode_drivers | 16.86 x 22.73 | 385 | none needed: the delay stage, its gate capacitor and the four inverters, compact | disable delay at -20, 27 and 100 C, at least 100 ns | 220.6 ns (-20 C) | 460.2 ns (-20 C) | 164.9 ns (-20 C) |
@@ -254,11 +252,11 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make mismatch-long` | the mismatch deck with 300 fixed-seed samples at tt, and its 3-sigma spread (outside CI) |
 | `make crossings` | the short benches at the seven crossings of the ranges, and mismatch where the start-up and the amplifier are nearest their limits, logged in `build/crossings/` (outside CI) |
 
-A whole CI run (`bash .ci/run` on a clean clone at 8c46f19, verdict SIGNOFF PASS for every
-configuration) took 1332 s of wall time on 8 cores, under the 1500 s that keep a 2-core machine
-within CI's limit of 120 minutes (145 min of CPU time in all, so about 73 min on 2 cores, an
+A whole CI run (`bash .ci/run` on a clean clone at 5e33b68, verdict SIGNOFF PASS for every
+configuration) took 1268 s of wall time on 8 cores, under the 1500 s that keep a 2-core machine
+within CI's limit of 120 minutes (141 min of CPU time in all, so about 71 min on 2 cores, an
 estimate from CPU time, not a run). The five block configurations ran beside the macro's, whose
-spec check took 976 s and its three planted faults 277 s. Every deck on the extracted macro
+spec check took 949 s and its three planted faults 236 s. Every deck on the extracted macro
 spends most of its time in the resistor units' bodies, which signoff's model set makes
 behavioural, so the core's array was redrawn from 655 units of 4 um to 264 of 10 um, which halves
 a power-up transient's time (design note on the length of the core's resistor units); the run
