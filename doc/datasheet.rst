@@ -573,9 +573,9 @@ drift reads 21.3 to 22.2 ppm/C at the libs.tech/ngspice value (tc1 = -1.47e-3/K)
 and ff_hot. Both are held to 80 ppm/C at every corner.
 
 Outside the sign-off corners, at the seven crossings of process, supply and temperature (``make
-crossings`` at 3c10017, figures in the design note "Crossings of the specification's ranges"),
-every row is met nominal on the drawn design, and the start-up releases at 67.4 to 86.8% of nominal
-current. Over 30 mismatch samples at ss, 1.98 V, -20 C the release stays within 85.1 to 87.9% and
-the power-up peak under 0.6464 V. At sf, 1.4 V, -20 C the supply rejection at 1 kHz, 48.7 dB
-nominal, falls to 36.4 dB in the worst sample with mismatch, below 40 dB in 6 of 30 samples; this
-is open (design note "Supply rejection over mismatch at sf, 1.4 V, -20 C").
+crossings`` at bf5ea06, figures in the design note "Crossings of the specification's ranges"),
+every row is met nominal on the drawn design with every block extracted, and the start-up releases
+at 67.4 to 86.8% of nominal current. Over 30 mismatch samples at ss, 1.98 V, -20 C the release
+stays within 85.5 to 88.0% and the power-up peak under 0.6334 V. At sf, 1.4 V, -20 C, where the
+amplifier's input device has the least headroom, the supply rejection at 1 kHz reads 58.0 dB in
+the worst of 30 samples and 71.0 dB nominal.

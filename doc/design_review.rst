@@ -413,7 +413,9 @@ Review of the stacked design
        35.7 dB (36.4 dB at 3c10017), because the amplifier's input device Mina ran 0.114 V from
        triode there. The input pair became nfet_01v8 of standard threshold, W 160 um, with Cc of
        3.6 pF (5e33b68), which gives Mina 0.223 V and the loop 8.5 dB more gain at that crossing
-       (design note on supply rejection over mismatch at sf, 1.4 V, -20 C).
+       (design note on supply rejection over mismatch at sf, 1.4 V, -20 C). ``make crossings`` at
+       bf5ea06 then met every row at every crossing; over 30 samples the peak at ss_high_cold
+       reaches 0.6334 V and psrr at sf_low_cold falls no lower than 58.0 dB.
      - ``make crossings`` (design note on the crossings)
 
 Findings of the stacked design

@@ -159,6 +159,67 @@ figure of the design: the psrr deck's operating point solved to a false state wi
 V, and the deck, unlike the drift deck, has no check of its point; the lowest sample at the
 working point reads 36.4 dB. Both stand in `signoff/pending`.
 
+## With the amplifier's input pair of standard threshold
+
+`make crossings` ran again at commit bf5ea06 (32 min of wall time on 8 cores, with two other
+workers on the machine), with every block simulated from its extraction, the amplifier included,
+and the amplifier's input pair of standard threshold (design note on supply rejection over
+mismatch at sf, 1.4 V, -20 C). Every nominal run ran, and every row is met at every crossing:
+
+| row | bench.figure | limit | ff_low_hot | ss_high_cold | ff_high_cold | ss_low_hot | sf_low_cold | fs_low_cold | sf_high_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| vref_corners | function.vref_v | 0.588 to 0.612 V | 0.59994 | 0.60097 | 0.60076 | 0.59996 | 0.59973 | 0.60144 | 0.59953 |
+| phase_margin | loop.phase_margin_deg | at least 45 deg | 65.63 | 54.72 | 55.71 | 65.79 | 53.09 | 56.84 | 54.01 |
+| loop gain | loop.loop_gain_db |  | 42.01 | 45.00 | 44.85 | 42.38 | 43.48 | 43.81 | 45.12 |
+| loop_operating_point | loop.vref_dc_v | 0.588 to 0.612 V | 0.59994 | 0.60097 | 0.60076 | 0.59996 | 0.59973 | 0.60144 | 0.59953 |
+| psrr | psrr.psrr_1k_db | at least 40 dB | 69.92 | 86.85 | 86.02 | 68.40 | 71.22 | 74.54 | 86.19 |
+| psrr_operating_point | psrr.vref_dc_v | 0.588 to 0.612 V | 0.59994 | 0.60097 | 0.60076 | 0.59996 | 0.59973 | 0.60144 | 0.59953 |
+| drift | drift.drift_ppm | at most 80 ppm/C | 22.65 | 25.67 | 22.46 | 25.09 | 20.75 | 27.08 | 20.82 |
+| points solved again | drift.retried_points |  | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| vg_leakage (at 100 C) | vg_leakage.vg_leak_na | at most 1 nA | 0.0039 | 0.0057 | 0.0051 | 0.0025 | 0.0043 | 0.0027 | 0.0060 |
+| line | line.line_error_pct | at most 0.5 % | 0.0046 | 0.0039 | 0.0018 | 0.0076 | 0.0050 | 0.0017 | 0.0061 |
+| startup | startup.settle_us | at most 100 us | 50.36 | 27.32 | 36.01 | 37.28 | 48.67 | 45.56 | 27.17 |
+| startup_level | startup.vref_up_v | 0.588 to 0.612 V | 0.59993 | 0.60097 | 0.60076 | 0.59996 | 0.59973 | 0.60144 | 0.59953 |
+| startup_return_level | startup.vref_final_v | 0.588 to 0.612 V | 0.59969 | 0.60097 | 0.60074 | 0.59993 | 0.59958 | 0.60139 | 0.59953 |
+| startup_return | startup.return_settle_us | at most 100 us | 44.74 | 25.97 | 33.66 | 36.62 | 47.27 | 38.08 | 26.09 |
+| startup_peak | peak.vref_peak_v | at most 0.66 V | 0.5998 | 0.6176 | 0.6008 | 0.6001 | 0.5997 | 0.6014 | 0.6110 |
+| startup bench peak | startup.vref_peak_v | at most 0.66 V | 0.5999 | 0.6142 | 0.6008 | 0.6001 | 0.5997 | 0.6014 | 0.6075 |
+| startup_release | release.release_pct | 65 to 90 % | 67.40 | 86.84 | 75.98 | 86.58 | 71.63 | 79.08 | 77.99 |
+| test_pad | testpad.pad_error_mv | at most 3 mV | 0.1768 | 0.1488 | 0.1703 | 0.1585 | 0.1835 | 0.1850 | 0.1464 |
+| buffer_phase_margin | buffer_loop.phase_margin_deg | at least 45 deg | 74.38 | 73.07 | 72.51 | 75.40 | 73.24 | 72.85 | 72.81 |
+| buffer_loop_pad | buffer_loop.pad_offset_mv | at most 3 mV | 0.1768 | 0.1488 | 0.1703 | 0.1584 | 0.1835 | 0.1850 | 0.1468 |
+| modes_vref_normal | modes.vref_00_v | 0.588 to 0.612 V | 0.59994 | 0.60097 | 0.60076 | 0.59996 | 0.59973 | 0.60144 | 0.59953 |
+| modes_vref_test | modes.vref_01_v | 0.588 to 0.612 V | 0.59994 | 0.60097 | 0.60076 | 0.59996 | 0.59973 | 0.60144 | 0.59953 |
+| modes_vref_other_normal | modes.vref_11_v | 0.588 to 0.612 V | 0.59995 | 0.60098 | 0.60077 | 0.59996 | 0.59974 | 0.60145 | 0.59953 |
+| modes_recovery | modes.recovery_us | at most 100 us | 44.28 | 24.16 | 31.87 | 35.03 | 42.82 | 39.99 | 25.93 |
+| modes_skew | modes.skew_excursion_pct | at most 1 % | 0.077 | 0.157 | 0.206 | 0.001 | 0.002 | 0.002 | 0.232 |
+| modes_test_excursion | modes.test_excursion_pct | at most 1 % | 0.451 | 0.694 | 0.619 | 0.557 | 0.637 | 0.604 | 0.648 |
+| modes_disable_delay | modes.disable_delay_ns | at least 100 ns | 419.8 | 240.6 | 168.3 | 587.7 | 395.0 | 383.1 | 201.2 |
+| iddq (stretch) | iddq.iddq_na | at most 50 nA | 6.011 | 0.813 | 0.826 | 2.437 | 0.559 | 0.742 | 0.709 |
+
+The loop gain is 42.0 to 45.1 dB at every crossing, against 34.9 dB at sf_low_cold with the
+former pair. Over 30 fixed-seed mismatch samples:
+
+| crossing | bench.figure | limit | least | greatest | sigma |
+|---|---|---|---|---|---|
+| ss_high_cold | release.release_pct | 65 to 90 % | 85.52 | 88.01 | 0.65 |
+| ss_high_cold | peak.vref_peak_v | at most 0.66 V | 0.6080 | 0.6334 | 0.0059 |
+| ss_high_cold | psrr.psrr_1k_db | at least 40 dB | 82.69 | 89.36 | 1.59 |
+| sf_low_cold | peak.vref_peak_v | at most 0.66 V | 0.5929 | 0.6047 | 0.0029 |
+| sf_low_cold | psrr.psrr_1k_db | at least 40 dB | 57.98 | 84.93 | 8.09 |
+
+The release keeps 2.0 points under its top at ss_high_cold, and the power-up peak 26.6 mV under its
+limit. At sf_low_cold every sample's supply rejection is now above 45 dB, 18 dB above the former
+pair's worst. In `make crossings` one of the 30 psrr samples at sf_low_cold (sample 1) voided its
+run: its gmin stepping failed, and the source stepping after it overflowed res_xhigh_po's model
+(an ngspice error, which voids a run), before the deck's check solved the point again from a
+transient (64.0 dB). The psrr deck now leaves source stepping out, and the
+30 samples at sf_low_cold were run again alone (`signoff sim crossings/bandgap.toml psrr --corner
+sf_low_cold --samples 30`, 3 min): every run ran, and the figures above are from that run. Its
+nominal point, where gmin stepping also fails, is now solved from a 150 us power-up transient and
+reads 70.97 dB, against 71.22 dB from source stepping; at tt, ss_cold and ff_hot gmin stepping
+solves the point, as in the CI run at 5e33b68.
+
 ## Results before the blocks were drawn
 
 Every figure comes from the extracted core, with the other blocks from their schematics, as in

@@ -76,3 +76,9 @@ standard pair at W 240 and 0.4323% at W 160; the 30-sample row moves more than t
 Kept: the pair of standard threshold, W 160 um, L 6.5 um, and Cc of 3.6 pF (two 30 by 30 um MIM
 units). The amplifier was redrawn (`layout/bandgap_amp.tcl`, 98.96 by 92.76 um) and passes its own
 sign-off, its offset row reading 0.022 to 0.052 mV (`signoff run signoff/bandgap_amp.toml`).
+
+On the drawn design with every block extracted, `make crossings` at bf5ea06 and a run of the psrr
+deck alone after it (design note on the crossings) read 57.98 to 84.93 dB over the 30 samples at
+sf_low_cold, and 70.97 dB nominal; no sample falls under 45 dB, and the item has left
+`signoff/pending`. The psrr row at tt, ss_cold and ff_hot reads 89.1, 78.2 and 79.2 dB in the CI
+run at 5e33b68.
