@@ -23,7 +23,7 @@ CROSSING_FLAGS ?=
 # highest, and where the amplifier's input device is nearest triode
 CROSSING_MISMATCH := ss_high_cold:release,peak,psrr sf_low_cold:peak,psrr
 
-.PHONY: all netlists flow model layout layout-png datasheet-plots test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long clean
+.PHONY: all netlists flow model layout layout-png datasheet-plots test unit signoff signoff-core sim crossings drift-tc mismatch-budget mismatch-long noise-budget clean
 
 all: netlists layout
 
@@ -135,6 +135,11 @@ mismatch-budget: netlists layout
 mismatch-long: netlists layout
 	signoff sim signoff/bandgap.toml mismatch --corner tt --samples 300
 	python3 -m measure spread $(MISMATCH_VALUES)
+
+# outside CI; the bench's run folder is simulated again with each device's noise printed
+noise-budget: netlists layout
+	signoff sim signoff/bandgap.toml noise --corner $(CORNER)
+	python3 scripts/noise_budget.py build/signoff/bandgap.sim.noise/spec/noise/$(CORNER)
 
 clean:
 	rm -rf build

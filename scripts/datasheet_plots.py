@@ -101,6 +101,19 @@ def startup(run, out):
     save(fig, out / "startup.png")
 
 
+def noise(run, out):
+    fig, axes = figure()
+    for corner, label in CORNERS.items():
+        _, values = table(run / "noise" / corner / "noise.txt")
+        label = f"{label}, {TEMPERATURES[corner]}"
+        axes.loglog(values[:, 0], values[:, 1] * 1e9, color=COLOURS[corner], label=label)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("output noise (nV/rtHz)")
+    axes.set_title("2 pF load, res_xhigh_po bodies noiseless", fontsize=9)
+    axes.legend(fontsize=8)
+    save(fig, out / "noise.png")
+
+
 def mismatch(run, out):
     samples = []
     for log in sorted((run / "mismatch").glob("tt_sample_*/run.log")):
@@ -126,7 +139,7 @@ def main():
     if not run.is_dir():
         fail(f"{run}: no run folder")
     out.mkdir(parents=True, exist_ok=True)
-    for draw in (temperature, supply, psrr, startup, mismatch):
+    for draw in (temperature, supply, psrr, noise, startup, mismatch):
         draw(run, out)
 
 

@@ -251,6 +251,7 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make signoff-core` | `signoff run signoff/bandgap_core.toml`: the drawn core alone, with DRC, LVS, pex, its own row and the planted layout fault |
 | `make layout-png` | writes a picture of each drawn block into `doc/` from the built GDS |
 | `make mismatch-budget` | each device group's share of the output's sigma beside the 30-sample figure (outside CI) |
+| `make noise-budget CORNER=tt` | the noise bench, then each device's share of the output noise and the thermal noise of the res_xhigh_po bodies, which signoff's model set leaves out (outside CI) |
 | `make mismatch-long` | the mismatch deck with 300 fixed-seed samples at tt, and its 3-sigma spread (outside CI) |
 | `make crossings` | the short benches at the seven crossings of the ranges, and mismatch where the start-up and the amplifier are nearest their limits, logged in `build/crossings/` (outside CI) |
 
