@@ -35,9 +35,10 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# the macro's schematic for LVS: the top level and every leaf block in one file
+# the macro's schematic for LVS: every leaf block and the top level in one file, without the loads
+# that stand for the drawn straps in the decks
 build/cells/bandgap_macro.spice: $(NETLISTS) cells/bandgap_top.spice
-	cat $(NETLISTS) cells/bandgap_top.spice > $@
+	{ cat $(NETLISTS); grep -v '^croute_' cells/bandgap_top.spice; } > $@
 
 # the decoder is simulated as placed and routed, tap and fill cells included
 flow: $(FLOW_NETLIST)

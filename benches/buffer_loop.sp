@@ -8,12 +8,20 @@ xamp vdd 0 vb va vg vnb bandgap_amp
 xstartup vdd 0 vg vc dis dis_b bandgap_startup
 xbuffer vdd 0 va vb feedback vbe_pad vnb en en_b vbe_buffer
 
-* wire loads as in bandgap_top
-cwire_pad vbe_pad 0 15f
-cwire_en en 0 6f
-cwire_en_b en_b 0 6f
-cwire_request disable_request 0 3f
-cwire_test test_n 0 3f
+* the straps between blocks, as in bandgap_top
+croute_va va 0 44f
+croute_vb vb 0 25f
+croute_vg vg 0 27f
+croute_vc vc 0 12f
+croute_vnb vnb 0 61f
+croute_vref vref 0 53f
+croute_dis dis 0 25f
+croute_dis_b dis_b 0 22f
+croute_en en 0 62f
+croute_en_b en_b 0 60f
+croute_disable_request disable_request 0 1.3f
+croute_test_n test_n 0 0.6f
+croute_vbe_pad vbe_pad 0 4.2f
 
 * injection at the cut
 vinject feedback vbe_pad dc 0 ac 1

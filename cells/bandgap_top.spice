@@ -17,4 +17,20 @@ xbuffer vdd vss va vb vbe_pad vbe_pad vnb en en_b vbe_buffer
 * um2 and um, as Magic extracts them
 xdmode1 vss mode1 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356 perim=2.64
 xdmode0 vss mode0 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356 perim=2.64
+* loads of the straps between blocks, for the decks that join the blocks' own extractions: each is
+* the net's capacitance in the whole macro's extraction less the blocks' own (signoff run
+* signoff/bandgap_macro.toml at 10cf83e, tt); the macro's LVS schematic leaves them out
+croute_va va vss 44f
+croute_vb vb vss 25f
+croute_vg vg vss 27f
+croute_vc vc vss 12f
+croute_vnb vnb vss 61f
+croute_vref vref vss 53f
+croute_dis dis vss 25f
+croute_dis_b dis_b vss 22f
+croute_en en vss 62f
+croute_en_b en_b vss 60f
+croute_disable_request disable_request vss 1.3f
+croute_test_n test_n vss 0.6f
+croute_vbe_pad vbe_pad vss 4.2f
 .ends bandgap_top

@@ -36,10 +36,11 @@ change between the two normal codes never disturbs the core.
 
 Figures from the clean-clone CI run of `signoff run signoff/bandgap.toml` at commit 5e33b68, which
 met every row at every corner. Every deck simulates every block and the routed decoder from their
-layout extractions (capacitance only), so each row is met on the extracted blocks; the routes
-between blocks are not drawn yet, and the decks join the blocks in `cells/bandgap_top.spice` with
-estimated wire loads (`macro_top_level` in `signoff/pending`). The netlist column says "macro" for
-that set. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C), ff_hot (ff, 1.98 V, 100 C).
+layout extractions (capacitance only), joined by the top level's schematic,
+`cells/bandgap_top.spice`, with a load to vss on each strap between blocks that its extraction
+gives (section on the drawn macro). The netlist column says "macro" for that set. The drawn top
+level is simulated whole by the rows of `signoff/bandgap_macro.toml`, and each block alone by the
+row of its own configuration (section on the other drawn blocks). Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C), ff_hot (ff, 1.98 V, 100 C).
 
 | row | limit | tt | ss_cold | ff_hot | netlist |
 |---|---|---|---|---|---|
@@ -161,8 +162,7 @@ extracted wiring capacitance, and the planted layout fault (a shorted r_ptat uni
 Its row holds the extracted core, with a testbench servo on vg, to the vref_corners window:
 0.6022 V at tt, 0.6008 V at ss_cold and 0.6011 V at ff_hot. Each drawn unit brings its own two
 heads, so every drawn resistor reads a little above the schematic's single instance, by the same
-share for each resistor, since all three are made of the same unit. Which wire loads left
-`cells/bandgap_top.spice` is said there.
+share for each resistor, since all three are made of the same unit.
 
 The mirrors, the amplifier's load and every PMOS in a bias or signal path are pfet_01v8_lvt, not
 the pfet_01v8 that the specification names, because a long pfet_01v8 needs about 1.2 V of
@@ -247,8 +247,12 @@ the whole extracted macro.
 | startup, settling to 1% from a 10 us ramp (us) | at most 100 | 37.9 | 58.2 | 30.6 |
 | supply_current (uA) | at most 10 | 7.09 | | |
 
-The locked rows in `signoff/bandgap.toml` still simulate the blocks' own extractions, joined by
-`cells/bandgap_top.spice` without the top level's straps.
+The locked rows in `signoff/bandgap.toml` simulate the blocks' own extractions joined by
+`cells/bandgap_top.spice`. There each strap between blocks is a capacitor to vss of the net's
+capacitance in the whole macro's extraction less the blocks' own, at tt: 44 fF on va, 25 fF on vb,
+27 fF on vg, 53 fF on vref, and at most 62 fF on the others (en and en_b, which run about 290 um
+along the channel). The loop and buffer-loop decks, which join the blocks themselves, carry the
+same loads. The macro's LVS schematic (`build/cells/bandgap_macro.spice`) leaves them out.
 
 ## The decoder
 
