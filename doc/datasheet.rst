@@ -339,6 +339,17 @@ driven. The settled IDDQ row above is read 150 to 200 us after a power-up in cod
      - 6.06
      - 8.34
 
+Noise
+=====
+
+The output noise is simulated by ``.noise`` on the macro as in the table above, in normal mode
+with 2 pF on vref. The pnps' base-current flicker noise dominates below some kHz, and the error
+amplifier's input pair adds thermal noise above (design note on the output noise). The sign-off
+models make the bodies of res_xhigh_po noiseless; counted separately, they add about 2% at 1 kHz
+and 4% from 10 Hz to 100 kHz, which the figures below leave out.
+
+NOISE_TABLE
+
 Typical curves
 ==============
 
@@ -365,6 +376,10 @@ folders of the sign-off run named above, on the macro as in the table.
 .. figure:: datasheet/mismatch.png
 
    Output over 30 fixed-seed mismatch samples at tt.
+
+.. figure:: datasheet/noise.png
+
+   Output noise density at the three corners, with 2 pF on vref.
 
 Production test
 ===============
@@ -527,8 +542,7 @@ stand in four interdigitated rows, centroidal for branches a, b and the output, 
 one, each row with a dummy at either end. The filter capacitor stands over the resistor array with
 its bottom plate on vss. The start-up, the VBE buffer, the drivers and the routed decoder are
 simulated on their extractions too, and so is the amplifier, whose input pair stands in four
-common-centroid rows. The README gives each block's size, matching and own row. The blocks are
-not yet placed and joined into the hard macro (an open item).
+common-centroid rows. The README gives each block's size, matching and own row.
 
 .. figure:: bandgap_core.png
 
@@ -551,6 +565,77 @@ not yet placed and joined into the hard macro (an open item).
 
    The mode drivers.
 
+Floorplan and integration
+=========================
+
+The hard macro measures 426.01 by 224.99 um (95,848 um2). The core lies across the top, with a
+channel of metal4 straps under it. The VBE buffer, the error amplifier and the start-up stand
+under the channel, and the decoder and drivers in a pocket at the lower right, inside a p-tap
+ring of their own. A p-tap ring on vss runs round the whole macro.
+
+.. figure:: bandgap_top.png
+
+   The hard macro: the core at the top, the VBE buffer, the amplifier and the start-up under the
+   channel, the drivers and the decoder at the lower right.
+
+Pins are labelled on the metal named, at the macro's edge. Positions are from the macro's lower
+left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 20
+
+   * - pin
+     - layer
+     - edge
+     - centre (um)
+   * - vdd
+     - metal4
+     - left
+     - y = 134.22
+   * - vss
+     - metal4
+     - left
+     - y = 127.72
+   * - vref
+     - metal2
+     - left
+     - y = 136.97
+   * - vbe_pad
+     - metal3
+     - bottom
+     - x = 190.42
+   * - mode1
+     - metal3
+     - right
+     - y = 28.10
+   * - mode0
+     - metal3
+     - right
+     - y = 26.74
+
+The macro uses li1 to metal4, which the LEF abstract (written by Magic from the layout) gives as
+obstructions. The die may route over the macro on metal5 only, with static or slowly changing
+nets. No clock or fast digital net should cross the upper half, where the core's high-impedance
+nodes and vref lie.
+
+Integration rules:
+
+- Supply. The supply rejection is at least 78 dB at 1 kHz but falls to 37 to 41 dB between 55 and
+  80 kHz, where the core loop's gain crosses unity (psrr bench of the sign-off run). A supply
+  ripple of 10 mV there moves vref by up to 0.14 mV (0.02%). vdd should be decoupled at the pin
+  so that its ripple from 10 kHz to 1 MHz stays within that.
+- Substrate. The pnps' collectors are the substrate. Digital switching should stay outside the
+  macro's ring, with the die's own substrate taps on vss around it.
+- vref. It leaves on metal2 between two vss lines over a vss plate. Route it to each converter
+  the same way, shielded by vss on both sides, and into a gate or a buffer only: every nanoampere
+  drawn from it lowers the output by about 0.36 mV. The route's capacitance adds to the 18 pF
+  filter and needs no limit for stability, but every figure here is simulated with 2 pF.
+- Mode pins. mode1 and mode0 are static CMOS levels of vdd and may come over long wires; each has
+  an antenna diode (diode_pw2nd_05v5, 0.66 by 0.66 um) at the right edge.
+- vbe_pad. It goes to a test pad, loaded with at least 10 MOhm and at most 50 pF, and floats
+  outside code 01.
+
 Departures from the specification
 =================================
 
@@ -561,9 +646,9 @@ cascode at 1.4 V (design note "pfet_01v8 has no headroom at 1.4 V").
 The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
 replica are stacks of two L = 20 um devices, because the kit's 1.8 V models end at L = 20 um. The
 output's spread before trim is then 0.4120% sigma over mean over 30 fixed-seed samples at tt in
-the sign-off run, under the 0.5% of the stretch row, and was 0.434% over 300 samples (``make
-mismatch-long`` at a0cd9ce, with the core's resistors in 4 um units of the same total area), a
-3-sigma spread of 1.30% against the specification's 1.5%. The one-shot trim of r_out that removes this spread is later
+the sign-off run, under the 0.5% of the stretch row, and 0.423% over 300 samples (``make
+mismatch-long`` at a05a054, every block extracted), a 3-sigma spread of 1.27% against the
+specification's 1.5%. The one-shot trim of r_out that removes this spread is later
 work.
 
 The sign-off models of res_xhigh_po carry no body temperature coefficient, so the drift figures

@@ -328,7 +328,7 @@ Review of the drawn core, the model and the views
        replica are stacks of two L = 20 um devices, and the input pair is W 240, L 6.5. The plan's
        budget is corrected.
      - mismatch row at tt on the extracted core (0.4997% over 30 samples in the README's run);
-       ``make mismatch-long`` (0.434% over 300 samples, a 3-sigma spread of 1.30%); ``make
+       ``make mismatch-long`` (0.423% over 300 samples at a05a054, a 3-sigma spread of 1.27%); ``make
        mismatch-budget`` (0.452%)
    * - V1
      - The supply current is bound on the schematic and on the extraction, but only the extracted

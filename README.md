@@ -108,9 +108,9 @@ Every open item, met or not, stands in `signoff/pending`, which CI prints.
 The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
 replica are stacks of two L = 20 um devices, because the kit's models end at L = 20 um and a
 mirror's current error falls as 1 / L, and the input pair is nfet_01v8, W = 160 um, L = 6.5 um. Over 300
-fixed-seed samples at tt on the extracted core in 4 um units, `make mismatch-long` at a0cd9ce
-read 0.434% sigma over mean, a 3-sigma spread of 1.30% against the specification's 1.5%; it was
-not run again on the core in 10 um units, whose resistors keep their area. The 30-sample row meets
+fixed-seed samples at tt with every block extracted, `make mismatch-long` at a05a054 read 0.423%
+sigma over mean, a 3-sigma spread of 1.27% against the specification's 1.5% (outputs from 0.5946
+to 0.6091 V). The 30-sample row meets
 its 0.5% (0.4120% in the CI run at 5e33b68, 0.4698% at 8c46f19 with the former input pair), and thirty samples estimate sigma
 only to about 13%, so the 300-sample figure is the one that judges the design. `make
 mismatch-budget` gave 0.452% in all and put 48% of the variance in the core mirrors

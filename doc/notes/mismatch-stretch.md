@@ -32,9 +32,12 @@ later change of the design, because a new device shifts every later draw of the 
 | the same, 300 samples (commit f5d6019) | `make mismatch-long` | 0.442 | 1.32 | 0.59299 to 0.60702 |
 | input pair at W = 240 um (commit a0cd9ce) | `signoff sim signoff/bandgap.toml mismatch --corner tt` | 0.4997 | | 0.59325 to 0.60381 |
 | the same, 300 samples (commit a0cd9ce) | `make mismatch-long` | 0.434 | 1.30 | 0.59321 to 0.60698 |
+| core in 10 um units, input pair of standard threshold at W = 160 um, every block extracted (CI run at 5e33b68) | `bash .ci/run` | 0.412 | | |
+| the same, 300 samples (commit a05a054) | `make mismatch-long` | 0.423 | 1.27 | 0.59461 to 0.60913 |
 
 The 300-sample figure judges the design, because thirty samples estimate sigma only to about 13%:
-it sits at 0.434%, a 3-sigma spread of 1.30% against the specification's 1.5%, close to the
+it sits at 0.423% on the drawn design (a05a054), a 3-sigma spread of 1.27% against the
+specification's 1.5%, and was 0.434% at a0cd9ce, close to the
 budget's 0.452% (design note "Mismatch budget of the output"). The 30-sample row is met with the
 wider pair, but only just (0.4997% against 0.5%), so any later change that shifts the draws can
 move it either way. The core mirrors still carry 48% of the variance.
