@@ -42,6 +42,10 @@ let failed = 0
 let rail = 0
 let vref_27_v = 0
 let attempt = 0
+* every point starts with gmin stepping and leaves source stepping out: Newton alone settles no
+* point of the macro, and both its first steps and source stepping overflowed res_xhigh_po's model
+* at some points, an error that voids the run
+optran 0 1 0 100n 10u 0
 while point < 26
   let temp_c = sweep_temp[point]
   option temp = $&temp_c
@@ -58,7 +62,7 @@ while point < 26
       optran 0 0 0 0.2u 150u 0
     end
     op
-    optran 1 1 1 100n 10u 0
+    optran 0 1 0 100n 10u 0
     let const.rail = v(vdd) / 2
     let outside = (abs(v(xdut.va) - const.rail) gt const.rail) + (abs(v(xdut.vb) - const.rail) gt const.rail) + (abs(v(xdut.vg) - const.rail) gt const.rail) + (abs(v(xdut.vc) - const.rail) gt const.rail) + (abs(v(vref) - const.rail) gt const.rail) + (abs(v(xdut.xstartup.sense) - const.rail) gt const.rail) + (abs(v(xdut.va) - v(xdut.vb)) gt 50e-3) + (abs(v(vref) - 0.6) gt 0.2)
     if outside eq 0

@@ -30,6 +30,8 @@ set num_threads=1
 setplot const
 let attempt = 0
 let outside = 0
+* gmin stepping first and no source stepping, as in the psrr deck
+optran 0 1 0 100n 10u 0
 repeat 2
   if const.attempt eq 1
     echo "operating point off the working point, solved again from a transient"

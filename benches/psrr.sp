@@ -30,9 +30,10 @@ set num_threads=1
 * method), which the ac analysis then keeps: a net outside the rails marks a false solution of
 * res_xhigh_po, va apart from vb a loop out of regulation, and vref more than 0.2 V from 0.6 V the
 * core's second stable state (va = vb with the pnps off); a point still off prints no figure
-* source stepping is left out: where gmin stepping failed at sf, 1.4 V, -20 C, one mismatch sample's
-* source stepping overflowed res_xhigh_po's model, an error that voids the run
-optran 1 1 0 100n 10u 0
+* the point starts with gmin stepping and leaves source stepping out, as in the drift deck: where
+* gmin stepping failed at sf, 1.4 V, -20 C, one mismatch sample's source stepping overflowed
+* res_xhigh_po's model, an error that voids the run
+optran 0 1 0 100n 10u 0
 setplot const
 let attempt = 0
 let outside = 0

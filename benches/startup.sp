@@ -22,9 +22,9 @@ set wr_vecnames
 save v(vref)
 * from 0 V with no operating point (design note on samples started from a false operating point);
 * the settling times are read before the collapse and after the return, the peak over the whole
-* run. A maximum step of 0.5 us reads the settling about 1 us late against one of 0.05 us (32.7
-* against 31.5 us at tt)
-tran 0.5u 222u 0 0.5u uic
+* run. A maximum step of 1 us reads the settling at tt 0.4 us later than one of 0.5 us (38.3 against
+* 37.9 us), in a quarter less time
+tran 1u 222u 0 1u uic
 wrdata startup.txt v(vref)
 meas tran vref_power_up_v max v(vref) from=0 to=120u
 meas tran vref_return_1us_v max v(vref) from=120u to=222u

@@ -37,13 +37,15 @@ set num_threads=1
 setplot const
 let attempt = 0
 let outside = 1
+* gmin stepping first and no source stepping, as in the drift deck
+optran 0 1 0 100n 10u 0
 repeat 2
   if const.attempt eq 1
     echo "point off the working point, solved again from a transient"
     optran 0 0 0 0.2u 150u 0
   end
   op
-  optran 1 1 1 100n 10u 0
+  optran 0 1 0 100n 10u 0
   let rail = v(vdd) / 2
   let const.outside = (abs(v(xdut.va) - rail) gt rail) + (abs(v(xdut.vb) - rail) gt rail) + (abs(v(xdut.vg) - rail) gt rail) + (abs(v(xdut.vc) - rail) gt rail) + (abs(v(vref) - rail) gt rail) + (abs(v(fixture_va) - rail) gt rail) + (abs(v(fixture_vb) - rail) gt rail) + (abs(v(fixture_vref) - rail) gt rail) + (abs(v(xdut.xstartup.sense) - rail) gt rail) + (abs(v(xstartup_copy.sense) - rail) gt rail) + (abs(v(xdut.va) - v(xdut.vb)) gt 50e-3) + (abs(v(vref) - 0.6) gt 0.2)
   if const.outside eq 0

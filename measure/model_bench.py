@@ -116,7 +116,8 @@ OFF_WORKING_POINT = " + ".join([f"(abs(v({net}) - const.rail) gt const.rail)" fo
 
 def checked_sweep(setting, values, table):
     """Control lines that solve one checked operating point for each value, set by setting."""
-    lines = ["setplot const", f"let sweep = vector({len(values)})"]
+    # gmin stepping first and no source stepping, as in the drift deck
+    lines = ["setplot const", "optran 0 1 0 100n 10u 0", f"let sweep = vector({len(values)})"]
     lines += [f"let sweep[{index}] = {value:g}" for index, value in enumerate(values)]
     lines += [f"let sweep_vref = vector({len(values)}) * 0", "let point = 0", "let failed = 0", "let rail = 0",
               "let attempt = 0",
@@ -129,7 +130,7 @@ def checked_sweep(setting, values, table):
               "      optran 0 0 0 0.2u 150u 0",
               "    end",
               "    op",
-              "    optran 1 1 1 100n 10u 0",
+              "    optran 0 1 0 100n 10u 0",
               "    let const.rail = v(vdd) / 2",
               f"    let outside = {OFF_WORKING_POINT}",
               "    if outside eq 0",
