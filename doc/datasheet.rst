@@ -132,10 +132,13 @@ Electrical characteristics
 ==========================
 
 Every figure below is from the clean-clone CI run of ``signoff run signoff/bandgap.toml`` at
-commit 5e33b68, which met every row at every corner. "macro" is the whole macro with every block
+commit c16234c, which met every row at every corner. "macro" is the whole macro with every block
 simulated from its layout extraction (capacitance only) and the decoder from the extraction of its
-routed layout, joined with estimated wire loads on the routes between blocks, with 2 pF on vref
-and 10 MOhm and 50 pF on vbe_pad.
+routed layout, joined by the top level's schematic with each strap's extracted capacitance, with
+2 pF on vref and 10 MOhm and 50 pF on vbe_pad. The whole drawn macro, extracted as one cell, reads
+0.60159, 0.60143 and 0.59953 V in normal mode, settles in 38.1, 58.6 and 30.0 us from a 10 us ramp
+at tt, ss_cold and ff_hot, and draws 7.09 uA at tt (``signoff run signoff/bandgap_macro.toml`` in
+the same CI run).
 Rows marked "model" are figures of the Verilog-A model fitted at the corner. The corners are tt
 (1.8 V, 27 C), ss_cold (ss, 1.4 V, -20 C, resistors and capacitors high) and ff_hot (ff, 1.98 V,
 100 C, resistors and capacitors low).
@@ -182,9 +185,9 @@ Rows marked "model" are figures of the Verilog-A model fitted at the corner. The
      - macro
    * - PSRR at 1 kHz (dB)
      - at least 40
-     - 89.1
-     - 78.2
-     - 79.2
+     - 78.8
+     - 73.4
+     - 73.5
      - macro
    * - supply current, normal mode (uA)
      - at most 10 at tt
@@ -194,45 +197,45 @@ Rows marked "model" are figures of the Verilog-A model fitted at the corner. The
      - macro
    * - start-up, settling to 1% after a 10 us supply ramp (us)
      - at most 100
-     - 37.8
-     - 58.1
-     - 30.7
+     - 38.3
+     - 58.3
+     - 30.2
      - macro
    * - start-up, worst of 30 mismatch samples (us)
      - at most 100
-     - 38.8
-     - 58.8
-     - 33.1
+     - 39.2
+     - 59.0
+     - 32.8
      - macro
    * - output after power-up, 30 mismatch samples (V)
      - 0.588 to 0.612
-     - 0.5956 to 0.6060
-     - 0.5948 to 0.6065
+     - 0.5963 to 0.6055
+     - 0.5954 to 0.6055
      - 0.5942 to 0.6033
      - macro
    * - output after a 20 us collapse and return, 30 mismatch samples (V)
      - 0.588 to 0.612
-     - 0.5956 to 0.6060
-     - 0.5942 to 0.6058
+     - 0.5963 to 0.6054
+     - 0.5947 to 0.6048
      - 0.5942 to 0.6033
      - macro
    * - return to 1% after a 20 us collapse, worst of 30 samples (us)
      - at most 100
-     - 35.1
-     - 54.4
-     - 22.7
+     - 35.6
+     - 55.4
+     - 22.6
      - macro
    * - largest output during power-up, 1 us ramp and 10 us return after a collapse (V)
      - at most 0.66
      - 0.6016
      - 0.6011
-     - 0.6512
+     - 0.6501
      - macro
    * - largest output, 10 us ramp and 1 us return, worst of 30 mismatch samples (V)
      - at most 0.66
-     - 0.6060
-     - 0.6065
-     - 0.6562
+     - 0.6055
+     - 0.6055
+     - 0.6549
      - macro
    * - phase margin of the core loop (deg)
      - at least 45
@@ -242,8 +245,8 @@ Rows marked "model" are figures of the Verilog-A model fitted at the corner. The
      - macro
    * - phase margin of the VBE buffer (deg)
      - at least 45
-     - 73.3
-     - 73.5
+     - 73.4
+     - 73.6
      - 73.6
      - macro
    * - test pad against VBE in normal mode (mV)
@@ -255,18 +258,18 @@ Rows marked "model" are figures of the Verilog-A model fitted at the corner. The
    * - test pad settling to 0.1% after code 01 (us)
      -
      - 8.7
-     - 12.7
+     - 12.6
      - 6.5
      - macro
    * - largest output excursion on entering or leaving code 01 (%)
      - at most 1
-     - 0.534
-     - 0.637
-     - 0.457
+     - 0.536
+     - 0.633
+     - 0.458
      - macro
    * - output sigma over mean, 30 mismatch samples (%)
      - at most 0.5 (stretch)
-     - 0.4120
+     - 0.3868
      -
      -
      - macro
@@ -280,13 +283,13 @@ Rows marked "model" are figures of the Verilog-A model fitted at the corner. The
      - at most 100
      - 34.0
      - 52.3
-     - 22.7
+     - 22.4
      - macro
    * - delay from code 10 to the disable (ns)
      - at least 100
-     - 263
-     - 466
-     - 245
+     - 264
+     - 459
+     - 243
      - macro
    * - start-up release, share of nominal current (%)
      - 65 to 90
@@ -331,7 +334,7 @@ driven. The settled IDDQ row above is read 150 to 200 us after a power-up in cod
      - 53.0
      - 74.8
    * - 10, IDDQ (nA)
-     - 1.89
+     - 1.90
      - 1.46
      - 6.96
    * - 11, normal (uA)
@@ -348,7 +351,30 @@ amplifier's input pair adds thermal noise above (design note on the output noise
 models make the bodies of res_xhigh_po noiseless; counted separately, they add about 2% at 1 kHz
 and 4% from 10 Hz to 100 kHz, which the figures below leave out.
 
-NOISE_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - from
+   * - output noise density at 1 kHz (nV/rtHz)
+     - 1116
+     - 1113
+     - 1105
+     - macro
+   * - output noise, 0.1 to 10 Hz (uV rms)
+     - 65.6
+     - 66.5
+     - 62.1
+     - macro
+   * - output noise, 10 Hz to 100 kHz (uV rms)
+     - 123.7
+     - 117.0
+     - 129.1
+     - macro
 
 Typical curves
 ==============
@@ -535,7 +561,7 @@ Layout
 
 Every block is drawn. The core (the mirrors, the pnps, the resistors and the filter capacitor) is
 simulated on its extraction in every figure above. It measures 408.43 by 82.42 um (33673 um2,
-signoff's area figure in the CI run at 5e33b68). The
+signoff's area figure in the CI run at c16234c). The
 nine pnps form a 3 by 3 common centroid with Q1 at the centre. The 264 resistor units, 10 um long,
 stand in five rows with end dummies, and r_vbe_a, r_vbe_b and r_out are dealt through every row. The stacked mirror devices
 stand in four interdigitated rows, centroidal for branches a, b and the output, and the cascodes in
@@ -568,7 +594,8 @@ common-centroid rows. The README gives each block's size, matching and own row.
 Floorplan and integration
 =========================
 
-The hard macro measures 426.01 by 224.99 um (95,848 um2). The core lies across the top, with a
+The hard macro measures 426.01 by 224.99 um (95,848 um2, signoff's area figure in the CI run at
+c16234c). The core lies across the top, with a
 channel of metal4 straps under it. The VBE buffer, the error amplifier and the start-up stand
 under the channel, and the decoder and drivers in a pocket at the lower right, inside a p-tap
 ring of their own. A p-tap ring on vss runs round the whole macro.
@@ -621,9 +648,9 @@ nodes and vref lie.
 
 Integration rules:
 
-- Supply. The supply rejection is at least 78 dB at 1 kHz but falls to 37 to 41 dB between 55 and
+- Supply. The supply rejection is at least 73 dB at 1 kHz but falls to 36 to 40 dB between 55 and
   80 kHz, where the core loop's gain crosses unity (psrr bench of the sign-off run). A supply
-  ripple of 10 mV there moves vref by up to 0.14 mV (0.02%). vdd should be decoupled at the pin
+  ripple of 10 mV there moves vref by up to 0.16 mV (0.03%). vdd should be decoupled at the pin
   so that its ripple from 10 kHz to 1 MHz stays within that.
 - Substrate. The pnps' collectors are the substrate. Digital switching should stay outside the
   macro's ring, with the die's own substrate taps on vss around it.

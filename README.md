@@ -34,7 +34,7 @@ change between the two normal codes never disturbs the core.
 
 ## Results
 
-Figures from the clean-clone CI run of `signoff run signoff/bandgap.toml` at commit 5e33b68, which
+Figures from the clean-clone CI run of `signoff run signoff/bandgap.toml` at commit c16234c, which
 met every row at every corner. Every deck simulates every block and the routed decoder from their
 layout extractions (capacitance only), joined by the top level's schematic,
 `cells/bandgap_top.spice`, with a load to vss on each strap between blocks that its extraction
@@ -48,28 +48,31 @@ row of its own configuration (section on the other drawn blocks). Corners: tt (1
 | vref_corners, output (V) | 0.588 to 0.612 | 0.60159 | 0.60143 | 0.59952 | macro |
 | drift, box method -20 to 100 C (ppm/C) | at most 80 | 23.5 | 24.6 | 22.8 | macro |
 | line, 1.4 V against 1.8 V (%) | at most 0.5 |  | 0.0032 |  | macro |
-| psrr at 1 kHz (dB) | at least 40 | 89.1 | 78.2 | 79.2 | macro |
+| psrr at 1 kHz (dB) | at least 40 | 78.8 | 73.4 | 73.5 | macro |
 | supply_current (uA) | at most 10 | 7.09 |  |  | macro |
-| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 37.8 | 58.1 | 30.7 | macro |
+| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 38.3 | 58.3 | 30.2 | macro |
 | phase_margin of the core loop (deg) | at least 45 | 59.8 | 53.1 | 66.5 | macro |
 | test_pad error in VBE mode (mV) | at most 3 | 0.167 | 0.208 | 0.130 | macro |
-| buffer_phase_margin (deg) | at least 45 | 73.3 | 73.5 | 73.6 | macro |
-| mismatch, sigma over mean of 30 samples (stretch) | at most 0.5% | 0.4120% |  |  | macro |
+| buffer_phase_margin (deg) | at least 45 | 73.4 | 73.6 | 73.6 | macro |
+| mismatch, sigma over mean of 30 samples (stretch) | at most 0.5% | 0.3868% |  |  | macro |
 | iddq (nA, stretch) | at most 50 |  |  | 6.15 | macro |
+| noise at 1 kHz (nV/rtHz, printed) | none | 1116 | 1113 | 1105 | macro |
+| noise from 0.1 to 10 Hz (uV rms, printed) | none | 65.6 | 66.5 | 62.1 | macro |
+| noise from 10 Hz to 100 kHz (uV rms, printed) | none | 123.7 | 117.0 | 129.1 | macro |
 | modes: output in code 00 (V) | 0.588 to 0.612 | 0.60159 | 0.60141 | 0.59952 | macro |
 | modes: output in code 01 (V) | 0.588 to 0.612 | 0.60159 | 0.60142 | 0.59952 | macro |
 | modes: output in code 11 (V) | 0.588 to 0.612 | 0.60160 | 0.60143 | 0.59953 | macro |
-| modes: recovery from IDDQ to 1% (us) | at most 100 | 34.0 | 52.3 | 22.7 | macro |
-| modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.129 | 0.009 | 0.046 | macro |
-| modes: excursion on entering and leaving code 01 (%) | at most 1 | 0.534 | 0.637 | 0.457 | macro |
-| modes: disable delay after code 10 appears (ns) | at least 100 | 263 | 466 | 245 | macro |
-| start-up, worst of 30 mismatch samples (us) | at most 100 | 38.8 | 58.8 | 33.1 | macro |
-| start-up level before the collapse, 30 samples (V) | 0.588 to 0.612 | 0.5956 to 0.6060 | 0.5948 to 0.6065 | 0.5942 to 0.6033 | macro |
-| start-up level after the return, 30 samples (V) | 0.588 to 0.612 | 0.5956 to 0.6060 | 0.5942 to 0.6058 | 0.5942 to 0.6033 | macro |
-| start-up return after a collapse, worst of 30 samples (us) | at most 100 | 35.1 | 54.4 | 22.7 | macro |
+| modes: recovery from IDDQ to 1% (us) | at most 100 | 34.0 | 52.3 | 22.4 | macro |
+| modes: excursion on a skewed 00 to 11 change (%) | at most 1 | 0.127 | 0.009 | 0.050 | macro |
+| modes: excursion on entering and leaving code 01 (%) | at most 1 | 0.536 | 0.633 | 0.458 | macro |
+| modes: disable delay after code 10 appears (ns) | at least 100 | 264 | 459 | 243 | macro |
+| start-up, worst of 30 mismatch samples (us) | at most 100 | 39.2 | 59.0 | 32.8 | macro |
+| start-up level before the collapse, 30 samples (V) | 0.588 to 0.612 | 0.5963 to 0.6055 | 0.5954 to 0.6055 | 0.5942 to 0.6033 | macro |
+| start-up level after the return, 30 samples (V) | 0.588 to 0.612 | 0.5963 to 0.6054 | 0.5947 to 0.6048 | 0.5942 to 0.6033 | macro |
+| start-up return after a collapse, worst of 30 samples (us) | at most 100 | 35.6 | 55.4 | 22.6 | macro |
 | start-up release, share of nominal current, one copy (%) | 65 to 90 | 75.6 | 79.3 | 80.4 | macro |
-| start-up peak, 1 us ramp and 10 us return after a collapse (V) | at most 0.66 | 0.6016 | 0.6011 | 0.6512 | macro |
-| start-up peak, 10 us ramp and 1 us return, worst of 30 mismatch samples (V) | at most 0.66 | 0.6060 | 0.6065 | 0.6562 | macro |
+| start-up peak, 1 us ramp and 10 us return after a collapse (V) | at most 0.66 | 0.6016 | 0.6011 | 0.6501 | macro |
+| start-up peak, 10 us ramp and 1 us return, worst of 30 mismatch samples (V) | at most 0.66 | 0.6055 | 0.6055 | 0.6549 | macro |
 | net leakage onto vg at 100 C (nA) | at most 1 | 0.0040 | 0.0024 | 0.0055 | macro |
 | buffer loop's operating point, output (V) | 0.588 to 0.612 | 0.60159 | 0.60143 | 0.59952 | macro |
 | buffer loop's operating point, pad against va (mV) | at most 3 | 0.167 | 0.208 | 0.130 | macro |
@@ -94,8 +97,8 @@ amplifier).
 
 The rows down from modes are the project's own. The start-up peak rows read the output's largest
 value. At tt and ss_cold it is the output's final value within a few millivolts, and at ff_hot the
-kick overshoots the branch current and vref peaks about 52 mV above its final value, 8.8 mV under
-the limit (0.6512 V in the CI run at 5e33b68). The signed-off model set drops the body temperature coefficient of res_xhigh_po, so
+kick overshoots the branch current and vref peaks about 51 mV above its final value, 10 mV under
+the limit (0.6501 V in the CI run at c16234c). The signed-off model set drops the body temperature coefficient of res_xhigh_po, so
 `make drift-tc` runs the drift deck on the kit's `libs.tech/ngspice` set (tc1 = -1.47e-3/K) with
 the schematic core. At commit 93a54ae, with the core in 4 um units, it read 14.4 ppm/C at tt, 27.8
 ppm/C at ss_cold (one point of the sweep solved again from a transient) and 16.9 ppm/C at ff_hot;
@@ -103,6 +106,12 @@ it was not run on the core in 10 um units. The rows model_drift_kit_tc and model
 the coefficient back into the Verilog-A model fitted at each corner, and hold it to the drift
 limit: with the output's slope at about -16 ppm/C at tt (it was -26 ppm/C with 4 um units) they
 read 21.8 and 39.5 ppm/C at tt.
+
+The noise rows print the output noise from `.noise` in normal mode with 2 pF on vref, with no
+limit, since the specification sets none. The pnps' base-current flicker noise carries about 97%
+of the noise from 0.1 to 10 Hz and 71% at 1 kHz, and the amplifier's input pair most of the rest at
+1 kHz (design note on the output noise, which also counts the resistor bodies that the sign-off
+models leave silent, and what would lower the noise).
 Every open item, met or not, stands in `signoff/pending`, which CI prints.
 
 The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
@@ -111,7 +120,7 @@ mirror's current error falls as 1 / L, and the input pair is nfet_01v8, W = 160 
 fixed-seed samples at tt with every block extracted, `make mismatch-long` at a05a054 read 0.423%
 sigma over mean, a 3-sigma spread of 1.27% against the specification's 1.5% (outputs from 0.5946
 to 0.6091 V). The 30-sample row meets
-its 0.5% (0.4120% in the CI run at 5e33b68, 0.4698% at 8c46f19 with the former input pair), and thirty samples estimate sigma
+its 0.5% (0.3868% in the CI run at c16234c, 0.4698% at 8c46f19 with the former input pair), and thirty samples estimate sigma
 only to about 13%, so the 300-sample figure is the one that judges the design. `make
 mismatch-budget` gave 0.452% in all and put 48% of the variance in the core mirrors
 (`doc/notes/mismatch-budget.md`, `doc/notes/mismatch-stretch.md`).
@@ -125,7 +134,7 @@ running the checks.
 | fault | patch | caught by |
 |---|---|---|
 | the error amplifier joined with its inputs swapped | `tests/faults/amp_inputs_swapped.patch` | vref_typical |
-| one finger of Minb given to Mina in the outer rows of the amplifier's drawn input pair (W 180 against 140 um), about 10 mV of offset in the extraction that the decks simulate | `tests/faults/amp_pair_finger.patch` | model_vref, the model's output (0.6606 V at tt from `signoff sim signoff/bandgap.toml model --corner tt` on a patched copy of the tree of 5e33b68) |
+| one finger of Minb given to Mina in the outer rows of the amplifier's drawn input pair (W 180 against 140 um), about 10 mV of offset in the extraction that the decks simulate | `tests/faults/amp_pair_finger.patch` | vref_typical (0.6607 V at tt from `signoff sim signoff/bandgap.toml function --corner tt` on a patched copy of the tree of 5e33b68); the model bench also fits the offset, and its output reads 0.6606 V |
 | a shorted r_ptat unit in the core's layout | `tests/faults/ptat_unit_shorted.patch` | LVS of the core |
 | code 11 decoded as IDDQ | `tests/faults/code11_disables.patch` | logic_bench (19 failed checks from `signoff sim signoff/bandgap.toml logic` on a patched copy) |
 | the vref and vbe_pad pins of the top level exchanged | `tests/faults/top_pins_exchanged.patch` | LVS of the drawn macro |
@@ -180,7 +189,8 @@ and port, pex, and one row on the block alone, simulated on its extraction. The 
 GDS from the flow is its layout (`scripts/decoder_gds.py` draws each pin shape on its metal, design
 note on the decoder's ports). The macro's decks simulate every block and the decoder from their
 extractions. Sizes are signoff's area figures, and the rows' figures come from
-`signoff run signoff/BLOCK.toml` at commit 5e33b68, in the clean-clone CI run.
+`signoff run signoff/BLOCK.toml` in the clean-clone CI runs at 5e33b68 and c16234c, which read the
+same.
 
 | block | size (um) | area (um2) | matching | own row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -236,7 +246,8 @@ the kit's generator, whose anode is tied to the ring. Magic writes the LEF abstr
 (`build/layout/bandgap_top.lef`) with each pin on its metal and obstructions on li1 to metal4.
 
 The macro measures 426.01 by 224.99 um (95,848 um2, against 73,600 um2 for the blocks' outlines
-alone). `signoff run signoff/bandgap_macro.toml` at commit 10cf83e ended SIGNOFF PASS in 128 s: no
+alone). `signoff run signoff/bandgap_macro.toml` ended SIGNOFF PASS in the clean-clone CI run at
+c16234c: no
 error in the kit's KLayout deck or in Magic's full rules, an LVS match of every device and port,
 10,160 fF of extracted wiring capacitance in the whole macro, and the lef check. Its rows simulate
 the whole extracted macro.
@@ -244,15 +255,20 @@ the whole extracted macro.
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | vref in normal mode (V) | 0.588 to 0.612 | 0.60159 | 0.60143 | 0.59953 |
-| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 37.9 | 58.2 | 30.6 |
+| startup, settling to 1% from a 10 us ramp (us) | at most 100 | 38.1 | 58.6 | 30.0 |
 | supply_current (uA) | at most 10 | 7.09 | | |
 
 The locked rows in `signoff/bandgap.toml` simulate the blocks' own extractions joined by
 `cells/bandgap_top.spice`. There each strap between blocks is a capacitor to vss of the net's
-capacitance in the whole macro's extraction less the blocks' own, at tt: 44 fF on va, 25 fF on vb,
-27 fF on vg, 53 fF on vref, and at most 62 fF on the others (en and en_b, which run about 290 um
-along the channel). The loop and buffer-loop decks, which join the blocks themselves, carry the
-same loads. The macro's LVS schematic (`build/cells/bandgap_macro.spice`) leaves them out.
+capacitance in the whole macro's extraction less the blocks' own, at tt (from the run of
+`signoff run signoff/bandgap_macro.toml` at 10cf83e, whose top level is the one drawn now): 44 fF
+on va, 25 fF on vb, 27 fF on vg, 53 fF on vref, and at most 62 fF on the others (en and en_b, which
+run about 290 um along the channel). The loop and buffer-loop decks, which join the blocks
+themselves, carry the same loads. The macro's LVS schematic (`build/cells/bandgap_macro.spice`)
+leaves them out. With these loads the psrr row reads 78.8, 73.4 and 73.5 dB at tt, ss_cold and
+ff_hot, against 89.1, 78.2 and 79.2 dB without them (CI run at 5e33b68): vg's load to vss keeps
+it from following vdd through the compensation capacitor as closely. `make crossings` ran before
+these loads were added (design note on the crossings).
 
 ## The decoder
 
@@ -316,11 +332,15 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make mismatch-long` | the mismatch deck with 300 fixed-seed samples at tt, and its 3-sigma spread (outside CI) |
 | `make crossings` | the short benches at the seven crossings of the ranges, and mismatch where the start-up and the amplifier are nearest their limits, logged in `build/crossings/` (outside CI) |
 
-A whole CI run (`bash .ci/run` on a clean clone at 5e33b68, verdict SIGNOFF PASS for every
-configuration) took 1268 s of wall time on 8 cores, under the 1500 s that keep a 2-core machine
-within CI's limit of 120 minutes (141 min of CPU time in all, so about 71 min on 2 cores, an
-estimate from CPU time, not a run). The five block configurations ran beside the macro's, whose
-spec check took 949 s and its three planted faults 236 s. Every deck on the extracted macro
+A whole CI run (`bash .ci/run` on a clean clone at c16234c, verdict SIGNOFF PASS for every
+configuration) took 1100 s of wall time on 8 cores, under the 1500 s that keep a 2-core machine
+within CI's limit of 120 minutes (123 min of CPU time in all, so about 62 min on 2 cores, an
+estimate from CPU time, not a run). The five block configurations and the drawn macro's ran beside
+the locked rows', whose spec check took 952 s and its three planted faults 51 s. The run at
+e6222d7 took 1506 s and voided the drift deck at tt, where a first Newton step overflowed
+res_xhigh_po's model. The decks that solve operating points now start with gmin stepping, the
+start-up deck takes a maximum step of 1 us, and the amplifier's layout fault is caught on the
+output rather than by the model bench. Every deck on the extracted macro
 spends most of its time in the resistor units' bodies, which signoff's model set makes
 behavioural, so the core's array was redrawn from 655 units of 4 um to 264 of 10 um, which halves
 a power-up transient's time (design note on the length of the core's resistor units); the run
