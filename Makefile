@@ -38,7 +38,7 @@ build/cells/%.spice: cells/%.sch
 # the macro's schematic for LVS: every leaf block and the top level in one file, without the loads
 # that stand for the drawn straps in the decks
 build/cells/bandgap_macro.spice: $(NETLISTS) cells/bandgap_top.spice
-	{ cat $(NETLISTS); grep -v '^croute_' cells/bandgap_top.spice; } > $@
+	{ cat $(NETLISTS); sed -e '/^xroutes /d' -e '/^.subckt bandgap_routes /,/^.ends bandgap_routes/d' cells/bandgap_top.spice; } > $@
 
 # the decoder is simulated as placed and routed, tap and fill cells included
 flow: $(FLOW_NETLIST)

@@ -1,4 +1,5 @@
 * loop: phase margin of the amplifier loop, broken at vg
+.include ../cells/bandgap_top.spice
 * The blocks are joined as in bandgap_top, except that vg is cut between the amplifier's output and
 * the mirror gates, and driven there by voltage and then current injection.
 xdecoder vdd 0 mode1 mode0 disable_request test_n mode_decoder
@@ -9,19 +10,7 @@ xstartup vdd 0 vg vc dis dis_b bandgap_startup
 xbuffer vdd 0 va vb vbe_pad vbe_pad vnb en en_b vbe_buffer
 
 * the straps between blocks, as in bandgap_top
-croute_va va 0 44f
-croute_vb vb 0 25f
-croute_vg vg 0 27f
-croute_vc vc 0 12f
-croute_vnb vnb 0 61f
-croute_vref vref 0 53f
-croute_dis dis 0 25f
-croute_dis_b dis_b 0 22f
-croute_en en 0 62f
-croute_en_b en_b 0 60f
-croute_disable_request disable_request 0 1.3f
-croute_test_n test_n 0 0.6f
-croute_vbe_pad vbe_pad 0 4.2f
+xroutes 0 va vb vg vc vnb vref dis dis_b en en_b disable_request test_n vbe_pad bandgap_routes
 
 * injection at the cut
 vinject vg vg_amp dc 0 ac 1

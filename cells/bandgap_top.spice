@@ -17,9 +17,14 @@ xbuffer vdd vss va vb vbe_pad vbe_pad vnb en en_b vbe_buffer
 * um2 and um, as Magic extracts them
 xdmode1 vss mode1 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356 perim=2.64
 xdmode0 vss mode0 sky130_fd_pr__diode_pw2nd_05v5 area=0.4356 perim=2.64
-* loads of the straps between blocks, for the decks that join the blocks' own extractions: each is
-* the net's capacitance in the whole macro's extraction less the blocks' own (signoff run
-* signoff/bandgap_macro.toml at 10cf83e, tt); the macro's LVS schematic leaves them out
+* loads of the straps between blocks; the macro's LVS schematic leaves them out
+xroutes vss va vb vg vc vnb vref dis dis_b en en_b disable_request test_n vbe_pad bandgap_routes
+.ends bandgap_top
+
+* the straps' loads, for the decks that join the blocks' own extractions: each is the net's
+* capacitance in the whole macro's extraction less the blocks' own (signoff run
+* signoff/bandgap_macro.toml at 10cf83e, tt)
+.subckt bandgap_routes vss va vb vg vc vnb vref dis dis_b en en_b disable_request test_n vbe_pad
 croute_va va vss 44f
 croute_vb vb vss 25f
 croute_vg vg vss 27f
@@ -33,4 +38,4 @@ croute_en_b en_b vss 60f
 croute_disable_request disable_request vss 1.3f
 croute_test_n test_n vss 0.6f
 croute_vbe_pad vbe_pad vss 4.2f
-.ends bandgap_top
+.ends bandgap_routes

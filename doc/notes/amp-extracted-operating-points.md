@@ -81,3 +81,20 @@ point solved again). The point at -5 C no longer falls into source stepping: wit
 fewer resistor bodies the gmin stepping reaches the working point. The macro's decks now simulate
 the amplifier's extraction. Newton alone still settles no operating point of the macro, which
 `signoff/pending` keeps as `operating_point_newton`.
+
+## Overflows in Newton's first steps and in source stepping
+
+With every block extracted, two runs were voided by an ngspice error, an overflow of
+res_xhigh_po's model ("out of range for ^"): a psrr sample at sf, 1.4 V, -20 C in `make
+crossings` at bf5ea06, where gmin stepping failed and source stepping overflowed, and the drift
+deck at tt at 80 C in the clean-clone CI run at e6222d7, where a step of the first Newton
+iterations overflowed before any stepping began. The deck's own check would have solved both
+points again from a transient, but an ngspice error voids the run before it can.
+
+Cause: Newton alone never settles a point of the macro (above), so its first iterations only
+wander, and some wander far enough to overflow the resistor model; source stepping does too.
+
+Fix: the decks that solve operating points of the macro (drift, psrr, noise, leakage and the
+model bench) start with gmin stepping and leave source stepping out (`optran 0 1 0 100n 10u 0`),
+and a point off the working point is solved again from a power-up transient as before. The CI run
+at c16234c voided no run, and its drift deck took 4.5 min at tt.
