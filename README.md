@@ -333,9 +333,10 @@ and only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that fai
 | `make crossings` | the short benches at the seven crossings of the ranges, and mismatch where the start-up and the amplifier are nearest their limits, logged in `build/crossings/` (outside CI) |
 
 A whole CI run (`bash .ci/run` on a clean clone at c16234c, verdict SIGNOFF PASS for every
-configuration) took 1100 s of wall time on 8 cores, under the 1500 s that keep a 2-core machine
-within CI's limit of 120 minutes (123 min of CPU time in all, so about 62 min on 2 cores, an
-estimate from CPU time, not a run). The five block configurations and the drawn macro's ran beside
+configuration) took 1100 s of wall time on 8 cores, and the run at a3b9d9e, which only moved the
+straps' loads into one subcircuit, took 1158 s and printed the same figures to the last digit. Both are under the 1500 s that keep a
+2-core machine within CI's limit of 120 minutes (123 and 128 min of CPU time in all, so about 62
+and 64 min on 2 cores, an estimate from CPU time, not a run). The five block configurations and the drawn macro's ran beside
 the locked rows', whose spec check took 952 s and its three planted faults 51 s. The run at
 e6222d7 took 1506 s and voided the drift deck at tt, where a first Newton step overflowed
 res_xhigh_po's model. The decks that solve operating points now start with gmin stepping, the
