@@ -121,8 +121,12 @@ Operating conditions
      - 10
      -
    * - tester load on vbe_pad, capacitance (pF)
-     -
      - 50
+     - 50
+
+The VBE buffer takes its dominant pole from the pad's capacitance. With the pad open or lightly
+loaded it rings or oscillates, so vbe_pad must carry the tester's 10 MOhm and 50 pF whenever code
+01 is driven.
 
 vref is r_out in parallel with the output cascode, so each nanoampere drawn from it lowers the
 output by about 0.36 mV. Every figure below is simulated with 2 pF on vref and with 10 MOhm and
@@ -417,8 +421,8 @@ The pad carries the unit pnp's VBE at the core's own bias, which gives the die t
 checks the PTAT core without trimming anything.
 
 1. Apply vdd and leave the pins at code 00 for at least 100 us, so that the core has settled.
-2. Drive code 01 (mode1 low, mode0 high). The core stays on and vref holds its value.
-3. Load vbe_pad with at least 10 MOhm and at most 50 pF.
+2. Load vbe_pad with 10 MOhm and 50 pF.
+3. Drive code 01 (mode1 low, mode0 high). The core stays on and vref holds its value.
 4. Wait at least 50 us before reading the pad. The buffer's tail current ramps in over about 20 us,
    and the pad settles to 0.1% within 6.5 to 12.7 us (testpad bench, whole macro extracted, at
    tt, ss_cold and ff_hot).
@@ -436,7 +440,7 @@ In code 01 the buffer's tail current flows, and the macro draws 53 to 75 uA over
 IDDQ measurement
 ----------------
 
-1. Drive code 10 (mode1 high, mode0 low). The core is disabled 100 to 500 ns later, vg and vc
+1. Drive code 10 (mode1 high, mode0 low). The core is disabled at least 100 ns later, vg and vc
    are pulled to vdd, and the amplifier and buffer tails to ground.
 2. Wait at least 100 us, so that the filter capacitor and the core's nodes have discharged.
 3. Measure the supply current. The limit is 50 nA at 1.98 V and 100 C (6.15 nA in the sign-off
@@ -660,8 +664,8 @@ Integration rules:
   filter and needs no limit for stability, but every figure here is simulated with 2 pF.
 - Mode pins. mode1 and mode0 are static CMOS levels of vdd and may come over long wires; each has
   an antenna diode (diode_pw2nd_05v5, 0.66 by 0.66 um) at the right edge.
-- vbe_pad. It goes to a test pad, loaded with at least 10 MOhm and at most 50 pF, and floats
-  outside code 01.
+- vbe_pad. It goes to a test pad, loaded with 10 MOhm and 50 pF whenever code 01 is driven, and
+  floats outside code 01.
 
 Departures from the specification
 =================================
@@ -669,6 +673,11 @@ Departures from the specification
 The mirrors, the amplifier's load and every PMOS in a bias or signal path are pfet_01v8_lvt, not
 pfet_01v8. A long pfet_01v8 needs about 1.2 V of source-gate voltage and leaves no headroom for a
 cascode at 1.4 V (design note "pfet_01v8 has no headroom at 1.4 V").
+
+The error amplifier's input pair is nfet_01v8, not nfet_01v8_lvt. A pair of standard threshold
+leaves the input devices more drain-source voltage at the slow corner, 1.4 V and -20 C, which
+keeps the supply rejection under mismatch there. Its tail then has less headroom at 100 C (design
+note "Supply rejection over mismatch at sf, 1.4 V, -20 C").
 
 The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
 replica are stacks of two L = 20 um devices, because the kit's 1.8 V models end at L = 20 um. The

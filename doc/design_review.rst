@@ -459,3 +459,9 @@ Findings of the stacked design
      - The bench follows each stack from its drain to vdd and sets start values on the stacks'
        mid nodes.
      - model rows at every corner; the amplifier load fault, caught on model_vref
+   * - D5
+     - The datasheet allowed a light vbe_pad load (the buffer rings), bounded the disable delay
+       unchecked, and omitted the input pair's departure.
+     - minor
+     - vbe_pad: 10 MOhm and 50 pF in code 01; delay: at least 100 ns; departure listed.
+     - datasheet

@@ -116,7 +116,7 @@ Every open item, met or not, stands in `signoff/pending`, which CI prints.
 
 The core mirrors, the uncascoded copy, the vc diode, the amplifier's load and the start-up's
 replica are stacks of two L = 20 um devices, because the kit's models end at L = 20 um and a
-mirror's current error falls as 1 / L, and the input pair is nfet_01v8, W = 160 um, L = 6.5 um. Over 300
+mirror's current error falls as 1 / L, and the amplifier's input pair is W = 160 um, L = 6.5 um. Over 300
 fixed-seed samples at tt with every block extracted, `make mismatch-long` at a05a054 read 0.423%
 sigma over mean, a 3-sigma spread of 1.27% against the specification's 1.5% (outputs from 0.5946
 to 0.6091 V). The 30-sample row meets
@@ -176,6 +176,10 @@ share for each resistor, since all three are made of the same unit.
 The mirrors, the amplifier's load and every PMOS in a bias or signal path are pfet_01v8_lvt, not
 the pfet_01v8 that the specification names, because a long pfet_01v8 needs about 1.2 V of
 source-gate voltage and leaves no headroom for a cascode at 1.4 V (`doc/notes/pfet-headroom.md`).
+
+The error amplifier's input pair is nfet_01v8, not the nfet_01v8_lvt that the specification
+names, which keeps the supply rejection under mismatch at sf, 1.4 V, -20 C, at the cost of tail
+headroom at 100 C (`doc/notes/psrr-mismatch-sf-cold.md`).
 
 ## The other drawn blocks
 
